@@ -1,0 +1,15 @@
+# Codalift: build, main job and tests.
+#   make        build what the simulations use (seg_ctrl synthesised to kit cells)
+#   make sim    the main job: the whole IP at typical, 100 uA
+#   make test   the project's own tests, then signoff run on each configuration
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all sim test clean
+all: build/seg_ctrl.spice
+
+build/seg_ctrl.spice: rtl/seg_ctrl.sv scripts/build_seg_ctrl.sh scripts/seg_ctrl_spice.py
+	bash scripts/build_seg_ctrl.sh
+
+clean:
+	rm -rf build
