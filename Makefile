@@ -13,3 +13,14 @@ build/seg_ctrl.spice: rtl/seg_ctrl.sv scripts/build_seg_ctrl.sh scripts/seg_ctrl
 
 clean:
 	rm -rf build
+
+PY ?= /usr/bin/python3
+
+# The main job: the whole IP at typical, 100 uA (and the segment count at 10 uA).
+sim: all
+	bash scripts/run_sim.sh
+
+# The README's test command: the project's own tests, then signoff on each configuration.
+test: all
+	$(PY) -m pytest -q tests
+	bash scripts/signoff_all.sh

@@ -1,0 +1,21 @@
+startup: VDD from 0 to {vdd} in 10 us at 100 uA; time to the rail inside 2.65..2.95 V
+* VDD reaches 1.62 V at t162 = 10 us x 1.62 / {vdd}; the run goes on 7 us past it.
+* settle_us: the last time the rail leaves or enters the band (2.65..2.95 V) after
+* t162, minus t162, floored at 0; 1000 is added if the rail ends outside the band.
+* A bench-side flag (outside the IP, not part of it) marks the rail out of band.
+.include $ROOT/ip/codalift.spice
+.include $ROOT/benches/common/whole_ip.inc
+.param t162 = {10u*1.62/vdd}
+.param tstop = {t162 + 7u}
+Vdd VDDS 0 PWL(0 0 10u {vdd})
+* The load sinks 100 uA from the rail from the start (the mirror's output follows
+* the rail up; it takes its full current once the rail passes its saturation voltage).
+Iload VDDS IREF 100u
+Bout OUTB 0 V = (v(RAIL) < 2.65 || v(RAIL) > 2.95) ? 1 : 0
+.save v(RAIL) v(VDD) v(OUTB) v(xdut.WARM) v(xdut.HOLD)
+.tran 0.1n {tstop} 0 0.2n
+.meas tran t_last when v(OUTB)=0.5 cross=last
+.meas tran out_end find v(OUTB) at={tstop}
+.meas tran rail_end find v(RAIL) at={tstop}
+.meas tran settle_us param='max(0, (t_last - t162)*1e6) + 1000*out_end'
+.end
