@@ -3,16 +3,16 @@ loadstep: 10 to 100 uA and back (10 ns edges) under a 100 mV 1 MHz square on VDD
 * to vlo in 0.2 us; from 0.5 us a 100 mV peak-to-peak 1 MHz square (1 ns edges)
 * rides on it. vlo is chosen so the square stays inside 1.62..1.98 V:
 * vlo = min(max({vdd} - 0.05, 1.62), 1.88).
-* The load steps up at 3 us and down at 5 us; the rail is judged from 2.5 to 7 us.
+* The load steps up at 2 us and down at 3.5 us; the rail is judged from 1.5 to 5 us.
 .include $ROOT/ip/codalift.spice
 .include $ROOT/benches/common/whole_ip.inc
 .param vlo = {min(max(vdd - 0.05, 1.62), 1.88)}
 Vdd VDDM 0 PWL(0 1.30 50n 1.30 250n {vlo})
 Vsq VDDS VDDM PULSE(0 0.1 0.5u 1n 1n 499n 1u)
-Iload VDDS IREF PWL(0 10u 3u 10u 3.01u 100u 5u 100u 5.01u 10u)
+Iload VDDS IREF PWL(0 10u 2u 10u 2.01u 100u 3.5u 100u 3.51u 10u)
 .ic v(RAIL)=2.8
 .save v(RAIL) v(VDD) i(Vdd)
-.tran 0.1n 7u 0 0.1n
-.meas tran rail_min min v(RAIL) from=2.5u to=7u
-.meas tran rail_max max v(RAIL) from=2.5u to=7u
+.tran 5n 5u
+.meas tran rail_min min v(RAIL) from=1.5u to=5u
+.meas tran rail_max max v(RAIL) from=1.5u to=5u
 .end

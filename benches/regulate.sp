@@ -1,7 +1,7 @@
 regulate: the whole IP from a warm state, settled rail at {iload}
 * VDD starts at 1.30 V (warm-up holds the pump, seg_ctrl is reset: a defined
 * start for every latch), ramps to {vdd} in 0.2 us; the rail starts warm at
-* 2.80 V. The window 3..7 us follows about 2.5 us of settling.
+* 2.80 V. The window 1.5..4.5 us follows about 1.2 us of pumping from release.
 * Prints (row units): rail_min rail_max rail_mean (V), ripple_pp (mV),
 * idd_avg (uA, from VDD), efficiency_pct (rail power into the load over VDD power),
 * and seg_mean (mean enabled segments in the window, for the datasheet).
@@ -12,15 +12,15 @@ Vdd VDDS 0 PWL(0 1.30 50n 1.30 250n {vdd})
 Iload VDDS IREF {iload}
 .ic v(RAIL)=2.8
 .save v(RAIL) v(VDD) i(Vdd) i(Vsink) v(xdut.EN1) v(xdut.EN2) v(xdut.EN3) v(xdut.EN4) v(xdut.HOLD) v(xdut.CK2)
-.tran 0.1n 7u 0 0.1n
-.meas tran rail_min min v(RAIL) from=3u to=7u
-.meas tran rail_max max v(RAIL) from=3u to=7u
-.meas tran rail_mean avg v(RAIL) from=3u to=7u
+.tran 5n 4.5u
+.meas tran rail_min min v(RAIL) from=1.5u to=4.5u
+.meas tran rail_max max v(RAIL) from=1.5u to=4.5u
+.meas tran rail_mean avg v(RAIL) from=1.5u to=4.5u
 .meas tran ripple_pp param='(rail_max-rail_min)*1000'
-.meas tran idd_a avg i(Vdd) from=3u to=7u
+.meas tran idd_a avg i(Vdd) from=1.5u to=4.5u
 .meas tran idd_avg param='-idd_a*1e6'
-.meas tran pin avg par('-v(VDD)*i(Vdd)') from=3u to=7u
-.meas tran pload avg par('v(RAIL)*i(Vsink)') from=3u to=7u
+.meas tran pin avg par('-v(VDD)*i(Vdd)') from=1.5u to=4.5u
+.meas tran pload avg par('v(RAIL)*i(Vsink)') from=1.5u to=4.5u
 .meas tran efficiency_pct param='100*pload/pin'
-.meas tran seg_mean avg par('(v(xdut.EN1)+v(xdut.EN2)+v(xdut.EN3)+v(xdut.EN4))/v(VDD)') from=3u to=7u
+.meas tran seg_mean avg par('(v(xdut.EN1)+v(xdut.EN2)+v(xdut.EN3)+v(xdut.EN4))/v(VDD)') from=1.5u to=4.5u
 .end

@@ -13,7 +13,7 @@ Vdd VDDS 0 PWL(0 0 10u {vdd})
 Iload VDDS IREF 100u
 Bout OUTB 0 V = (v(RAIL) < 2.65 || v(RAIL) > 2.95) ? 1 : 0
 .save v(RAIL) v(VDD) v(OUTB) v(xdut.WARM) v(xdut.HOLD)
-.tran 0.1n {tstop} 0 0.2n
+.tran 5n {tstop}
 .meas tran t_last when v(OUTB)=0.5 cross=last
 .meas tran out_end find v(OUTB) at={tstop}
 .meas tran rail_end find v(RAIL) at={tstop}

@@ -2,8 +2,12 @@
 * Included by each deck; the deck itself sets VDD (node VDDS behind 1 ohm into
 * VDD) and the sink's reference current Iref (from node VDDS into IREF).
 *
-* CLK: 0..VDD square at {fclk}, 1 ns edges, behind 200 ohm (the sensor's clock driver)
-Vclk CLKS 0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
+* CLK: a 0..VDD square at {fclk}, 1 ns edges, behind 200 ohm (the sensor's clock
+* driver, on the same supply: its high level follows the bench supply VDDS, so
+* the clock rises with VDD at start-up and rides the supply square of loadstep).
+* Bench-side only (outside the IP): a unit square times the supply.
+Vclku CLKU 0 PULSE(0 1 0 1n 1n {0.5/fclk-1n} {1/fclk})
+Bclk CLKS 0 V = v(VDDS) * v(CLKU)
 Rclk CLKS CLK 200
 * VREF: {vref} behind 5 kohm (the sensor's reference buffer output impedance)
 Vref VREFS 0 {vref}
