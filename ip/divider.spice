@@ -14,7 +14,7 @@
 *   (within 43 ohm: +0.09 mV on the rail); R_a = 10.52 kohm (l = 44.415), R_b = 10.91 kohm
 *   (l = 46.074): of the unit's width and about its length, so the head's share (no
 *   temperature coefficient) is the same in every resistor and the ratios hold from -20
-*   to 85 C and at res high/low (computed from the kit's model: within 0.01 mV).
+*   to 85 C and at res high/low (computed from the kit's model: they move < 0.02 mV).
 *   Every unit is its own instance (its own mismatch draw); in layout the 147 units form
 *   one array with the two halves interleaved and dummies at the ends.
 *   Ratio mismatch (kit: body 2.06 %um, head 6.3 %um^0.5): unit sigma about 28 ohm,
@@ -27,9 +27,10 @@
 * the rail at 40 mV/us). It is the string's own poly-to-substrate capacitance (0.93 pF,
 * kit model; first-order moment of the RC line: 164.4, 3.0 and 56.2 fF at T275, T280,
 * T285, the tap at 2.75 V taking most, below the long upper half) plus 34 fF a tap for
-* the comparator's input and the wire, fitted in the thresholds bench at tt (the tap's
-* lead or lag against its reference node, sampled before each strobe, within 1 mV on the
-* rail over the whole 4 us ramp, rising and falling).
+* the comparator's input and the wire, fitted in the thresholds bench at tt: the tap's
+* lead on its reference node, sampled before each strobe, stays within +0.2..+1.3 mV
+* (rail-referred) over the 4 us rising ramp, and the thresholds fall on the nominal
+* strobe rising and falling (with 164.4/3.0/56.2 alone: lag growing to -3 mV).
 * All MIMs have l = 25; the bottom plate (c1, met3) sits on RAIL or VSS, never on a tap.
 *
 * Reference nodes: R_x from VREF through 1.03 Mohm and to VSS through a copy of the tap's
