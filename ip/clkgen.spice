@@ -5,8 +5,10 @@
 * CKB   side-B pump window: CLK low, opened >= 2.5 ns after the falling edge
 *       (CKA = ck . ckd, CKB = !ck . !ckd: the windows never overlap; the gap is
 *       the delay ckd - ck at each edge, the sampling slot of seg_ctrl)
-* CK2   a pulse (about 1.5 ns) at every CLK edge: seg_ctrl registers on its rise
-* CKS   CK2 delayed >= 0.5 ns: strobes the three StrongARMs (evaluate while high)
+* CK2   a pulse at every CLK edge, as wide as the window gap (clk_timing: 3.8 ns at
+*       tt, 5.9 ns at ss_cold, 2.9 ns at ff_hot): seg_ctrl registers on its rise
+* CKS   the same pulse delayed >= 0.5 ns (taken from the XOR output through its own
+*       chain, so CKS lags CK2): strobes the three StrongARMs (evaluate while high)
 * All devices are 1.8 V thin-oxide: every node here lives in the VDD domain.
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um (estimates until layout).
 
@@ -56,7 +58,7 @@ XMX8 x ckd_inv xp VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3
 XC1 ck2_n x VDD VSS clkgen_inv wn=0.65 wp=1.3 l=0.15
 XC2 CK2 ck2_n VDD VSS clkgen_inv wn=1.3 wp=2.6 l=0.15
 
-* --- CKS: CK2 delayed by four more stages (>= 0.5 ns), sized up for 3 StrongARM tails ---
+* --- CKS: the XOR pulse through four stages of its own, lagging CK2's two (>= 0.5 ns) ---
 * XS1 long-channel: it sets most of the CK2-to-CKS lag
 XS1 cks_a x VDD VSS clkgen_inv wn=0.42 wp=0.84 l=0.8
 XS2 cks_b cks_a VDD VSS clkgen_inv wn=0.42 wp=0.84 l=0.8
