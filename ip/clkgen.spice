@@ -59,8 +59,8 @@ XC1 ck2_n x VDD VSS clkgen_inv wn=0.65 wp=1.3 l=0.15
 XC2 CK2 ck2_n VDD VSS clkgen_inv wn=1.3 wp=2.6 l=0.15
 
 * --- CKS: the XOR pulse through four stages of its own, lagging CK2's two (>= 0.5 ns) ---
-* XS1 long-channel: it sets most of the CK2-to-CKS lag
-XS1 cks_a x VDD VSS clkgen_inv wn=0.42 wp=0.84 l=0.8
+* XS1 long-channel (l 1.2): it sets most of the CK2-to-CKS lag, 0.63 ns at ff_hot (clk_timing)
+XS1 cks_a x VDD VSS clkgen_inv wn=0.42 wp=0.84 l=1.2
 XS2 cks_b cks_a VDD VSS clkgen_inv wn=0.42 wp=0.84 l=0.8
 XS3 cks_c cks_b VDD VSS clkgen_inv wn=0.65 wp=1.3 l=0.15
 XS4 CKS cks_c VDD VSS clkgen_inv wn=2.0 wp=4.0 l=0.15
