@@ -5,8 +5,8 @@
 * CKB   side-B pump window: CLK low, opened >= 2.5 ns after the falling edge
 *       (CKA = ck . ckd, CKB = !ck . !ckd: the windows never overlap; the gap is
 *       the delay ckd - ck at each edge, the sampling slot of seg_ctrl)
-* CK2   a pulse at every CLK edge, as wide as the window gap (clk_timing: 3.8 ns at
-*       tt, 5.9 ns at ss_cold, 2.9 ns at ff_hot): seg_ctrl registers on its rise
+* CK2   a pulse at every CLK edge, as wide as the window gap (clk_timing: 4.1 ns at
+*       tt, 6.2 ns at ss_cold, 2.8 ns at ff_hot): seg_ctrl registers on its rise
 * CKS   the same pulse delayed >= 0.5 ns (taken from the XOR output through its own
 *       chain, so CKS lags CK2): strobes the three StrongARMs (evaluate while high)
 * All devices are 1.8 V thin-oxide: every node here lives in the VDD domain.
@@ -23,13 +23,18 @@ XI3 ck_inv ck VDD VSS clkgen_inv wn=1.0 wp=2.0 l=0.15
 * The gap must be >= 2.5 ns at ff_hot yet short at ss_cold (the windows carry the
 * segment charge), so it comes from poly R x MIM C (about +-15 % over corners), not
 * from transistor delays (about 5:1 from ss_cold to ff_hot in a first cut).
-* R = 171 squares of 0.35 um high-po (about 56 kohm), C = 64 fF: tau about 3.6 ns,
-* about 2.5 ns to the threshold of XD2; the gap is about 4 ns at tt, >= 2.5 ns at ff_hot.
+* R = 109 squares of 0.35 um high-po (about 35 kohm), C = 64 fF: tau about 2.3 ns; with
+* XD2's hysteresis the gap is 4.7..5.3 ns at tt, 3.3..3.9 ns at ff_hot and 7.2..7.8 ns
+* at ss_cold (clk_timing), >= 2.5 ns everywhere.
 XD1 rc_in ck VDD VSS clkgen_inv wn=0.42 wp=0.84 l=0.15
-XRD rc_in rc VSS sky130_fd_pr__res_high_po_0p35 l=60
+XRD rc_in rc VSS sky130_fd_pr__res_high_po_0p35 l=38
 XCD rc VSS sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65
-* XD2: small so the slow RC edge costs little crowbar current
-XD2 ckd rc VDD VSS clkgen_inv wn=0.42 wp=0.84 l=0.15
+* XD2: a Schmitt trigger, not a plain inverter. The RC edge is slow (about 1 V/ns),
+* and a plain inverter on it chattered when the pump's window switching moved the
+* supply at the same moment: a second CK2 pulse sampled the comparators mid-strobe
+* and set all four segments for one phase (regulate, tt, 100 uA). About +-0.25 V of
+* hysteresis around VDD/2 keeps one transition an edge.
+XD2 ckd rc VDD VSS clkgen_schmitt
 XD3 ckd_inv ckd VDD VSS clkgen_inv wn=0.65 wp=1.3 l=0.15
 
 * --- windows: CKA = ck AND ckd (NAND then inverter), CKB = NOR(ck, ckd) ---
@@ -93,3 +98,15 @@ XMN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 XMP1 n1 A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 XMP2 Y B n1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clkgen_nor2
+
+* clkgen_schmitt: inverting Schmitt trigger (ports Y A VDD VSS). MP3/MN3 feed the output
+* back into the middle of each stack, moving the switching points apart; all at
+* minimum-ish size: it drives one inverter.
+.subckt clkgen_schmitt Y A VDD VSS
+XMP1 pm A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP2 Y A pm VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP3 VSS Y pm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN1 nm A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN2 Y A nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN3 VDD Y nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends clkgen_schmitt

@@ -32,9 +32,11 @@ def load(path):
         raise SystemExit(f"segcount: {path} has {data.shape[1]} columns and "
                          f"{data.shape[0]} rows; want {2 * len(NAMES)} columns")
     t = data[:, 0]
-    if np.any(np.diff(t) <= 0):
-        raise SystemExit(f"segcount: {path}: time does not increase")
-    return t, {n: data[:, 2 * i + 1] for i, n in enumerate(NAMES)}
+    step = np.diff(t)
+    if np.any(step < 0):
+        raise SystemExit(f"segcount: {path}: time goes backwards")
+    keep = np.concatenate(([True], step > 0))   # ngspice repeats a breakpoint's time
+    return t[keep], {n: data[keep, 2 * i + 1] for i, n in enumerate(NAMES)}
 
 
 def rising_edges(t, v, level):

@@ -15,3 +15,13 @@ Each entry names the bench and corner that showed it.
   (`clk_timing`, tt). Fix: internal nodes renamed (`ck_inv`, `ckbw_n`).
 - **CKA had the wrong polarity.** NAND followed by two inverters is a NAND; CKA was
   high outside its window (`clk_timing`, tt). Fix: one inverter after the NAND.
+- **Clock chatter set all four segments for one phase.** In `regulate` at tt, 100 uA,
+  the rail hunted 2.79..2.815 V as planned but every microsecond or so jumped about
+  50 mV: for one window all four segments drove while the rail sat near 2.81 V, and
+  the ripple was 90..104 mV. Cause: the RC delay's slow edge (about 1 V/ns) went into a
+  plain inverter; the supply moved as the other side's window opened at that moment,
+  the inverter chattered, and a second CK2 pulse registered the comparators while they
+  were being strobed (all three read 0: code 1111). The segment-count table of the
+  trace (scripts/segcount.py) showed every decision in the right bracket, which pointed
+  at the clock rather than the comparators. Fix: a Schmitt trigger after the RC (about
+  +-0.25 V of hysteresis), the RC shortened from 56 to 35 kohm to keep the gap.
