@@ -12,6 +12,10 @@ Vsq VDDS VDDM PULSE(0 0.1 0.5u 1n 1n 499n 1u)
 Iload VDDS IREF PWL(0 10u 2u 10u 2.01u 100u 3.5u 100u 3.51u 10u)
 .ic v(RAIL)=2.8
 .save v(RAIL) v(VDD) i(Vdd)
+* Gear integration: with the default trapezoidal rule the kit flops of seg_ctrl
+* were seen to flip on numerical ringing of CK2's falling edge (regulate, tt, 10 uA:
+* all four segments for one phase, the rail to 2.92 V); gear showed no such event.
+.options method=gear
 .tran 5n 5u
 .meas tran rail_min min v(RAIL) from=1.5u to=5u
 .meas tran rail_max max v(RAIL) from=1.5u to=5u

@@ -12,6 +12,10 @@ Vdd VDDS 0 PWL(0 1.30 50n 1.30 250n {vdd})
 Iload VDDS IREF {iload}
 .ic v(RAIL)=2.8
 .save v(RAIL) v(VDD) i(Vdd) i(Vsink) v(xdut.EN1) v(xdut.EN2) v(xdut.EN3) v(xdut.EN4) v(xdut.HOLD) v(xdut.CK2)
+* Gear integration: with the default trapezoidal rule the kit flops of seg_ctrl
+* were seen to flip on numerical ringing of CK2's falling edge (regulate, tt, 10 uA:
+* all four segments for one phase, the rail to 2.92 V); gear showed no such event.
+.options method=gear
 .tran 5n 4.5u
 .meas tran rail_min min v(RAIL) from=1.5u to=4.5u
 .meas tran rail_max max v(RAIL) from=1.5u to=4.5u

@@ -14,6 +14,10 @@ Vdd VDDS 0 PWL(0 0 10u {vdd})
 Iload VDDS IREF 100u
 Bout OUTB 0 V = (v(RAIL) < 2.65 || v(RAIL) > 2.95) ? 1 : 0
 .save v(RAIL) v(VDD) v(OUTB) v(xdut.WARM) v(xdut.HOLD)
+* Gear integration: with the default trapezoidal rule the kit flops of seg_ctrl
+* were seen to flip on numerical ringing of CK2's falling edge (regulate, tt, 10 uA:
+* all four segments for one phase, the rail to 2.92 V); gear showed no such event.
+.options method=gear
 .tran 5n {tstop}
 .meas tran t_last when v(OUTB)=0.5 cross=last
 .meas tran out_end find v(OUTB) at={tstop-10n}
