@@ -25,3 +25,69 @@ Each entry names the bench and corner that showed it.
   trace (scripts/segcount.py) showed every decision in the right bracket, which pointed
   at the clock rather than the comparators. Fix: a Schmitt trigger after the RC (about
   +-0.25 V of hysteresis), the RC shortened from 56 to 35 kohm to keep the gap.
+- **Trapezoidal ringing flipped the segment flops.** After the clock fix, `regulate` at
+  tt, 10 uA still showed one phase with all four segments while every comparator read
+  "above" (rail to 2.92 V, ripple 83 mV). A run that saved seg_ctrl's inner nets showed
+  the EN flops' D inputs at 0 and their reset inactive, yet Q rose at CK2's falling
+  edge, which rang (-0.09..+0.07 V) under the trapezoidal rule. Cause: numerical
+  ringing of the integration method on the kit flop's inner nodes, not the circuit.
+  Fix: the whole-IP decks integrate with gear (`.options method=gear`); the same run
+  then gave 2.861 V and 21 mV. Cost: about 2x the CPU time of those decks.
+- **The same deck, two trajectories.** The main job's waveform run first gave other
+  figures than the sign-off run of the same deck. Cause: signoff's ngspice settings
+  (compatibility mode hsa) were missing in the copy. Fix: scripts/run_sim.sh copies
+  signoff's .spiceinit beside the deck.
+
+## pump_core and bias
+
+- **Bias headroom.** At VDD 1.62 V and -20 C a pfet_01v8 diode needs about 1.25 V,
+  leaving no room for the native device and resistor below it. Fix: the first PMOS is
+  held at a low drain voltage by an nfet_01v8 follower (0.29 pF MIM for stability),
+  copied through an NMOS mirror into the plain pfet_01v8 diode that gives IBP.
+- **Segment current spread.** Resistor corners alone gave 1.26:1 and the windows
+  1.16:1. Fix: a long, narrow native (W 1 / L 8) whose drop moves the resistor's
+  voltage 11 % from ss_cold to ff_hot; driver current 138 / 148 / 156 uA (ss_cold / tt
+  / ff_hot), gross charge a driver 1.32:1 (`pump_phase`).
+- **One driver netted 0.47 pC at tt.** VH drew 0.91 pC a phase from the rail, mostly
+  shifter crossover and MP's gate. Fix: natives pre-lift rising nodes from VDD, MP's
+  gate pull-down is driven from a VDD-level signal, one more VH inverter; VH draw
+  0.43 pC.
+- **MP-off detector node at -0.8 and +4.5 V** (gate coupling of its long-channel
+  pull-down; overstress). Fix: a small series switch with a static long device; the
+  node stays within -0.15..1.6 V.
+- **MP turned off before the drivers stopped**, stranding about 80 fC. Fix: the
+  shifter is driven two gates later.
+- **Pull-down charge in a driven window 2.2 %** (gate-drain coupling). Fix: pull-down
+  W 20 -> 14 um; 1.05 % at tt.
+- **VH lagged RAIL by 108 mV at their crossing** (selector comparator about 17 ns).
+  Fix: twice the bias, W 4 devices, about 10 % hysteresis: -56 / -63 / -49 mV worst
+  (`pump_release`).
+- **MN's boost started 0.1..0.16 ns before B was low** (tt, ff_hot). Fix: two L 1
+  inverters delay it; margin >= 0.41 ns.
+
+## divider and strongarm
+
+- **StrongARM drains pushed to 2.49 V at the strobe** (the input pair's channel charge).
+  Fix: pair 16 x 1 instead of 8 x 2, and a self-timed tail: 2.14 V at tt, 2.39 V at
+  ff_hot.
+- **6.3 uA a comparator**: the tail ran through the whole CKS pulse. Fix: self-timed
+  tail, 3.9 uA.
+- **About 2 mV of hysteresis**: the NAND latch loaded the two sides by its state. Fix:
+  equal inverters, then a NOR latch.
+- **0.6 mV offset** from an asymmetric self-timing stack. Fix: two mirrored stacks.
+- **Tap lag about 7 mV at 40 mV/us** (the string's parasitic). Fix: the MIM pairs are
+  skewed by the string's demand plus 34 fF a tap (comparator input and wire), a value
+  fitted in `thresholds` at tt only.
+- **1.4 mV from kickback settling at different rates.** Fix: 1.03 Mohm from VREF to each
+  reference node, matching the taps' time constant (about 3 us).
+
+## warmup and seg_ctrl
+
+- **No headroom with pfet_01v8 loads** at VDD 1.36 V (|Vgs| 0.9..1.2 V at 1 uA). Fix:
+  pfet_01v8_lvt loads and a long (L 4) input pair.
+- **Offset sigma 9.8 mV** from the loads. Fix: loads W 8 / L 2: 4.5 mV.
+- **The supply-low clamp released at 0.6..0.8 V** with VREF at 0. Fix: a resistor load
+  that draws only while WARM = 1, a series PMOS cutting the output stage, a pull-down.
+- **WARM low at VDD 0.8 V in some samples** (ss_cold, ff_hot). Fix: lvt PMOS in the
+  inverters and inverters skewed to the level they must hold at low VDD.
+- **Yosys merged the EN4 flop into EN3's.** Fix: the flops carry `keep`.
