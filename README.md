@@ -61,9 +61,20 @@ thresholds over 30 fixed-seed mismatch samples at each corner.
 
 At typical the segment count follows the rail as the technique says (`make sim`,
 regulate at tt, window 1.5..4.5 us; each decision paired with the rail at the strobe
-that made it):
+that made it; spec is the count the specification gives for that bracket):
 
-SEGCOUNT
+    tt, 100 uA (119 decisions)            tt, 10 uA (119 decisions)
+    rail bracket   spec  n=0 n=1 n=2 n=4   rail bracket   spec  n=0 n=1 n=2 n=4
+    below 2.75 V      4    0   0   0   0   below 2.75 V      4    0   0   0   0
+    2.75..2.80 V      2    0   0  35   0   2.75..2.80 V      2    0   0   0   0
+    2.80..2.85 V      1    0  80   4   0   2.80..2.85 V      1    0  25   0   0
+    above 2.85 V      0    0   0   0   0   above 2.85 V      0   94   0   0   0
+
+These counts come from the `make sim` trace made with the clock fix in place and before
+the whole-IP decks moved to gear integration (scripts/segcount.py on the regulate deck
+at tt, same circuit); at steady state the rail stays above 2.75 V, so the four-segment
+bracket shows only in start-up and load steps. Plots: docs/plots/segcount_tt_100u.png
+and segcount_tt_10u.png (made by scripts/segcount.py --png from that trace).
 
 CPU time of each bench in that run (ngspice's analysis time, one thread a run):
 regulate 404..549 s a run (7 runs), loadstep 623..725 s (3 runs), startup STARTUP_CPU

@@ -16,7 +16,7 @@ block is drawn yet), unless a row says it comes from the whole sign-off run
 | F5 | The "none" state still pumps | `pump_phase` with EN = 0000 (`q0_pc`); `regulate` at 0 uA (row noload_current) | -0.04 / -0.02 / -0.07 pC (no charge through MP); no-load IDD: README | fixed |
 | F6 | At 100 uA the operating point sat on a segment boundary | `pump_phase` charge a phase: two segments at ss_cold (`q2_pc`, >= 3.2 pC), one at ff_hot (`q1_pc`, <= 2.4 pC); project sweep `regulate` at 90/100/110 uA at ss_cold and ff_hot | 3.59 pC at ss_cold; 2.05 pC at ff_hot; sweep not run yet | charge brackets fixed in the bench; sweep open: listed in signoff/pending (`review_f6_sweep`) |
 | F7 | Level shifters cannot flip at release | `pump_release` (VDD 1.5 V, rail held at 1.1 V, code 1111): charge a phase, shifter on/off; `startup` (row startup_time) | 12.0 / 10.4 / 13.8 pC a phase; on/off 0.60/0.57, 0.72/0.70, 0.53/0.48 ns; startup: README | fixed in the bench; see the README for startup |
-| F8 | Current budget undercounted plate parasitics and shifter charge | `regulate` at tt, 100 uA (row efficiency) | 31.9 % at tt (IDD 492 uA) | open: the efficiency row is missed and listed in signoff/pending with its figure |
+| F8 | Current budget undercounted plate parasitics and shifter charge | `regulate` at tt, 100 uA (row efficiency) | 32.3 % at tt (IDD 486 uA; sign-off run, README) | open: the efficiency row is missed and listed in signoff/pending with its figure |
 | F9 | CI could not fit a 2-core machine | each bench's CPU time in the first CI run | see "CPU time of each bench" in the README | open: the sign-off run exceeds 100 CPU-minutes (README) |
 | F10 | Disabled segments' keepers fight the driving one | `pump_phase`: pull-down charge inside a driven window (`qpd_pct`, < 2 % of a segment's charge) | 1.05 / 1.46 / 0.92 % | fixed (no keepers) |
 
