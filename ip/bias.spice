@@ -12,7 +12,7 @@
 * res_high_po's own spread (325 ohm/sq +14/-15 % over the res corners, +0.05 %/K), which
 * would otherwise give the segments 1.26:1 from ss_cold to ff_hot. The pump windows are
 * also 16 % longer at ff_hot than at ss_cold, and the charge budget of a segment allows
-* only about 1.47:1 in all (architecture.md, "Budgets"; the review, F6).
+* only about 1.47:1 in all (Codalift architecture, "Budgets"; the design review, F6).
 *
 * Headroom. At VDD = 1.62 V and -20 C the pfet_01v8 diode needs about 1.25 V of VGS, which
 * leaves too little for the native and the resistor below it. So the first PMOS (XP1) is

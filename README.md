@@ -31,7 +31,8 @@ synthesisable SystemVerilog built to kit standard cells and simulated as transis
 
 ## Results
 
-Figures from `signoff run signoff/codalift.toml` on 2026-12-23, on transistors, every
+Figures from `signoff run signoff/codalift.toml` (through `.ci/run`, verdict SIGNOFF
+OPEN) on 2026-12-23, on transistors, every
 block as its schematic (nothing is drawn yet, so the rows marked "extracted core" run on
 the schematic with estimated wire and plate loads). Worst value over the corners tt
 (1.80 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C), and for the
@@ -45,7 +46,7 @@ thresholds over 30 fixed-seed mismatch samples at each corner.
 | settled_max at 10 and 100 uA | <= 2.90 V | 2.867 V | ff_hot, 10 uA | schematic (extracted core not drawn) | met on the schematic |
 | ripple at 10 and 100 uA | <= 80 mV | 41.5 mV | ff_hot, 100 uA | schematic (extracted core not drawn) | met on the schematic |
 | ripple_light_stretch at 10 uA | <= 40 mV | 25.8 mV | ff_hot | schematic | met (stretch) |
-| startup_time | <= 6 us | STARTUP_FIG | STARTUP_WHERE | schematic | STARTUP_STATUS |
+| startup_time | <= 6 us | 0.468 us (tt 0.361, ff_hot 0.302) | ss_cold | schematic | met |
 | loadstep_min | >= 2.65 V | 2.777 V | ss_cold | schematic (extracted core not drawn) | met on the schematic |
 | loadstep_max | <= 2.95 V | 2.866 V | ff_hot | schematic (extracted core not drawn) | met on the schematic |
 | threshold_275 error | +-20 mV | -6.0..+4.0 mV | 90 samples | schematic | met |
@@ -76,11 +77,13 @@ at tt, same circuit); at steady state the rail stays above 2.75 V, so the four-s
 bracket shows only in start-up and load steps. Plots: docs/plots/segcount_tt_100u.png
 and segcount_tt_10u.png (made by scripts/segcount.py --png from that trace).
 
-CPU time of each bench in that run (ngspice's analysis time, one thread a run):
-regulate 404..549 s a run (7 runs), loadstep 623..725 s (3 runs), startup STARTUP_CPU
-(3 runs), thresholds about 30 s a sample (90 runs). In all about CPU_TOTAL
-CPU-minutes, over the plan's 100 (F9; pending as ci_cpu_budget); about WALL minutes
-on this 8-core machine.
+CPU time of each bench (F9), ngspice's analysis time, one thread a run, from the
+`.ci/run` of 2026-12-23 in a fresh clone on this 8-core machine: regulate 434..531 s a
+run (7 runs, 57 CPU-minutes), loadstep 416..511 s (3 runs, 23), startup 1065..1233 s
+(3 runs, 58), thresholds 28..46 s a sample (90 runs, 50). In all 188 CPU-minutes, over
+the plan's 100 (pending as ci_cpu_budget); the whole `.ci/run` took about 31 minutes.
+The whole-IP decks integrate with gear, about twice the cost of the trapezoidal rule,
+since the latter's ringing flipped the kit flops (docs/design-notes.md).
 
 ## Set-up
 
