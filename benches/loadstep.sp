@@ -9,7 +9,7 @@ loadstep: 10 to 100 uA and back (10 ns edges) under a 100 mV 1 MHz square on VDD
 .param vlo = {min(max(vdd - 0.05, 1.62), 1.88)}
 Vdd VDDM 0 PWL(0 1.30 50n 1.30 250n {vlo})
 Vsq VDDS VDDM PULSE(0 0.1 0.5u 1n 1n 499n 1u)
-Iload VDDS IREF PWL(0 10u 2u 10u 2.01u 100u 3.5u 100u 3.51u 10u)
+Iload 0 IREF PWL(0 10u 2u 10u 2.01u 100u 3.5u 100u 3.51u 10u)
 .ic v(RAIL)=2.8
 .save v(RAIL) v(VDD) i(Vdd)
 * Gear integration: with the default trapezoidal rule the kit flops of seg_ctrl

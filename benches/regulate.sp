@@ -8,8 +8,8 @@ regulate: the whole IP from a warm state, settled rail at {iload}
 .include $ROOT/ip/codalift.spice
 .include $ROOT/benches/common/whole_ip.inc
 Vdd VDDS 0 PWL(0 1.30 50n 1.30 250n {vdd})
-* Iref: an ideal bench current into the mirror's diode (the bench's load setting)
-Iload VDDS IREF {iload}
+* Iref: the bench's load setting, an ideal current from its own source (not VDD)
+Iload 0 IREF {iload}
 .ic v(RAIL)=2.8
 .save v(RAIL) v(VDD) i(Vdd) i(Vsink) v(xdut.EN1) v(xdut.EN2) v(xdut.EN3) v(xdut.EN4) v(xdut.HOLD) v(xdut.CK2)
 * Gear integration: with the default trapezoidal rule the kit flops of seg_ctrl

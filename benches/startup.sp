@@ -11,7 +11,7 @@ startup: VDD from 0 to {vdd} in 10 us at 100 uA; time to the rail inside 2.65..2
 Vdd VDDS 0 PWL(0 0 10u {vdd})
 * The load sinks 100 uA from the rail from the start (the mirror's output follows
 * the rail up; it takes its full current once the rail passes its saturation voltage).
-Iload VDDS IREF 100u
+Iload 0 IREF 100u
 Bout OUTB 0 V = (v(RAIL) < 2.65 || v(RAIL) > 2.95) ? 1 : 0
 .save v(RAIL) v(VDD) v(OUTB) v(xdut.WARM) v(xdut.HOLD)
 * Gear integration: with the default trapezoidal rule the kit flops of seg_ctrl

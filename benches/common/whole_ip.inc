@@ -1,6 +1,6 @@
 * Bench surroundings shared by the whole-IP decks (regulate, startup, loadstep).
 * Included by each deck; the deck itself sets VDD (node VDDS behind 1 ohm into
-* VDD) and the sink's reference current Iref (from node VDDS into IREF).
+* VDD) and the sink's reference current Iref (from its own source into IREF, never from VDD).
 *
 * CLK: a 0..VDD square at {fclk}, 1 ns edges, behind 200 ohm (the sensor's clock
 * driver, on the same supply: its high level follows the bench supply VDDS, so
