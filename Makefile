@@ -5,7 +5,7 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim test clean
+.PHONY: all sim test clean box
 all: build/seg_ctrl.spice
 
 build/seg_ctrl.spice: rtl/seg_ctrl.sv scripts/build_seg_ctrl.sh scripts/seg_ctrl_spice.py
@@ -24,3 +24,7 @@ sim: all
 test: all
 	$(PY) -m pytest -q tests
 	bash scripts/signoff_all.sh
+
+# The crossings beyond CI: each block's shortest bench at four crossings (build/box/box.md).
+box: all
+	bash box/run.sh
