@@ -79,6 +79,19 @@ Xrpd rbm rp 0 0 sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=
 * i(Vapd) > 0: the pull-down sinks current from B_A
 Vapd rb rbm 0
 
+* --- loss-table replicas, side A and the VH selector (bench instruments) ---
+Evdr vdr 0 vddp 0 1
+* boost driver's pull-up (pfet_01v8 W 8 / L 0.15): i(Vabo) > 0 from VDD into bst_A
+Ebsb rbsb 0 xdut.xsa.bstb 0 1
+Ebst rbst 0 xdut.xsa.bst 0 1
+Xrbo rbo rbsb vdr vdr sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Vabo rbo rbst 0
+* VH selector's RAIL switch (pfet_g5v0d10v5 W 60 / L 0.5): i(Vavh) > 0 from RAIL into VH
+Evhg rvhg 0 xdut.xvh.cmpb 0 1
+Evhn rvh 0 xdut.vh 0 1
+Xrvh rvs rvhg rr rvh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=36 as=36 pd=121.2 ps=121.2
+Vavh rvs rvh 0
+
 * --- derived signals for the measures (bench only) ---
 * reverse current through MP_A, all of it and after MP_A's gate passed RAIL - 0.3 V
 Brev nrev 0 V = min(i(Vamp), 0)
@@ -113,6 +126,35 @@ Vvd2 vdp2 vdp 0.2
 .meas tran qrev_close_pc param='-qrvc/10*1e12'
 .meas tran qfw integ i(Vamp) from=1200n to=1700n
 .meas tran qmpa_pc param='qfw/10*1e12'
+
+* loss table at 1000 (the 100 uA operating point), side A, per side-A phase
+* (10 in 500..1000 ns): segment charge into B (over whole periods it equals what the
+* pull-down takes out of B), MP's net charge into RAIL (over whole periods it equals
+* MN's precharge into T), the lift (segment charge that never reaches RAIL: B's and T's
+* parasitics, and the charge that flows back through MP at the opening),
+* the boost driver's charge, VH's draw from RAIL (both sides, per phase of either side),
+* the pull-down's in-window charge, the pump core's whole draw from VDD
+.meas tran lqs integ i(Vapd) from=500n to=1000n
+.meas tran lqm integ i(Vamp) from=500n to=1000n
+.meas tran lqr integ v(nrev) from=500n to=1000n
+.meas tran lqb integ i(Vabo) from=500n to=1000n
+.meas tran lqv integ i(Vavh) from=500n to=1000n
+.meas tran lqp integ v(npdw) from=500n to=1000n
+.meas tran lqd integ i(Vmp) from=500n to=1000n
+.meas tran lqk integ i(Vmb) from=500n to=1000n
+.meas tran lqc integ i(Vmc) from=500n to=1000n
+.meas tran loss_seg_pc param='lqs/10*1e12'
+.meas tran loss_mp_pc param='lqm/10*1e12'
+.meas tran loss_lift_pc param='(lqs-lqm)/10*1e12'
+.meas tran loss_rev_pc param='-lqr/10*1e12'
+.meas tran loss_boost_pc param='lqb/10*1e12'
+.meas tran loss_vh_pc param='lqv/20*1e12'
+.meas tran loss_pd_pc param='lqp/10*1e12'
+.meas tran loss_core_pc param='lqd/20*1e12'
+.meas tran loss_rest_pc param='lqd/20*1e12-(lqs+lqm+lqb)/10*1e12'
+.meas tran idd1_core_ua param='lqd/500n*1e6'
+.meas tran idd1_bias_ua param='lqk/500n*1e6'
+.meas tran idd1_clk_ua param='lqc/500n*1e6'
 
 * MP off (gate >= RAIL - 0.3 V) to pull-down firing (its gate at 0.3 V), side A
 .meas tran tmo1 when v(xdut.xsa.mpg)=v(rm3) rise=1 td=900n

@@ -1,29 +1,135 @@
-Codalift design review: second round
-====================================
+.. ------------------------------------------------------------------------------
+.. design_review: the review's cases and what covers them
+.. ------------------------------------------------------------------------------
 
-Cases found by a second reading of the plan and the specification, without
-simulation. Each case that held for the plan is entered here in brief, with the
-shortest run that shows it and what was done. Figures are on the schematic,
-printed by ``signoff sim signoff/codalift.toml BENCH --corner C``.
+Codalift design review
+======================
 
-Case 1: the VH selector selects neither supply near equality
-------------------------------------------------------------
+1. Cases
+--------
 
-:Held for the plan: yes.
-:Where: pump core, level shifters (architecture, "Circuits", level shifter; F7).
-:Case: the plan's VH was two cross-coupled pfet_g5v0d10v5, each of which conducts
-       only when RAIL and VDD differ by more than its threshold (about 1 V). At the
-       ss_cold release (VDD 1.50 V, RAIL 1.15 V) both are off and VH gets only a
-       body-diode path; at ff_hot, settled, RAIL - VDD is about 0.8 V and VH sags
-       towards a diode below RAIL. The shifters then cannot turn the pass switch off,
-       and the pull-down interlock (MP's gate >= RAIL - 0.3 V) is never met.
-:Fix: VH comes from a selector whose chosen PMOS has its gate driven to VSS by a
-      RAIL/VDD comparator (native-NMOS input pair, a little hysteresis, biased from a
-      resistor), with a MIM reservoir on VH. Rule kept in the pump core's
-      description: VH within 0.1 V of the higher supply, equal supplies included,
-      from release on.
-:Runs: ``pump_release`` (VDD 1.5 V, rail held at 1.1 V, then ramped through VDD):
-       VH error at release 0.0 mV at every corner; worst during the RAIL/VDD crossing
-       -56 / -63 / -49 mV (tt / ss_cold / ff_hot). ``pump_phase`` (rail at 2.80 V):
-       worst VH error -45 / -44 / -54 mV.
-:Status: fixed.
+The plan was reviewed three times: once before any circuit existed (cases F1 to F10),
+once more on the plan and the specification (case V1), and once on the first whole
+circuit (cases R1 to R6). Each case that held is listed below with its severity, the fix
+or the reason for none, and the row, bench or run that covers it. Rows named here run in
+``signoff run signoff/codalift.toml`` at every corner unless the row says otherwise, and
+their figures are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The pass switch MP was still on when its bottom plate was pulled down: the rail
+       drained into the pump capacitor every phase.
+     - critical
+     - The pull-down fires only once a VDD-domain copy of MP's gate (XMD, XMK) shows MP
+       off, after two long-channel inverters.
+     - rows review_f1_reverse_close (at most 0.1 pC) and review_f1_pulldown_delay (at
+       least 1 ns), bench pump_phase
+   * - F2
+     - The precharge switch MN could not bring the top plate back to VDD (body effect,
+       gate only at RAIL).
+     - critical
+     - MN's gate is boosted to about 2 VDD by a 1.95 pF MIM, started only once B is held
+       low; MN's body is on VDD in an isolated p-well.
+     - row review_f2_precharge (at most 30 mV), bench pump_phase
+   * - F3
+     - Comparator kickback was unbalanced between the taps and the shared reference.
+     - major
+     - Each comparator's reference input is its own node, fed through 1.03 Mohm and
+       decoupled like its tap.
+     - locked rows threshold_275, threshold_280, threshold_285 (30 fixed-seed samples
+       at each corner)
+   * - F4
+     - One strobe a period let three phases run after a crossing: 2.905 V at ff_hot,
+       10 uA, with the trip 20 mV high.
+     - major
+     - A strobe at every CLK edge; each decision acts on the next phase.
+     - run ``signoff sim signoff/codalift.toml regulate --corner ff_hot --at iload=10u
+       --at vref=1.208571`` (rail_max 2.887 V, recorded in the design notes); locked row
+       settled_max
+   * - F5
+     - With no segment enabled the pass switches still opened every phase.
+     - major
+     - The level shifter's input is the window AND EN1 AND NOT HOLD.
+     - locked row noload_current; pump_phase prints q0_pc (charge a phase at 0000)
+   * - F6
+     - At 100 uA the operating point sat on a segment boundary at both extreme corners.
+     - major
+     - Segment current from a VREF/R mirror with a native's compensating drop; charge
+       brackets printed by pump_phase (q1_pc, q2_pc).
+     - pump_phase at every corner; the regulate sweep at 90, 100 and 110 uA is listed in
+       signoff/pending (review_f6_sweep)
+   * - F7
+     - The level shifters could not flip at the warm-up release (RAIL about 1.1 V).
+     - critical
+     - The shifters run from VH, the higher of RAIL and VDD; native precharge diodes.
+     - locked row startup_time; bench pump_release (q4_rel_pc, shift_on_ns)
+   * - F8
+     - The current budget undercounted plate parasitics and shifter charge.
+     - major
+     - Loss table in pump_phase (loss_* figures); the repairs and their figures are in the
+       design notes, section "Power at 100 uA".
+     - locked row efficiency
+   * - F9
+     - CI could not fit a 2-core machine.
+     - minor
+     - Short windows in every whole-IP deck; each bench's CPU time recorded in the README.
+     - the README's CPU table; listed in signoff/pending while over budget (ci_cpu_budget)
+   * - F10
+     - The keepers of the disabled segments fought the driving one.
+     - major
+     - No keepers: one pull-down a side, off in a driven window.
+     - row review_f10_pulldown (at most 2 %), bench pump_phase
+   * - V1
+     - The VH selector picked neither supply near equality (two cross-coupled PMOS, each
+       off within about 1 V of equality).
+     - critical
+     - VH comes from a selector whose chosen pfet_g5v0d10v5 switch is driven by a
+       RAIL/VDD comparator (pfet_g5v0d10v5 XM0, XM1, XM2 biased by a res_high_po, an
+       nfet_g5v0d10v5 mirror, about 10 % hysteresis), with a 2 pF MIM reservoir.
+     - rows review_vh_release (bench pump_release, release and crossing) and
+       review_vh_pumping (bench pump_phase), each at least -100 mV
+   * - R1
+     - The efficiency bench fed the load mirror's reference from the IP's supply.
+     - major
+     - Every whole-IP deck feeds the reference from its own source.
+     - locked rows efficiency and noload_current (bench regulate)
+   * - R2
+     - MP opened while its top plate was still at VDD: 0.78 pC a phase flowed back from
+       the rail at code 1100, with a 5 mV dip at every opening.
+     - minor
+     - Not built. A delayed turn-on run in a scratch copy cut the reverse charge to
+       0.02 pC and left the net charge a phase within 0.3 %: the segments then pay the
+       same lift that the rail paid, so the repair brings no efficiency (design notes,
+       "Power at 100 uA"). The dip stays inside the ripple rows.
+     - row review_r2_reverse (at most 0.1 pC), missed and listed in signoff/pending
+   * - R3
+     - Idle currents were twice the plan's budget (clkgen 25.7 uA, pump core and bias
+       29.9 uA).
+     - minor
+     - clkgen's Schmitt trigger and RC delay redrawn for less crowbar current; the bias
+       block's currents lowered.
+     - pump_phase prints idd_clk_ua and idd0_ua; locked row noload_current
+   * - R4
+     - The bias block's follower loop had no stability row.
+     - major
+     - Loop gain measured by Tian's method at the follower's gate.
+     - locked row bias_stability (at least 60 degrees), bench bias_loop; planted fault
+       bias_comp_wrong_node
+   * - R5
+     - The review's findings were held by no row.
+     - minor
+     - Rows of the project's own on pump_phase and pump_release at every corner.
+     - the rows named in this table
+   * - R6
+     - Two review documents, one stale about the VH selector's devices.
+     - minor
+     - This table is the one review document; V1 names the devices of the netlist.
+     - reading

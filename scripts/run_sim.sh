@@ -2,7 +2,7 @@
 # The main job: the whole IP at typical. Runs the regulate bench through signoff
 # (figures at 100 uA and 10 uA), then runs the same generated decks once more with
 # their waveforms written out, and prints the segment count against the rail
-# (scripts/segcount.py). Plots go to build/sim/ (docs/plots holds committed copies
+# (scripts/segcount.py). Plots go to build/sim/ (doc/plots holds committed copies
 # made by `make plots`).
 set -euo pipefail
 cd "$(dirname "$0")/.."
