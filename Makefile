@@ -5,11 +5,20 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim test clean box
-all: build/seg_ctrl.spice
+.PHONY: all sim test clean box layout
+PYTHON_EXE ?= /opt/eda/bin/python3
+all: build/seg_ctrl.spice build/layout/pump_core.gds
 
 build/seg_ctrl.spice: rtl/seg_ctrl.sv scripts/build_seg_ctrl.sh scripts/seg_ctrl_spice.py
 	bash scripts/build_seg_ctrl.sh
+
+# The drawn pump core (Magic, from the kit's device generators) and its picture.
+layout: build/layout/pump_core.gds
+build/layout/pump_core.gds: layout/pump_core.tcl layout/lib.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_core.tcl
+
+doc/plots/pump_core_layout.png: build/layout/pump_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py
 
 clean:
 	rm -rf build

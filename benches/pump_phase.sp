@@ -10,7 +10,7 @@ pump_phase: pump_core with clkgen and bias; charge per phase for each enable cod
 *   1111: 1701.5..2401.5 ns  measured 1900..2400 ns
 * Side A's pass switch and bottom-plate pull-down are observed through replicas: bench
 * E-sources copy their terminal voltages onto equal devices (same type and size as in
-* ip/pump_core.spice: MP pfet_g5v0d10v5 W 40 / L 0.5, pull-down nfet_01v8 W 14 / L 0.15;
+* ip/pump_core.spice: MP pfet_g5v0d10v5 W 20 / L 0.5, pull-down nfet_01v8 W 14 / L 0.15;
 * keep them equal) whose currents pass through ammeters. The E-sources draw nothing.
 * Prints: q0_pc q1_pc q2_pc q4_pc (net charge into RAIL a phase), qrev_pc (charge from
 * RAIL back through MP_A a phase, all of it, at 1100), qrev_close_pc (the part of it that
@@ -70,7 +70,7 @@ Ert rt 0 xdut.t_a 0 1
 Erg rg 0 xdut.xsa.mpg 0 1
 Erw rw 0 xdut.xsa.wl 0 1
 Err rr 0 RAILP 0 1
-Xrmp rrm rg rt rw sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=24 as=24 pd=81.2 ps=81.2
+Xrmp rrm rg rt rw sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
 * i(Vamp) > 0: MP_A delivers into RAIL; < 0: RAIL flows back into T_A
 Vamp rrm rr 0
 Erb rb 0 xdut.xsa.bp 0 1

@@ -8,7 +8,7 @@ pump_release: pump_core with clkgen and bias at the warm-up release (F7)
 * must change over.
 * vrel = min(vdd, 1.5): 1.5 V at every corner (the corners' vdd are 1.62..1.98 V).
 * Side A's pass switch and pull-down are observed through replicas, as in pump_phase
-* (MP pfet_g5v0d10v5 W 40 / L 0.5, pull-down nfet_01v8 W 14 / L 0.15; keep them equal
+* (MP pfet_g5v0d10v5 W 20 / L 0.5, pull-down nfet_01v8 W 14 / L 0.15; keep them equal
 * to ip/pump_core.spice).
 * Prints: q4_rel_pc (net charge a phase into the 1.1 V rail, 1.8..2.3 us), qrev_close_pc
 * (reverse charge through MP_A after its gate passed RAIL - 0.3 V, a side-A phase),
@@ -54,7 +54,7 @@ Ert rt 0 xdut.t_a 0 1
 Erg rg 0 xdut.xsa.mpg 0 1
 Erw rw 0 xdut.xsa.wl 0 1
 Err rr 0 RAILP 0 1
-Xrmp rrm rg rt rw sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=24 as=24 pd=81.2 ps=81.2
+Xrmp rrm rg rt rw sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
 Vamp rrm rr 0
 
 * --- derived signals (bench only) ---

@@ -1,4 +1,7 @@
 thresholds: the rail divider, three StrongARMs and clkgen; the rail ramps 2.72 to 2.88 V
+* ------------------------------------------------------------------------------
+* thresholds: trip points of the three rail comparators
+* ------------------------------------------------------------------------------
 * VDD {vdd} behind 1 ohm; CLK a 0..VDD square (1 ns edges) behind 200 ohm into clkgen,
 * whose CKS strobes the three comparators at every CLK edge (40 MHz); VREF {vref}
 * behind 5 kohm. The rail: a source ramping 2.72 to 2.88 V over 4 us (1 mV a strobe),
@@ -9,10 +12,11 @@ thresholds: the rail divider, three StrongARMs and clkgen; the rail ramps 2.72 t
 * the strobe that flipped C_x: that is the threshold.
 * Prints err_275_mv, err_280_mv, err_285_mv (threshold minus nominal, mV) and
 * gap_min_mv (the smaller of thr280 - thr275 and thr285 - thr280, mV).
-* Rising ramp only (a falling one would double the 4 us). Step 0.25 ns: at 0.5 ns the
-* comparator's trip moved by 0.6 mV at its input (offset test, trapezoidal); 0.25 ns
-* agrees with 0.05 ns within 0.05 mV at tt, ss_cold and ff_hot.
-* CPU: about 29 s a run here (signoff sim --samples 0 at tt, ss_cold, ff_hot).
+* Rising ramp only (a falling one would double the 4 us). Step 0.25 ns: against a
+* 0.05 ns step a trip moves by one strobe (1 mV) in some runs (tt: err_285_mv -1.02
+* against -0.04); at ff_hot a 2 ns step tripped 36 mV early, and 1 ns 32 mV early
+* in a mismatch run.
+* CPU: about 22 to 25 s a run here (signoff sim --samples 0 at tt, ss_cold, ff_hot).
 Vdd VDDS 0 {vdd}
 Rdd VDDS VDD 1
 Vclk CLKS 0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})

@@ -26,11 +26,9 @@
 * T stays near RAIL), so the segments and B's pull-down are 1.8 V devices.
 * Junction areas: 1.8 V devices ad = as = 0.29 W, pd = ps = 2 (W + 0.29); 5 V and native
 * devices ad = as = 0.6 W, pd = ps = 2 (W + 0.6) (estimates until layout).
-* Plain capacitors named CW*/CP* are estimated parasitics (wire loads and the MIM bottom
-* plate), to be replaced by extraction; they are not drawn devices.
 *
-* Figures from benches/pump_phase.sp (schematic with the estimates above), tt / ss_cold /
-* ff_hot, RAIL held at 2.80 V: net charge a phase into RAIL 1.54 / 0.87 / 2.05 pC at
+* Figures from benches/pump_phase.sp (schematic with estimated wire and plate loads, since
+* removed), tt / ss_cold / ff_hot, RAIL held at 2.80 V: net charge a phase into RAIL 1.54 / 0.87 / 2.05 pC at
 * EN 1000, 4.75 / 3.59 / 5.57 pC at 1100, 11.3 / 8.51 / 12.7 pC at 1111. Each pumping
 * phase loses about 1.5..1.9 pC on top of the segments' charge: the bottom plate's
 * estimated 0.9 pF lifted by about 1.1 V, T's parasitics, and VH's draw from RAIL (about
@@ -65,12 +63,6 @@ XCVH2 vh VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Native nfet_05v0_nvt, gate and drain on VDD: about 0.4 V of drop at the warm-up load
 * (up to 100 uA); W 20 / L 1. Reverse-biased (VGS = VDD - RAIL < 0) once pumping.
 XDR VDD VDD RAIL VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
-
-* estimated wire loads (estimates until layout): VH runs to both shifters and MP
-* buffers, about 0.4 mm of met2
-CWVH vh VSS 80f
-CWGNA gn_a VSS 10f
-CWGNB gn_b VSS 10f
 .ends pump_core
 
 
@@ -129,11 +121,11 @@ XLBN mpg d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2
 XLBA VDD d3b mpg VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2
 
 * --- pass switch T to RAIL ---
-* MP pfet_g5v0d10v5 W 40 / L 0.5: about 150 ohm at VSG 2.8 V, so T sits about 40 mV
-* above RAIL at two segments and about 90 mV at four; smaller would save little of VH's
-* charge (most of it is the gate node's wiring and drains) and costs the segments
-* headroom at ss_cold. Body on its own n-well, switched below.
-XMP RAIL mpg T wl sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=24 as=24 pd=81.2 ps=81.2
+* MP pfet_g5v0d10v5 W 20 / L 0.5, about 300 ohm at VSG 2.8 V: half of W 40 cut VH's draw
+* from 0.43 to 0.26 pC a phase and raised the net charge a phase at 1000 by 0.17 pC
+* (pump_phase, tt); B's headroom to VDD at ss_cold fell from 292 to 246 mV.
+* Body on its own n-well, switched below.
+XMP RAIL mpg T wl sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
 * n-well switch: the well follows the higher of T and RAIL (small devices, W 2 / L 0.5)
 XMW1 wl RAIL T wl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMW2 wl T RAIL wl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
@@ -189,16 +181,6 @@ XBI bst bstb VDD VSS pump_core_inv wn=4 wp=8 l=0.15
 * overlaps) and the node's wiring; top plate on GN, bottom plate on the driver
 XCB1 GN bst sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCB2 GN bst sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* --- estimated wire loads (estimates until layout) ---
-* B: about 0.3 mm of met3 to the four segments and the pull-down
-CWB bp VSS 50f
-* T: about 0.2 mm of met4 to MP, MN and the diode
-CWT T VSS 40f
-* MP's gate: about 0.1 mm of met2
-CWG mpg VSS 20f
-* MP's n-well to substrate (about 70 x 6 um of n-well)
-CPW wl VSS 100f
 .ends pump_core_side
 
 
@@ -233,9 +215,6 @@ XU25 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XU26 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XU27 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XU28 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* estimate: the met3 bottom plate's capacitance to substrate, about 0.9 pF for the
-* 25,200 um2 array (design review, F8); the kit's MIM model has none
-CPBOT BOT VSS 0.9p
 .ends pump_core_pumpcap
 
 

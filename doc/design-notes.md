@@ -38,12 +38,33 @@ Each entry names the bench and corner that showed it.
   (compatibility mode hsa) were missing in the copy. Fix: scripts/run_sim.sh copies
   signoff's .spiceinit beside the deck.
 
+- **Idle current 2.5 times the budget.** `pump_phase` at tt read 25.7 uA (idd_clk_ua).
+  A split by instance showed the Schmitt trigger's crowbar current on the slow RC edge
+  (3.4 uA), the 64 fF MIM of the RC charged every cycle (2.6 uA), dummy loads and
+  oversized gates. Fix: long-channel Schmitt trigger, a 16 fF MIM with R tripled, the
+  dummy loads removed (CKA and CKB carry equal pump-core loads), smaller gates: 18.9 uA
+  in `pump_phase`, of which the output loads take about 12 (CKS alone 8.3 uA at the
+  bench's 90 fF); 13.1 uA in the whole IP at tt, 100 uA, with the real StrongARMs on
+  CKS. The 10 uA budget is not reached: the loads alone take most of it.
+
 ## pump_core and bias
 
 - **Bias headroom.** At VDD 1.62 V and -20 C a pfet_01v8 diode needs about 1.25 V,
   leaving no room for the native device and resistor below it. Fix: the first PMOS is
   held at a low drain voltage by an nfet_01v8 follower (0.29 pF MIM for stability),
   copied through an NMOS mirror into the plain pfet_01v8 diode that gives IBP.
+- **Bias current 15.3 uA at tt** against the plan's idle budget. Fix: the copy leg is
+  two W 2 / L 1 devices in series and the IBP diode two W 4 / L 1 in series (segment
+  ratio 62.5): 9.7 / 10.5 / 11.4 uA at ss_cold / tt / ff_hot, leg current 139 / 148 /
+  156 uA (spread 1.123, was 1.127). Cost: IBP settles within 1 % in 586 ns after a
+  segment switches on (263 ns before), and the charge a phase reads about 3 % higher in
+  `pump_phase`. Narrower single devices were tried first and pushed the spread to 1.37.
+- **Bias loop stability unshown.** XP1 and its follower XF form the only loop of more
+  than one node (D1, XF, PG, XP1); XCD on D1 is its dominant pole. `bias_loop` breaks it
+  at XF's gate by Tian's method (two AC runs); the method gave 60.68 degrees on a known
+  two-pole loop whose analytic margin is 60.68, and breaking at XP1's gate instead gave
+  the same margin within 0.005 degrees. Doubling XRF to save 0.5 uA took ss_cold to
+  57.5 degrees, so XRF stays at 600 um.
 - **Segment current spread.** Resistor corners alone gave 1.26:1 and the windows
   1.16:1. Fix: a long, narrow native (W 1 / L 8) whose drop moves the resistor's
   voltage 11 % from ss_cold to ff_hot; driver current 138 / 148 / 156 uA (ss_cold / tt
