@@ -38,7 +38,8 @@ their figures are in the README's results table.
      - critical
      - MN's gate is boosted to about 2 VDD by a 1.95 pF MIM, started only once B is held
        low; MN's body is on VDD in an isolated p-well.
-     - row review_f2_precharge (at most 30 mV), bench pump_phase
+     - row review_f2_precharge (at most 30 mV), bench pump_phase; missed at ss_cold on
+       the extracted core (59.9 mV) and listed in signoff/pending
    * - F3
      - Comparator kickback was unbalanced between the taps and the shared reference.
      - major
@@ -95,7 +96,9 @@ their figures are in the README's results table.
        RAIL/VDD comparator (pfet_g5v0d10v5 XM0, XM1, XM2 biased by a res_high_po, an
        nfet_g5v0d10v5 mirror, about 10 % hysteresis), with a 2 pF MIM reservoir.
      - rows review_vh_release (bench pump_release, release and crossing) and
-       review_vh_pumping (bench pump_phase), each at least -100 mV
+       review_vh_pumping (bench pump_phase), each at least -100 mV; review_vh_release
+       is missed at ss_cold on the extracted core (-398 mV) and listed in
+       signoff/pending
    * - R1
      - The efficiency bench fed the load mirror's reference from the IP's supply.
      - major
@@ -114,8 +117,10 @@ their figures are in the README's results table.
      - Idle currents were twice the plan's budget (clkgen 25.7 uA, pump core and bias
        29.9 uA).
      - minor
-     - clkgen's Schmitt trigger and RC delay redrawn for less crowbar current; the bias
-       block's currents lowered.
+     - clkgen's Schmitt trigger and RC delay redrawn for less crowbar current (18.9 uA
+       in pump_phase at tt); the bias block's copy leg and diode run at half current
+       (10.5 uA at tt). clkgen stays over its 10 uA budget: its output loads alone take
+       about 12 uA in pump_phase.
      - pump_phase prints idd_clk_ua and idd0_ua; locked row noload_current
    * - R4
      - The bias block's follower loop had no stability row.

@@ -86,6 +86,74 @@ Each entry names the bench and corner that showed it.
 - **MN's boost started 0.1..0.16 ns before B was low** (tt, ff_hot). Fix: two L 1
   inverters delay it; margin >= 0.41 ns.
 
+## Power at 100 uA
+
+The efficiency row (at least 45 % at tt, 100 uA) is missed. `pump_phase` prints a loss
+table at code 1000, the 100 uA operating point, with the rail held at 2.80 V: each figure
+is a charge a side-A phase (pC) or a block's current (uA). The first column is the
+schematic with its estimated plate and wire loads, MP W 20
+(`signoff sim ... pump_phase --corner tt` on a scratch copy); the second is the drawn
+core's extraction (`signoff sim signoff/codalift.toml pump_phase --corner tt`).
+
+| Figure | Schematic, estimated loads | Extracted core |
+|---|---|---|
+| segment charge into B (loss_seg_pc) | 3.23 | 3.32 |
+| MP's net charge into RAIL (loss_mp_pc) | 1.99 | 2.53 |
+| lift: segment charge that never reaches RAIL (loss_lift_pc) | 1.24 | 0.79 |
+| back-flow through MP at the opening (loss_rev_pc) | 0.83 | 0.53 |
+| VH's draw from RAIL (loss_vh_pc) | 0.26 | 0.74 |
+| MN boost driver (loss_boost_pc) | 0.24 | 0.52 |
+| the rest of the core: chains, shifters, detector (loss_rest_pc) | 0.67 | 1.62 |
+| pump core's draw from VDD a phase (loss_core_pc) | 6.13 | 7.99 |
+| net charge a phase into RAIL at 1000 (q1_pc) | 1.69 | 1.71 |
+| clkgen (idd1_clk_ua) | 18.9 | 26.6 |
+| bias (idd1_bias_ua) | 10.5 | 10.5 |
+
+In the whole IP at tt, 100 uA (`regulate`, a scratch copy with an ammeter on each
+block's supply, schematic with estimated loads, MP W 20), the pump core drew 309 uA of
+352, clkgen 13.1, the StrongARMs 11.1, bias 10.4, warmup 5.5 and seg_ctrl 2.6. Every
+phase pumps at 100 uA (one or two segments), so the fixed loss of a phase (lift, VH,
+boost and the chains, about 2.5 pC from VDD) costs about 100 uA.
+
+Attempts, each `signoff sim ... regulate --corner tt --at iload=100u`:
+
+1. **The bench charged its load setting to the IP.** The load mirror's reference came
+   from the bench supply. Fix: its own source. 40.9 % (IDD 383.8 uA), schematic with
+   estimated loads.
+2. **Idle currents and VH's draw.** clkgen 25.7 to 18.9 uA and bias 15.3 to 10.5 uA
+   (above): 42.2 % (IDD 371.6 uA). MP W 40 to 20 (its drivers unchanged): VH's draw fell
+   from 0.43 to 0.26 pC a phase and the net charge at 1000 rose by 0.17 pC, 44.3 %
+   (IDD 354.8 uA). Halving MP's drivers too broke the drawn straps of the shifter row
+   (LVS), so they stay.
+3. **The drawn core.** The extracted bottom plate is 0.43 pF to VSS against the 0.9 pF
+   estimate, and the lift fell from 1.24 to 0.79 pC. The wiring on the switching nets
+   rose more than that: the boost node GN carries 0.21 pF and its driver's node 0.16 pF
+   (the boost MIMs sit above the shared rows, far from MN), the window chain's and MP
+   gate's nets 40 to 80 fF each (drv 79 fF, drvb 63 fF, MP's gate 52 fF), and the pump
+   core's draw rose from 6.13 to 7.99 pC a phase. VH's draw from RAIL rose from 0.26 to
+   0.74 pC a phase; the nets behind that rise are not traced yet.
+   First extracted core (MP W 40): 35.2 % (IDD 445.5 uA); with MP W 20, 35.7 % (IDD
+   440.1 uA).
+
+Three attempts are recorded and the row stays pending with its best extracted figure.
+What is left: the boost MIMs beside MN, and shorter straps on the window chain and the
+shifter (the core's wiring, not its devices, now sets the loss).
+
+**The pass switch opening early (R2) costs no charge.** A scratch copy delayed MP's
+turn-on by an RC and a threshold (bench-side only, never in the product) and ran
+`pump_phase` at tt, code 1000: with a 1 ns delay the back-flow was 0.66 pC a phase and the
+net charge 1.465 pC; with 8 ns, 0.02 pC and 1.470 pC; the lift stayed 1.237 pC. With
+current-limited segments the charge that lifts B and T is the same whether the rail or
+the segments pay it first, so the repair was not built. Its row (review_r2_reverse)
+stays pending.
+
+**Precharge short of VDD on the extracted core.** T is 27.3 / 59.9 / 19.3 mV under VDD
+at the window's opening at tt / ss_cold / ff_hot (t_precharge_mv in the sign-off run;
+rule 30 mV, 7.7 mV at tt on the schematic). Cause: GN carries 0.21 pF of wiring and the
+boost MIMs' driven plate 0.16 pF, so the 1.95 pF boost lifts MN's gate less, and at
+ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the layout
+(or a larger boost MIM). The row review_f2_precharge stays pending until then.
+
 ## divider and strongarm
 
 - **StrongARM drains pushed to 2.49 V at the strobe** (the input pair's channel charge).
