@@ -5,7 +5,7 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim test clean box layout
+.PHONY: all sim test clean box layout f6
 PYTHON_EXE ?= /opt/eda/bin/python3
 all: build/seg_ctrl.spice build/layout/pump_core.gds
 
@@ -37,3 +37,7 @@ test: all
 # The crossings beyond CI: each block's shortest bench at four crossings (build/box/box.md).
 box: all
 	bash box/run.sh
+
+# The review's F6 sweep: regulate at 90, 100 and 110 uA at ss_cold and ff_hot (build/f6/).
+f6: all
+	bash scripts/f6_sweep.sh

@@ -154,6 +154,32 @@ boost MIMs' driven plate 0.16 pF, so the 1.95 pF boost lifts MN's gate less, and
 ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the layout
 (or a larger boost MIM). The row review_f2_precharge stays pending until then.
 
+## pump_core layout
+
+- **Everything landed at twice its place.** Magic's `box values` read its input in
+  0.01 um units but wrote 0.005 um. Fix: coordinates with a `um` suffix only, and cells
+  placed by their origin.
+- **Deep n-well spacing** (6.3 um) broken between the gate-precharge devices XMGA and
+  XMGB. Fix: a wider gap between deep-n-well devices.
+- **The first extraction netted 1.46 pC at 1100** (core_phase, tt): the MP-off detector's
+  node dd carried 53 fF of wire against its few-uA discharge, so the pull-down fired
+  late. Fix: tracks span only their terminals and share levels, and XMD and XMK sit in
+  the detector row; dd fell to 8.7 fF and most inner nets from about 40 to about 10 fF.
+- **566 x 290 um at first.** Fix: packed tracks, the boost MIMs above the shared rows, one
+  VH reservoir unit under each side: 500.3 x 222.0 um.
+- **Halving MP's drivers broke LVS** (the shifter row's nets lxb and lxn came apart): the
+  row's straps follow its devices' finger positions. MP alone was halved.
+
+## CI time
+
+- **Solver options do not buy time.** Copies of each whole-IP deck were run with one
+  option changed at a time (tt and ss_cold): klu was slower; itl4 changed nothing;
+  trtol=14 saved 24 % but moved the ripple at tt from 36 to 64 mV; bypass=1 saved 12 to
+  22 % but moved startup's rail_end by 7 to 16 mV; bypass with trtol=10 moved ss_cold's
+  ripple from 75 to 43 mV. In thresholds a 1 ns step saved 16 to 35 % but tripped one
+  mismatch run 32 mV early at ff_hot. None was kept. In regulate the mean step is about
+  0.2 ns, set by the error control, so the 5 ns maximum step never binds.
+
 ## divider and strongarm
 
 - **StrongARM drains pushed to 2.49 V at the strobe** (the input pair's channel charge).
