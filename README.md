@@ -168,8 +168,22 @@ core.
 
 The closest met figures there were the StrongARM decision time, 2.94 ns at ss, 85 C,
 1.62 V (limit 3 ns), the bias loop's phase margin, 71 to 79 degrees, and VH's worst error,
--67 mV (limit -100 mV). The F6 sweep (regulate at 90, 100 and 110 uA at ss_cold and
-ff_hot) has not been run; signoff/pending lists both.
+-67 mV (limit -100 mV).
+
+The review's F6 sweep runs by `make f6` (regulate at 90, 100 and 110 uA at ss_cold and
+ff_hot, on the extracted core). Its one run, on the circuit of this commit, gave the
+figures below. At ff_hot the rail sits in the one-segment bracket. At ss_cold it reaches
+the 2.75 V trip from 100 uA up, and the ripple doubles; signoff/pending
+lists the case (review_f6_ss_cold).
+
+| Corner | Load | Mean rail | Lowest | Ripple | Segments (mean) |
+|---|---|---|---|---|---|
+| ss_cold | 90 uA | 2.798 V | 2.781 V | 34.8 mV | 1.44 |
+| ss_cold | 100 uA | 2.794 V | 2.754 V | 75.3 mV | 1.58 |
+| ss_cold | 110 uA | 2.792 V | 2.743 V | 78.3 mV | 1.65 |
+| ff_hot | 90 uA | 2.814 V | 2.793 V | 45.3 mV | 1.03 |
+| ff_hot | 100 uA | 2.812 V | 2.792 V | 42.5 mV | 1.09 |
+| ff_hot | 110 uA | 2.809 V | 2.789 V | 41.2 mV | 1.16 |
 
 ## 5. Set-up
 
