@@ -3,7 +3,7 @@
 * CKA, CKB  non-overlapping pump windows from clkgen (active high, VDD domain)
 * EN1..EN4  segment enables from seg_ctrl, priority codes 0000, 1000, 1100, 1111
 * HOLD      1 in warm-up: nothing pumps, both bottom plates are held low
-* IBP       gate voltage of bias's diode-wired pfet_01v8 (W 4, L 1) at VDD
+* IBP       gate voltage of bias's diode, two pfet_01v8 W 4 / L 1 in series, at VDD
 *
 * Two sides, A (window CKA) and B (window CKB), each a pump_core_side:
 *  - a 50 pF pump capacitor (28 MIM units), top plate T, bottom plate B;
@@ -27,13 +27,10 @@
 * Junction areas: 1.8 V devices ad = as = 0.29 W, pd = ps = 2 (W + 0.29); 5 V and native
 * devices ad = as = 0.6 W, pd = ps = 2 (W + 0.6) (estimates until layout).
 *
-* Figures from benches/pump_phase.sp (schematic with estimated wire and plate loads, since
-* removed), tt / ss_cold / ff_hot, RAIL held at 2.80 V: net charge a phase into RAIL 1.54 / 0.87 / 2.05 pC at
-* EN 1000, 4.75 / 3.59 / 5.57 pC at 1100, 11.3 / 8.51 / 12.7 pC at 1111. Each pumping
-* phase loses about 1.5..1.9 pC on top of the segments' charge: the bottom plate's
-* estimated 0.9 pF lifted by about 1.1 V, T's parasitics, and VH's draw from RAIL (about
-* 0.43 pC a phase, mostly MP's gate node). benches/pump_release.sp: 10.4 pC a phase into
-* a 1.1 V rail at VDD 1.5 V, ss_cold.
+* Figures from benches/pump_phase.sp on the extracted core (the sign-off run), tt /
+* ss_cold / ff_hot, RAIL held at 2.80 V: net charge a phase into RAIL 1.71 / 1.06 / 2.20
+* pC at EN 1000, 5.07 / 3.65 / 5.94 pC at 1100. The loss table of a phase is in the
+* design notes ("Power at 100 uA").
 
 .subckt pump_core VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBP
 
@@ -223,7 +220,7 @@ XU28 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * sel = DRV . EN, through a tapered chain (NAND2 0.84, four inverters 0.42/0.84 up to
 * 1.5/3; its length sets the segments' start after the pull-down's release) to the gate
 * of a series switch. Last stage: current source XCS, a mirror leg of IBP
-* (pfet_01v8 W 125 / L 1, the bias diode's L, ratio 31.25, about 130 uA at tt), and the
+* (pfet_01v8 W 125 / L 1, the bias diode's L, ratio 62.5 to the series diode, about 148 uA at tt), and the
 * switch XSW (pfet_01v8 W 10 / L 0.15, about 0.4 kohm: < 60 mV at 130 uA). XCS runs at
 * about 1.25 uA a square, close to threshold, so it stays saturated down to about 0.25 V
 * of VDS: B reaches about 1.3 V at ss_cold, where VDD is 1.62 V.
