@@ -1,7 +1,6 @@
-# Codalift: build, main job and tests.
-#   make        build what the simulations use (seg_ctrl synthesised to kit cells)
-#   make sim    the main job: the whole IP at typical, 100 uA
-#   make test   the project's own tests, then signoff run on each configuration
+# ==============================================================================
+# Makefile: Codalift build, main job and tests
+# ==============================================================================
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 
@@ -12,7 +11,7 @@ all: build/seg_ctrl.spice build/layout/pump_core.gds
 build/seg_ctrl.spice: rtl/seg_ctrl.sv scripts/build_seg_ctrl.sh scripts/seg_ctrl_spice.py
 	bash scripts/build_seg_ctrl.sh
 
-# The drawn pump core (Magic, from the kit's device generators) and its picture.
+# Pump core layout and picture
 layout: build/layout/pump_core.gds
 build/layout/pump_core.gds: layout/pump_core.tcl layout/lib.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_core.tcl
@@ -25,19 +24,19 @@ clean:
 
 PY ?= /usr/bin/python3
 
-# The main job: the whole IP at typical, 100 uA (and the segment count at 10 uA).
+# Main job
 sim: all
 	bash scripts/run_sim.sh
 
-# The README's test command: the project's own tests, then signoff on each configuration.
+# Tests, then sign-off on each configuration
 test: all
 	$(PY) -m pytest -q tests
 	bash scripts/signoff_all.sh
 
-# The crossings beyond CI: each block's shortest bench at four crossings (build/box/box.md).
+# Crossings beyond CI
 box: all
 	bash box/run.sh
 
-# The review's F6 sweep: regulate at 90, 100 and 110 uA at ss_cold and ff_hot (build/f6/).
+# F6 sweep
 f6: all
 	bash scripts/f6_sweep.sh

@@ -1,8 +1,8 @@
 bias_loop
-* ------------------------------------------------------------------------------
+* ==============================================================================
 * bias_loop: loop gain of the segment bias
-* ------------------------------------------------------------------------------
-* corner header and the bias netlist cut at the gate of XF, from the bench command
+* ==============================================================================
+* corner header and the cut bias netlist
 .include "header.spice"
 .include "cut.spice"
 

@@ -1,45 +1,51 @@
 core_phase: pump_core alone, net charge a phase into a 2.8 V rail at code 1100
-* ------------------------------------------------------------------------------
+* ==============================================================================
 * core_phase: pump core charge a phase at code 1100
-* ------------------------------------------------------------------------------
+* ==============================================================================
 
-* --- supply ---
-Vdd  VDDS 0    {vdd}
-Rdd  VDDS VDD  1
+* --- Supply -------------------------------------------------------------------
+Vdd VDDS 0   {vdd}
+Rdd VDDS VDD 1
 
-* --- pump windows: non-overlapping, 19 ns each, 0.5 ns edges behind 100 ohm ---
-Vcka CKAS 0    PULSE(0 {vdd} 3n   0.5n 0.5n {0.5/fclk-6.5n} {1/fclk})
-Rcka CKAS CKA  100
-Vckb CKBS 0    PULSE(0 {vdd} {0.5/fclk+3n} 0.5n 0.5n {0.5/fclk-6.5n} {1/fclk})
-Rckb CKBS CKB  100
+* --- Pump windows -------------------------------------------------------------
+* non-overlapping, 19 ns each
+Vcka CKAS 0   PULSE(0 {vdd} 3n   0.5n 0.5n {0.5/fclk-6.5n} {1/fclk})
+Rcka CKAS CKA 100
+Vckb CKBS 0   PULSE(0 {vdd} {0.5/fclk+3n} 0.5n 0.5n {0.5/fclk-6.5n} {1/fclk})
+Rckb CKBS CKB 100
 
-* --- IBP: bench diode pfet_01v8 W 4 / L 1 at VDD, fed 4.7 uA ---
+* --- Bias ---------------------------------------------------------------------
+* bench diode fed 4.7 uA
 Xibp IBP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Iibp IBP 0     4.7u
+Iibp IBP 0   4.7u
 
-* --- HOLD for the first period, then code 1100, behind 1 kohm ---
-Vh   HOLDS 0   PWL(0 {vdd} 51.5n {vdd} 51.7n 0)
-Rh   HOLDS HOLD 1k
-Ve1  EN1S 0    {vdd}
-Re1  EN1S EN1  1k
-Ve2  EN2S 0    {vdd}
-Re2  EN2S EN2  1k
-Ve3  EN3S 0    0
-Re3  EN3S EN3  1k
-Ve4  EN4S 0    0
-Re4  EN4S EN4  1k
+* --- Controls -----------------------------------------------------------------
+* HOLD for the first period, then code 1100
+Vh  HOLDS 0    PWL(0 {vdd} 51.5n {vdd} 51.7n 0)
+Rh  HOLDS HOLD 1k
+Ve1 EN1S  0    {vdd}
+Re1 EN1S  EN1  1k
+Ve2 EN2S  0    {vdd}
+Re2 EN2S  EN2  1k
+Ve3 EN3S  0    0
+Re3 EN3S  EN3  1k
+Ve4 EN4S  0    0
+Re4 EN4S  EN4  1k
 
-* --- rail: 200 pF and a stiff 2.8 V behind 50 ohm, ammeter at the pin ---
-Vmr  RAILP RAIL 0
-Crl  RAIL 0    200p
-Rrs  RAIL RSRC 50
-Vrl  RSRC 0    2.8
+* --- Rail ---------------------------------------------------------------------
+* 200 pF, a stiff 2.8 V behind 50 ohm, ammeter at the pin
+Vmr RAILP RAIL 0
+Crl RAIL  0    200p
+Rrs RAIL  RSRC 50
+Vrl RSRC  0    2.8
 
+* --- Pump core ----------------------------------------------------------------
 Xdut VDD 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBP pump_core
 
 .tran 20p 800n
 
-* --- net charge a phase into RAIL, 10 periods (20 phases) ---
+* --- Net charge a phase -------------------------------------------------------
+* 10 periods, 20 phases
 .meas tran qrail integ i(Vmr) from=300n to=800n
 .meas tran q2_pc param='qrail/20*1e12'
 .end

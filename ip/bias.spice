@@ -1,8 +1,6 @@
-* ------------------------------------------------------------------------------
-* bias: gate bias of the pump core's segment current sources
-* ------------------------------------------------------------------------------
-* Junction areas: 1.8 V devices ad = as = 0.29 W, pd = ps = 2 (W + 0.29); native
-* devices ad = as = 0.6 W, pd = ps = 2 (W + 0.6) (estimates until layout).
+* ==============================================================================
+* bias: gate bias of the segment current sources
+* ==============================================================================
 
 .subckt bias VDD VSS VREF IBP
 
@@ -35,7 +33,7 @@ XN2   IBP       ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=3
 XP3A  diode_mid IBP       VDD       VDD       sky130_fd_pr__pfet_01v8        w=4   l=1  ad=1.16  as=1.16  pd=8.58 ps=8.58
 XP3B  IBP       IBP       diode_mid VDD       sky130_fd_pr__pfet_01v8        w=4   l=1  ad=1.16  as=1.16  pd=8.58 ps=8.58
 
-* --- estimated wire loads (estimates until layout) ----------------------------
+* --- estimated wire loads -----------------------------------------------------
 * IBP, 0.3 mm of met2
 CWIBP IBP       VSS                           60f
 .ends bias

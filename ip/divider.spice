@@ -1,58 +1,22 @@
-* divider: Codalift rail divider and the comparators' reference nodes.
-* Ports: RAIL VREF VSS T275 T280 T285 R275 R280 R285
-* RAIL  the regulated rail (2.70..2.90 V)
-* VREF  the sensor's 1.2 V reference: it feeds gates only (no DC path from VREF here)
-* T275, T280, T285  taps at 1.2 V when RAIL = 2.75, 2.80, 2.85 V (to each StrongARM's INP)
-* R275, R280, R285  each comparator's own reference node (to its INN): VREF through
-*       res_high_po, decoupled by a MIM equal to its tap's capacitance, so a strobe's
-*       kickback moves both inputs alike (review finding F3)
-*
-* Resistive string, RAIL to VSS, about 1.40 Mohm (2.0 uA at 2.8 V):
-*   VSS - 62 units - T285 - R_a - T280 - R_b - T275 - 83 units - RAIL
-*   unit: res_high_po, w = 1.41, l = 40 (230.7 ohm/um body + 221 ohm head = 9504 ohm)
-*   62 units = 589.3 kohm = (1.2/2.85) R_total; 83 units = 788.9 kohm = (1 - 1.2/2.75) R_total
-*   (within 43 ohm: +0.09 mV on the rail); R_a = 10.52 kohm (l = 44.415), R_b = 10.91 kohm
-*   (l = 46.074): of the unit's width and about its length, so the head's share (no
-*   temperature coefficient) is the same in every resistor and the ratios hold from -20
-*   to 85 C and at res high/low (computed from the kit's model: they move < 0.02 mV).
-*   Every unit is its own instance (its own mismatch draw); in layout the 147 units form
-*   one array with the two halves interleaved and dummies at the ends.
-*   Ratio mismatch (kit: body 2.06 %um, head 6.3 %um^0.5): unit sigma about 28 ohm,
-*   tap ratio sigma about 0.8 mV referred to the rail, 2.8 mV at 3.5 sigma (budget 4 mV).
-*
-* Capacitive divider in parallel: each tap has its own MIM pair Ca (RAIL to tap) and
-* Cb (tap to VSS), Ca + Cb = 3.0 pF, so the tap follows fast rail steps. Ca is
-* Ca = k C + D: D (in fF, for a rail moving at S, D x S is the current) is what the tap
-* must be fed so that a ramping rail leaves no lag there (uncompensated: about 7 mV on
-* the rail at 40 mV/us). It is the string's own poly-to-substrate capacitance (0.93 pF,
-* kit model; first-order moment of the RC line: 164.4, 3.0 and 56.2 fF at T275, T280,
-* T285, the tap at 2.75 V taking most, below the long upper half) plus 34 fF a tap for
-* the comparator's input and the wire, fitted in the thresholds bench at tt: the tap's
-* lead on its reference node, sampled before each strobe, stays within +0.2..+1.3 mV
-* (rail-referred) over the 4 us rising ramp, and the thresholds fall on the nominal
-* strobe rising and falling (with 164.4/3.0/56.2 alone: lag growing to -3 mV).
-* All MIMs have l = 25; the bottom plate (c1, met3) sits on RAIL or VSS, never on a tap.
-*
-* Reference nodes: R_x from VREF through 1.03 Mohm and to VSS through a copy of the tap's
-* two MIMs (same w and l: equal capacitance at every corner). The three taps are joined
-* by the 10 kohm resistors between them, so their kickback settles as one node of about
-* 9 pF through the string's 344 kohm (tau about 3.1 us); 1.03 Mohm x 3.0 pF gives each
-* reference node the same time constant, so the two inputs' kickback offsets build up
-* and settle alike (with 340 kohm the reference settled 3 x faster: 1.4 mV of error).
+* ==============================================================================
+* divider: compensated rail divider and comparator references
+* ==============================================================================
 
 .subckt divider RAIL VREF VSS T275 T280 T285 R275 R280 R285
 
-* --- string: 62 bottom units, VSS to T285 (nodes sb1..sb61) ---
-XRB1 sb1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRB2 sb2 sb1 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRB3 sb3 sb2 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRB4 sb4 sb3 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRB5 sb5 sb4 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRB6 sb6 sb5 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRB7 sb7 sb6 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRB8 sb8 sb7 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRB9 sb9 sb8 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRB10 sb10 sb9 VSS sky130_fd_pr__res_high_po_1p41 l=40
+* --- Resistive string ---------------------------------------------------------
+* Each unit is its own instance, for its own mismatch draw.
+* 62 bottom units, VSS to T285
+XRB1  sb1  VSS  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRB2  sb2  sb1  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRB3  sb3  sb2  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRB4  sb4  sb3  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRB5  sb5  sb4  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRB6  sb6  sb5  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRB7  sb7  sb6  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRB8  sb8  sb7  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRB9  sb9  sb8  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRB10 sb10 sb9  VSS sky130_fd_pr__res_high_po_1p41 l=40
 XRB11 sb11 sb10 VSS sky130_fd_pr__res_high_po_1p41 l=40
 XRB12 sb12 sb11 VSS sky130_fd_pr__res_high_po_1p41 l=40
 XRB13 sb13 sb12 VSS sky130_fd_pr__res_high_po_1p41 l=40
@@ -105,20 +69,22 @@ XRB59 sb59 sb58 VSS sky130_fd_pr__res_high_po_1p41 l=40
 XRB60 sb60 sb59 VSS sky130_fd_pr__res_high_po_1p41 l=40
 XRB61 sb61 sb60 VSS sky130_fd_pr__res_high_po_1p41 l=40
 XRB62 T285 sb61 VSS sky130_fd_pr__res_high_po_1p41 l=40
-* --- between the taps: one resistor each, sized to the ratios (see above) ---
-XRA T280 T285 VSS sky130_fd_pr__res_high_po_1p41 l=44.415
+
+* between the taps: unit width, ratio lengths
+XRA  T280 T285 VSS sky130_fd_pr__res_high_po_1p41 l=44.415
 XRBT T275 T280 VSS sky130_fd_pr__res_high_po_1p41 l=46.074
-* --- string: 83 top units, T275 to RAIL (nodes st1..st82) ---
-XRT1 st1 T275 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRT2 st2 st1 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRT3 st3 st2 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRT4 st4 st3 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRT5 st5 st4 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRT6 st6 st5 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRT7 st7 st6 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRT8 st8 st7 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRT9 st9 st8 VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRT10 st10 st9 VSS sky130_fd_pr__res_high_po_1p41 l=40
+
+* 83 top units, T275 to RAIL
+XRT1  st1  T275 VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRT2  st2  st1  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRT3  st3  st2  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRT4  st4  st3  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRT5  st5  st4  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRT6  st6  st5  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRT7  st7  st6  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRT8  st8  st7  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRT9  st9  st8  VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRT10 st10 st9  VSS sky130_fd_pr__res_high_po_1p41 l=40
 XRT11 st11 st10 VSS sky130_fd_pr__res_high_po_1p41 l=40
 XRT12 st12 st11 VSS sky130_fd_pr__res_high_po_1p41 l=40
 XRT13 st13 st12 VSS sky130_fd_pr__res_high_po_1p41 l=40
@@ -193,31 +159,32 @@ XRT81 st81 st80 VSS sky130_fd_pr__res_high_po_1p41 l=40
 XRT82 st82 st81 VSS sky130_fd_pr__res_high_po_1p41 l=40
 XRT83 RAIL st82 VSS sky130_fd_pr__res_high_po_1p41 l=40
 
-* --- capacitive divider: Ca = k x 3.0 pF + D, Cb = 3.0 pF - Ca (2 fF/um2, C = 2f (w+0.15)(l+0.15)) ---
+* --- Capacitive divider -------------------------------------------------------
+* Ca = k x 3.0 pF + D, Cb = 3.0 pF - Ca; D feeds the string's lag at a ramping rail
 * T275: k = 1.2/2.75 = 0.436364, D = 198.0 fF: Ca = 1507.1 fF, Cb = 1492.9 fF
 XCA275 T275 RAIL sky130_fd_pr__cap_mim_m3_1 w=29.81 l=25
-XCB275 T275 VSS sky130_fd_pr__cap_mim_m3_1 w=29.53 l=25
+XCB275 T275 VSS  sky130_fd_pr__cap_mim_m3_1 w=29.53 l=25
 * T280: k = 1.2/2.80 = 0.428571, D = 37.0 fF: Ca = 1322.7 fF, Cb = 1677.3 fF
 XCA280 T280 RAIL sky130_fd_pr__cap_mim_m3_1 w=26.15 l=25
-XCB280 T280 VSS sky130_fd_pr__cap_mim_m3_1 w=33.20 l=25
+XCB280 T280 VSS  sky130_fd_pr__cap_mim_m3_1 w=33.20 l=25
 * T285: k = 1.2/2.85 = 0.421053, D = 90.0 fF: Ca = 1353.2 fF, Cb = 1646.8 fF
 XCA285 T285 RAIL sky130_fd_pr__cap_mim_m3_1 w=26.75 l=25
-XCB285 T285 VSS sky130_fd_pr__cap_mim_m3_1 w=32.59 l=25
+XCB285 T285 VSS  sky130_fd_pr__cap_mim_m3_1 w=32.59 l=25
 
-* --- reference nodes: 1.03 Mohm from VREF (res_high_po 0.35 um: no DC current flows,
-*     so its mismatch does not matter; 931 ohm/um + 685 ohm head), MIM copies to VSS ---
-XRR275 R275 VREF VSS sky130_fd_pr__res_high_po_0p35 l=1105.1
-XCRA275 R275 VSS sky130_fd_pr__cap_mim_m3_1 w=29.81 l=25
-XCRB275 R275 VSS sky130_fd_pr__cap_mim_m3_1 w=29.53 l=25
-XRR280 R280 VREF VSS sky130_fd_pr__res_high_po_0p35 l=1105.1
-XCRA280 R280 VSS sky130_fd_pr__cap_mim_m3_1 w=26.15 l=25
-XCRB280 R280 VSS sky130_fd_pr__cap_mim_m3_1 w=33.20 l=25
-XRR285 R285 VREF VSS sky130_fd_pr__res_high_po_0p35 l=1105.1
-XCRA285 R285 VSS sky130_fd_pr__cap_mim_m3_1 w=26.75 l=25
-XCRB285 R285 VSS sky130_fd_pr__cap_mim_m3_1 w=32.59 l=25
+* --- Reference nodes ----------------------------------------------------------
+* 1.03 Mohm x 3.0 pF: the taps' settling time constant, so kickback settles alike.
+XRR275  R275 VREF VSS sky130_fd_pr__res_high_po_0p35 l=1105.1
+XCRA275 R275 VSS      sky130_fd_pr__cap_mim_m3_1     w=29.81 l=25
+XCRB275 R275 VSS      sky130_fd_pr__cap_mim_m3_1     w=29.53 l=25
+XRR280  R280 VREF VSS sky130_fd_pr__res_high_po_0p35 l=1105.1
+XCRA280 R280 VSS      sky130_fd_pr__cap_mim_m3_1     w=26.15 l=25
+XCRB280 R280 VSS      sky130_fd_pr__cap_mim_m3_1     w=33.20 l=25
+XRR285  R285 VREF VSS sky130_fd_pr__res_high_po_0p35 l=1105.1
+XCRA285 R285 VSS      sky130_fd_pr__cap_mim_m3_1     w=26.75 l=25
+XCRB285 R285 VSS      sky130_fd_pr__cap_mim_m3_1     w=32.59 l=25
 
-* --- estimated wire loads, taps and reference nodes to the comparators (about 50 um
-*     of met2 each, 10 fF; estimates until layout): equal on both inputs ---
+* --- Estimated wire loads -----------------------------------------------------
+* equal on both comparator inputs
 CWT275 T275 VSS 10f
 CWR275 R275 VSS 10f
 CWT280 T280 VSS 10f

@@ -1,8 +1,7 @@
 #!/usr/bin/env bash
-# Build seg_ctrl: rtl/seg_ctrl.sv -> sky130_fd_sc_hd cells (Yosys) -> build/seg_ctrl.spice.
-# Run from the project's root (the Makefile's rule for build/seg_ctrl.spice does).
-# Writes build/seg_ctrl.json (the mapped netlist), build/seg_ctrl.v (for reading) and
-# build/seg_ctrl.stat.txt (cell count and area), then calls scripts/seg_ctrl_spice.py.
+# ==============================================================================
+# build_seg_ctrl: segment control synthesised to kit cells
+# ==============================================================================
 set -euo pipefail
 
 : "${PDK_ROOT:?PDK_ROOT is not set}"
@@ -15,11 +14,8 @@ done
 export TMPDIR=/tmp
 mkdir -p build
 
-# Yosys: read the cell library as black boxes (so 'check' knows their pins), read the
-# SystemVerilog, mark every flip-flop keep (en[3] and en[2] hold equal values but must
-# stay two flops), synthesise flat, map flops (dfflibmap) then logic (abc) to the kit,
-# turn constants into real tie cells (conb_1), and refuse any undriven or multiply
-# driven net.
+# Synthesis to kit cells
+# Every flop is kept: en[3] and en[2] hold equal values but must stay two flops.
 yosys -q -l build/seg_ctrl.yosys.log -p "
 read_liberty -lib $LIB
 read_slang rtl/seg_ctrl.sv
@@ -38,5 +34,6 @@ write_json build/seg_ctrl.json
 write_verilog -noattr build/seg_ctrl.v
 "
 
+# SPICE netlist
 python3 scripts/seg_ctrl_spice.py build/seg_ctrl.json "$KIT_SPICE" build/seg_ctrl.spice \
     --top seg_ctrl --ports "VDD VSS CLK WARM C275 C280 C285 EN1 EN2 EN3 EN4 HOLD"

@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------
-# layout_png: generates doc/plots/pump_core_layout.png from the GDS
-# ------------------------------------------------------------------------------
+# ==============================================================================
+# layout_png: pump core layout picture from the GDS
+# ==============================================================================
 """Render the pump core's GDS to a small PNG with the kit's layer colours."""
 
 import argparse

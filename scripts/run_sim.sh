@@ -1,19 +1,20 @@
 #!/usr/bin/env bash
-# The main job: the whole IP at typical. Runs the regulate bench through signoff
-# (figures at 100 uA and 10 uA), then runs the same generated decks once more with
-# their waveforms written out, and prints the segment count against the rail
-# (scripts/segcount.py). Plots go to build/sim/ (doc/plots holds committed copies
-# made by `make plots`).
+# ==============================================================================
+# run_sim: whole IP at typical, figures and segment count
+# ==============================================================================
 set -euo pipefail
 cd "$(dirname "$0")/.."
 PY=${PY:-/usr/bin/python3}
 out=build/sim
 mkdir -p "$out"
+
 # signoff sim exits non-zero when a row is missed; the figures are printed either
 # way, and the decks it leaves are checked below.
 signoff sim signoff/codalift.toml regulate --corner tt --at iload=100u,10u | tee "$out/regulate_tt.txt" || true
 grep -q "^regulate tt iload=100u: rail_min=" "$out/regulate_tt.txt" \
   || { echo "run_sim: the regulate bench printed no figures" >&2; exit 1; }
+
+# Waveform reruns of the same decks
 runs=build/signoff/codalift.sim.regulate/spec/regulate
 pids=()
 for load in 100u 10u; do
@@ -39,6 +40,8 @@ CTL
   pids+=($!)
 done
 for p in "${pids[@]}"; do wait "$p" || { echo "run_sim: ngspice failed" >&2; exit 1; }; done
+
+# Segment count against the rail
 for load in 100u 10u; do
   echo "== tt, $load"
   "$PY" scripts/segcount.py "$out/tt_$load/trace.txt" --from 3e-6 \

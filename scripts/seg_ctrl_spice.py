@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==============================================================================
+# seg_ctrl_spice: Yosys kit-cell netlist to SPICE subcircuit
+# ==============================================================================
 """Write a Yosys netlist of kit standard cells as a SPICE subcircuit.
 
 usage: seg_ctrl_spice.py NETLIST.json KIT.spice OUT.spice [--top seg_ctrl]

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==============================================================================
+# segcount: segment count against the rail
+# ==============================================================================
 """Segment count against the rail, from a whole-IP transient.
 
 Reads an ngspice `wrdata` table whose columns are, in pairs (time, value):

@@ -1,12 +1,15 @@
 #!/usr/bin/env bash
-# Runs `signoff run` whole on each configuration in signoff/ and prints the pending
-# list. Exits non-zero unless every verdict is SIGNOFF PASS or SIGNOFF OPEN.
-# Only SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending.
+# ==============================================================================
+# signoff_all: whole sign-off run on each configuration
+# ==============================================================================
 set -uo pipefail
 cd "$(dirname "$0")/.."
 status=0
+
 echo "== signoff/pending: figures not yet met and parts not yet built"
 cat signoff/pending
+
+# Each configuration; PASS or OPEN accepted
 for cfg in signoff/*.toml; do
   case "$cfg" in *.limits.toml) continue ;; esac
   echo "== signoff run $cfg"

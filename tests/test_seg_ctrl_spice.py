@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_seg_ctrl_spice: netlist writer on a tiny kit
+# ==============================================================================
 """Tests of scripts/seg_ctrl_spice.py on a tiny hand-written netlist and kit file."""
 import json
 import os

@@ -1,3 +1,6 @@
+# ==============================================================================
+# test_segcount: segment count on tables with known answers
+# ==============================================================================
 """Tests of scripts/segcount.py on small tables with known answers."""
 import subprocess
 import sys
