@@ -4,7 +4,7 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim test clean box layout f6
+.PHONY: all sim test clean box layout f6 model logic flow plots efficiency
 PYTHON_EXE ?= /opt/eda/bin/python3
 all: build/seg_ctrl.spice build/layout/pump_core.gds
 
@@ -40,3 +40,15 @@ box: all
 # F6 sweep
 f6: all
 	bash scripts/f6_sweep.sh
+
+# Rail model against the transistors, typical corner
+model: all
+	signoff sim signoff/codalift.toml model --corner tt --out build/signoff/model_tt
+
+# Segment control bench and reset test
+logic:
+	bash scripts/logic_bench.sh
+
+# Segment control through the stock OpenROAD flow
+flow:
+	bash flow/run.sh
