@@ -206,3 +206,41 @@ ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the
 - **WARM low at VDD 0.8 V in some samples** (ss_cold, ff_hot). Fix: lvt PMOS in the
   inverters and inverters skewed to the level they must hold at low VDD.
 - **Yosys merged the EN4 flop into EN3's.** Fix: the flops carry `keep`.
+
+## Rail model
+
+- **The model pumped every other phase.** The pump window's process waited through the
+  window (5.2 ns to its opening, 20.6 ns open), 25.8 ns in all, so it missed the next
+  CLK edge: half the charge, the rail settled at 2.777 V against the transistors'
+  2.804 V (rail_err_mv -27.4 at tt, first `signoff sim ... model` run). Fix: the window's
+  edges are scheduled as non-blocking assignments at each CLK edge, and the segment count
+  is read at the window's rising edge. The same run's parameters then gave +0.9 mV.
+- **The segment mean read zero.** The bench summed four one-bit enables in one-bit
+  arithmetic. Fix: `$countones`.
+- The charge a phase is not n times one segment's: at tt the rail gets 1.68, 5.12 and
+  12.35 pC a phase at codes 1000, 1100 and 1111 (2.80 V), about 3.4 pC a segment less a
+  fixed 1.7 pC, while the pump core draws 7.86, 15.07 and 29.83 pC a phase from VDD. The
+  one-segment code therefore delivers a fifth of its supply charge, and the share of
+  phases spent at that code sets the efficiency at 100 uA (design notes, "Power at 100
+  uA").
+
+## seg_ctrl flow
+
+The worst setup path of the first flow run was the `hold` output (1.5 ns budget from
+CK2): a clk input buffer, two clock-buffer levels, the flop, an inverter and the port
+buffer, 1.83 ns at ss_n40C_1v60. Each attempt below is one `bash flow/run.sh`, worst
+setup slack at the slow corner.
+
+| Attempt | Setup slack (ns) | Kept |
+|---|---|---|
+| first cut (set flops don't-use, one flop an output) | -0.330 | |
+| inputs driven as in the IP (clk by inv_2, the CK2 inverter's size) | -0.179 | yes |
+| larger clock-tree clusters | -0.179 | no |
+| clock buffers removed after the clock-tree step (six sinks) | +0.159 | yes |
+| no output port buffers | +0.255 | yes |
+| dfrtp_1 don't-use | +0.195 | no |
+| hold from a dfrbp's Q_N | -0.111 | no |
+
+The stock flow has no setting that skips the clock tree; the hook flow/no_clock_tree.tcl
+removes the `clkbuf_*` cells and fails if there are none or some remain. With no tree
+there is no skew, and hold slack at the fast corner is 0.25 ns.
