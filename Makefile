@@ -52,3 +52,13 @@ logic:
 # Segment control through the stock OpenROAD flow
 flow:
 	bash flow/run.sh
+
+# Efficiency against load, typical corner
+efficiency: all
+	bash scripts/efficiency_sweep.sh
+
+# Datasheet curves and threshold spread
+plots: efficiency
+	bash scripts/datasheet_runs.sh
+	$(PY) scripts/plot_datasheet.py
+	$(PY) scripts/plot_thresholds.py build/plots/thr_tt/spec/values.csv build/plots/thr_ss_cold/spec/values.csv build/plots/thr_ff_hot/spec/values.csv

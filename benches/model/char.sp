@@ -2,10 +2,6 @@ model_char: block runs that give the rail model its parameters
 * ==============================================================================
 * model_char: segment charge, losses and timing at one corner
 * ==============================================================================
-* The IP's blocks as in ip/codalift.spice with the loop opened: the bench sets the
-* enable code, and the rail is held at each level by a 2.8 V-class source behind
-* 50 ohm on the 200 pF. Each operating point lasts 150 ns from a CLK rising edge:
-* one period to settle, two periods (four phases) measured.
 
 * --- Supply, clock, reference -------------------------------------------------
 * VDD steps by dvdd for the last three points (the charge's supply slope)
@@ -72,7 +68,7 @@ Re3 EN3S  EN3 1k
 Ve4 EN4S  0 PWL(0 0 1151.5n 0 1151.7n {vdd} 1751.5n {vdd} 1751.7n 0)
 Re4 EN4S  EN4 1k
 
-.tran 50p 2050n
+.tran 100p 2050n
 
 * --- Net charge into the rail a phase, each point ------------------------------
 .meas tran qr0  integ i(Vmr) from=0150n to=0250n

@@ -31,125 +31,118 @@ synthesisable SystemVerilog built to kit standard cells and simulated as transis
 
 ## 1. Results
 
-Every figure below comes from the sign-off run inside `.ci/run` of 2026-12-23 in a fresh
-clone on this 8-core machine (`signoff run signoff/codalift.toml`, verdict SIGNOFF OPEN),
-on the circuit of this commit. Every block is transistors; the pump core is its drawn
-layout's C extraction ("extracted"), every other block its schematic ("schematic"). Each
-figure is the worst over the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, passives
-high) and ff_hot (1.98 V, 85 C, passives low), and for the thresholds over 30 fixed-seed
-mismatch samples at each corner. The table gives each row, its limit and its status.
+The datasheet, doc/datasheet.md, gives every figure by corner, the loss table, the rail
+model, the segment control's figures and the curves. The table below gives each locked
+row's worst figure over the corners tt, ss_cold and ff_hot (and over 30 fixed-seed
+mismatch samples a corner for the thresholds), from one run of `signoff run
+signoff/codalift.toml` on this machine on 2026-12-23 (verdict SIGNOFF OPEN), on the
+circuit that CI signs off. Every block is transistors; the pump core is its drawn
+layout's C extraction ("extracted"), every other block its schematic.
 
-| Row | Limit | Figure (worst) | Where | Netlist | Status |
+| Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt: mean rail at 100 uA | 2.70..2.90 V | 2.804 V | tt | extracted core | met |
-| function: mean rail at 100 uA | 2.70..2.90 V | 2.794..2.812 V | ss_cold..ff_hot | extracted core | met |
-| settled_min at 10 and 100 uA | >= 2.70 V | 2.754 V | ss_cold, 100 uA | extracted core | met |
-| settled_max at 10 and 100 uA | <= 2.90 V | 2.883 V | ss_cold, 10 uA | extracted core | met |
-| ripple at 10 and 100 uA | <= 80 mV | 75.3 mV | ss_cold, 100 uA | extracted core | met |
-| ripple_light_stretch at 10 uA | <= 40 mV | 42.6 mV | ss_cold | extracted core | missed (stretch) |
-| startup_time | <= 6 us | 0.542 us (tt 0.345, ff_hot 0.281) | ss_cold | extracted core | met |
-| loadstep_min | >= 2.65 V | 2.777 V | ss_cold | extracted core | met |
-| loadstep_max | <= 2.95 V | 2.868 V | ff_hot | extracted core | met |
-| threshold_275 error | +-20 mV | -6.9..+7.0 mV | 90 samples | schematic | met |
-| threshold_280 error | +-20 mV | -9.0..+5.0 mV | 90 samples | schematic | met |
-| threshold_285 error | +-20 mV | -8.1..+5.0 mV | 90 samples | schematic | met |
-| threshold_order: smallest gap | > 0 mV | 38.0 mV | ss_cold | schematic | met |
-| noload_current | <= 170 uA | 97.4 uA | tt | extracted core | met |
-| efficiency at 100 uA | >= 45 % | 35.7 % (IDD 440 uA) | tt | extracted core | missed: pending |
-| efficiency_stretch | >= 55 % | 35.7 % | tt | extracted core | missed (stretch) |
-| bias_stability: phase margin | >= 60 deg | 71.4 deg (tt 76.0, ff_hot 79.2) | ss_cold | schematic | met |
-| model_agreement | +-20 mV | not measured | | | pending: the model is not built |
-| logic_bench, logic_reset | 0 | not measured | | | pending: not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | >= 0 ns, 0 | not measured | | | pending: not built |
+| function_tt, function: mean rail at 100 uA | 2.70 to 2.90 V | 2.794 to 2.812 V | ss_cold, ff_hot | extracted core | met |
+| settled_min at 10 and 100 uA | at least 2.70 V | 2.754 V | ss_cold, 100 uA | extracted core | met |
+| settled_max at 10 and 100 uA | at most 2.90 V | 2.883 V | ss_cold, 10 uA | extracted core | met |
+| ripple at 10 and 100 uA | at most 80 mV | 75.3 mV | ss_cold, 100 uA | extracted core | met |
+| ripple_light_stretch at 10 uA | at most 40 mV | 42.6 mV | ss_cold | extracted core | missed (stretch) |
+| startup_time | at most 6 us | 0.542 us | ss_cold | extracted core | met |
+| loadstep_min, loadstep_max | 2.65 to 2.95 V | 2.777 to 2.868 V | ss_cold, ff_hot | extracted core | met |
+| threshold_275, _280, _285: error | within 20 mV | -9.0 to +7.0 mV | ss_cold | schematic | met |
+| threshold_order: smallest gap | above 0 | 38.0 mV | ss_cold | schematic | met |
+| noload_current | at most 170 uA | 97.4 uA | tt | extracted core | met |
+| efficiency at 100 uA | at least 45 % | 35.7 % (IDD 440 uA) | tt | extracted core | missed: pending |
+| efficiency_stretch | at least 55 % | 35.7 % | tt | extracted core | missed (stretch) |
+| bias_stability: phase margin | at least 60 deg | 71.4 deg | ss_cold | schematic | met |
+| model_agreement: model minus transistors | within 20 mV | +2.3 mV | ss_cold | model against extracted core | met |
+| logic_bench: failed checks | 0 | 0 | | RTL (Icarus) | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
+| flow_setup_slack | at least 0 ns | 0.255 ns | ss_n40C_1v60 | routed (OpenROAD) | met |
+| flow_hold_slack | at least 0 ns | 0.253 ns | ff_n40C_1v95 | routed (OpenROAD) | met |
+| flow_violations | 0 | 0 | | routed (OpenROAD) | met |
 
 The project's own rows hold the review's findings (doc/design_review.rst) on the
 extracted core at every corner, in the same run.
 
-| Row | Limit | Figure (worst) | Where | Status |
+| Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| review_f1_reverse_close | <= 0.1 pC | 0.0067 pC | ss_cold | met |
-| review_f1_pulldown_delay | >= 1 ns | 4.78 ns | ff_hot | met |
-| review_f2_precharge | <= 30 mV | 59.9 mV (tt 27.3, ff_hot 19.3) | ss_cold | missed: pending |
-| review_f10_pulldown | <= 2 % | 1.40 % | ss_cold | met |
-| review_r2_reverse | <= 0.1 pC | 0.48 pC (tt 0.34, ff_hot 0.20) | ss_cold | missed: pending |
-| review_vh_release | >= -100 mV | -398 mV (tt -98, ff_hot -88) | ss_cold | missed: pending |
-| review_vh_pumping | >= -100 mV | -77 mV | ff_hot | met |
+| review_f1_reverse_close | at most 0.1 pC | 0.0067 pC | ss_cold | met |
+| review_f1_pulldown_delay | at least 1 ns | 4.78 ns | ff_hot | met |
+| review_f2_precharge | at most 30 mV | 59.9 mV (tt 27.3, ff_hot 19.3) | ss_cold | missed: pending |
+| review_f10_pulldown | at most 2 % | 1.40 % | ss_cold | met |
+| review_r2_reverse | at most 0.1 pC | 0.48 pC (tt 0.34, ff_hot 0.20) | ss_cold | missed: pending |
+| review_vh_release | at least -100 mV | -398 mV (tt -98, ff_hot -88) | ss_cold | missed: pending |
+| review_vh_pumping | at least -100 mV | -77 mV | ff_hot | met |
 
-The planted fault bias_comp_wrong_node (the bias loop's compensation MIM on the wrong
-node) was caught by bias_stability at 14.6 degrees.
+The four planted faults, each a patch that signoff applies to a copy, were caught in the
+same runs. The table gives the row that caught each one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bias_comp_wrong_node | the bias loop's compensation MIM on the follower's output | bias_stability, 14.6 deg |
+| divider_tap_slip | the 2.80 V comparator on the divider's 2.85 V tap (top level) | model_agreement, -53.2 mV at tt (-48.2 to -53.2 over the corners) |
+| logic_decode_slip | seg_ctrl's 2.80 V row decoded as two segments | logic_bench, 65 failed checks |
+| layout_missing_strap | segment 4's output strap left out of the drawn core | LVS of signoff/pump_core.toml (last `.ci/run`) |
 
 The efficiency row is missed after three recorded attempts (doc/design-notes.md,
 "Power at 100 uA"). On the schematic with estimated plate and wire loads it reached
-44.3 % at tt (`signoff sim`, before the core was drawn); the drawn core's wiring on its
-switching nets costs about 1.9 pC a phase more than the estimates, and the extracted
-figure is 35.7 %. The precharge and VH rows missed at ss_cold come from the same wiring.
+44.3 % at tt; the drawn core's wiring on its switching nets costs about 1.9 pC a phase
+more than the estimates, and the extracted figure is 35.7 %. The precharge and VH rows
+missed at ss_cold come from the same wiring.
 
-At typical the segment count follows the rail as the technique says. The counts below
-come from an earlier `make sim` trace (regulate at tt, window 1.5..4.5 us), made on the
-schematic with estimated loads, before the core was drawn, before the whole-IP decks
-moved to gear integration, and with the earlier clkgen, bias and MP W 40; `make sim` has
-not been run again on this circuit. Each decision is paired with the rail at the strobe
-that made it, and spec is the count the specification gives for that bracket.
+The drawn core's own sign-off is `signoff run signoff/pump_core.toml` (kind analog): zero
+DRC errors, an LVS match, the row core_charge (2.96 pC a phase at ss_cold, at least
+2.7 pC), the area goal (111,471 um2, at most 120,000) and the planted layout fault
+(segment 4's output strap left out, caught by LVS); these are from the last `.ci/run`.
+The datasheet's section 9 shows the layout.
 
-    tt, 100 uA (119 decisions)            tt, 10 uA (119 decisions)
-    rail bracket   spec  n=0 n=1 n=2 n=4   rail bracket   spec  n=0 n=1 n=2 n=4
-    below 2.75 V      4    0   0   0   0   below 2.75 V      4    0   0   0   0
-    2.75..2.80 V      2    0   0  35   0   2.75..2.80 V      2    0   0   0   0
-    2.80..2.85 V      1    0  80   4   0   2.80..2.85 V      1    0  25   0   0
-    above 2.85 V      0    0   0   0   0   above 2.85 V      0   94   0   0   0
+## 2. Set-up
 
-Plots: doc/plots/segcount_tt_100u.png and segcount_tt_10u.png (scripts/segcount.py
---png on that trace).
+Two commands do all the set-up, from a clone on a machine of the project's kind
+(ngspice, Icarus, Yosys, OpenROAD with its flow scripts, Magic, Netgen, KLayout and the
+`signoff` command installed, the sky130A kit under $PDK_ROOT):
 
-## 2. Pump core layout
+    make sim     # the main job: the whole IP at typical, 100 uA and 10 uA
+    make test    # the tests: the project's own tests, then signoff on each configuration
 
-The pump core is drawn by `layout/pump_core.tcl`, a Magic Tcl script that places the
-kit's device generators (magic::gencell) and draws every strap itself. The two 50 pF MIM
-arrays are mirror images either side of the core, each side's four driver segments are
-one drawn row placed four times in one orientation, and side B with its level shifter
-is side A mirrored. MN and the gate-precharge devices sit in isolated p-wells inside
-deep n-wells tied to VH. `make layout` writes build/layout/pump_core.gds;
-scripts/layout_png.py made doc/plots/pump_core_layout.png from it.
+`make` alone builds what the simulations use: seg_ctrl synthesised by Yosys into
+build/seg_ctrl.spice, and the drawn pump core in build/layout/. `.ci/run` installs the
+Debian packages the scripts use (make, patch, python3-pytest, python3-numpy,
+python3-matplotlib) and runs `make test` with an empty HOME. Other targets are
+`make model` (the model bench at tt), `make logic`, `make flow`, `make layout`,
+`make plots` and `make efficiency` (the datasheet's curves), `make box` (the crossings)
+and `make f6` (the review's load sweep).
 
-![pump core layout](doc/plots/pump_core_layout.png)
-
-The drawn core's own sign-off is `signoff run signoff/pump_core.toml` (kind analog):
-zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, C
-extraction, the row core_charge on the extracted core alone (benches/core_phase.sp),
-an area goal, and the planted layout fault. The table gives its figures.
-
-| Check | Figure | Status |
-|---|---|---|
-| DRC, the kit's KLayout deck and Magic's rules | 0 errors | pass |
-| LVS, Magic extraction against ip/pump_core.spice | match | pass |
-| area (pump_core.area_um2) | 111,471 um2 (500.3 x 222.0 um), goal <= 120,000 | pass |
-| core_charge: net charge a phase into 2.8 V at 1100, extracted core alone | 2.96 pC at ss_cold (tt 3.33, ff_hot 3.61), limit >= 2.7 pC | pass |
-| planted fault layout_missing_strap (segment 4's output strap left out) | caught by LVS | pass |
-
-These are from the same `.ci/run` (`signoff run signoff/pump_core.toml`, SIGNOFF PASS).
-The extraction gives each bottom plate 0.43 pF to VSS (against the 0.9 pF once
-estimated) and each top plate 36 fF.
+The project needs the sign-off command `signoff` (read `signoff help`). `make test` runs
+`signoff run` on each configuration in signoff/: codalift.toml (kind models, the whole
+IP's rows, the model, the logic and its flow) and pump_core.toml (kind analog, the drawn
+core). The last line of each run is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI
+prints. Nothing is released while a row is open.
 
 ## 3. CPU time
 
-The sign-off run's CPU time is ngspice's analysis time, one thread a run, from the same
-`.ci/run` (8 runs sharing the machine). The table lists it by bench.
+The table lists ngspice's analysis time by bench in the sign-off run above, one thread a
+run. That run shared the machine with two other simulations, so its times are longer
+than those of a run alone.
 
 | Bench | Runs | Seconds a run | CPU-minutes |
 |---|---|---|---|
-| regulate | 7 | 326..556 | 49.7 |
-| startup | 3 | 866..994 | 47.1 |
-| thresholds | 90 | 21..27 | 33.6 |
-| pump_release | 3 | 452..487 | 23.5 |
-| pump_phase | 3 | 383..419 | 20.0 |
-| loadstep | 3 | 373..434 | 20.0 |
-| bias_loop (and its fault) | 6 | under 1 | under 0.1 |
+| model (block runs with a 50 ps step, and the whole IP) | 3 | 1,993 to 2,046 | 100.5 |
+| startup | 3 | 1,396 to 1,898 | 80.9 |
+| regulate | 7 | 445 to 738 | 65.4 |
+| pump_phase | 3 | 876 to 965 | 46.6 |
+| thresholds | 90 | 23 to 40 | 45.7 |
+| loadstep | 3 | 525 to 645 | 29.3 |
+| pump_release | 3 | 473 to 741 | 29.1 |
+| faults (bias_loop, model and logic reruns) | 9 | | 57.1 |
+| bias_loop, logic, flow | 5 | under 60 | under 2 |
 
-In all about 194 CPU-minutes, over the plan's 100 (pending as ci_cpu_budget). The whole
-`.ci/run` took 29 minutes of wall time, of which the codalift configuration's rows took
-1597 s and the pump core's configuration about 2.5 minutes. The whole-IP decks integrate
-with gear, about twice the cost of the trapezoidal rule, since the latter's ringing
-flipped the kit flops (doc/design-notes.md).
+In all about 455 CPU-minutes, against the plan's 100 (pending as ci_cpu_budget); the
+rows took 2,960 s of wall time and the faults 1,141 s. The model's block run has since
+moved to a 100 ps step, which took 260 s against about 900 s at tt (design notes, "CI
+time"). The whole-IP decks integrate with gear, about twice the cost of the trapezoidal
+rule, since the latter's ringing flipped the kit flops.
 
 ## 4. Crossings
 
@@ -185,28 +178,7 @@ lists the case (review_f6_ss_cold).
 | ff_hot | 100 uA | 2.812 V | 2.792 V | 42.5 mV | 1.09 |
 | ff_hot | 110 uA | 2.809 V | 2.789 V | 41.2 mV | 1.16 |
 
-## 5. Set-up
-
-Two commands do all the set-up, from a clone on a machine of the project's kind
-(ngspice, Magic, Netgen, KLayout, Yosys, Icarus and the `signoff` command installed, the
-sky130A kit under $PDK_ROOT):
-
-    make sim     # the main job: the whole IP at typical, 100 uA and 10 uA
-    make test    # the tests: the project's own tests, then signoff on each configuration
-
-`make` alone builds what the simulations use: seg_ctrl synthesised by Yosys into
-build/seg_ctrl.spice, and the drawn pump core in build/layout/. `.ci/run` installs the
-Debian packages the scripts import (python3-pytest, python3-numpy, python3-matplotlib)
-and runs `make test` with an empty HOME.
-
-The project needs the sign-off command `signoff` (read `signoff help`). `make test` runs
-`signoff run` on each configuration in signoff/: codalift.toml (kind models, the whole
-IP's rows) and pump_core.toml (kind analog, the drawn core). The last line of each run
-is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in signoff/pending, which CI prints. Nothing is released while a row
-is open.
-
-## 6. Files
+## 5. Files
 
 The project's files are laid out as follows.
 
@@ -214,16 +186,18 @@ The project's files are laid out as follows.
 |---|---|
 | ip/ | one block a file, hand-written SPICE on kit devices: codalift (top), pump_core, clkgen, divider, strongarm, warmup, bias |
 | rtl/seg_ctrl.sv | the segment control; scripts/build_seg_ctrl.sh and scripts/seg_ctrl_spice.py make build/seg_ctrl.spice from it |
+| model/codalift_rail.sv | the real-number rail model |
 | layout/ | pump_core.tcl and lib.tcl: the pump core drawn in Magic Tcl |
-| benches/ | plain ngspice decks: regulate, startup, loadstep, thresholds and bias_loop for the locked rows; pump_phase, pump_release, core_phase, clk_timing, sa_decision, warmup_trip, seg_logic for the blocks |
+| benches/ | plain ngspice decks for the rows and the blocks; benches/model/ (the model's characterisation deck and testbench), benches/logic/ (seg_ctrl's testbench and reset test) |
+| flow/ | seg_ctrl through the stock OpenROAD flow: config.mk, seg_ctrl.sdc, run.sh and its Tcl |
 | signoff/ | codalift.toml, pump_core.toml, the locked limits' copy, and pending |
 | box/ | the crossings' configuration and runner (`make box`) |
-| scripts/ | the main job, the segment count (segcount.py), the layout picture |
-| tests/ | tests of the project's scripts; tests/faults/ holds the planted faults |
-| doc/ | design_review.rst (the review's cases), design-notes.md (failures met, with cause and fix, and the loss table), plots/ |
+| scripts/ | the main job, the model and logic bench commands, the plots and sweeps, the layout picture |
+| tests/ | tests of the project's scripts; tests/cases/ their inputs; tests/faults/ the planted faults |
+| doc/ | datasheet.md, design_review.rst (the review's cases), design-notes.md (failures met, with cause and fix), circuit-notes.md (the reasoning behind each block and bench), plots/ |
 
-## 7. What is not built yet
+## 6. Open items
 
-The real-number rail model, the logic bench and reset test, the OpenROAD flow of
-seg_ctrl, the datasheet, and the two planted faults that need the model and the logic
-bench. Each stands in signoff/pending with the locked rows it leaves unmeasured.
+signoff/pending lists every row that is missed: the efficiency at typical, three of the
+review's rows at ss_cold (precharge level, reverse charge, VH at release), the review's
+F6 case at ss_cold, one crossing of `make box`, and the CI time over the plan's budget.

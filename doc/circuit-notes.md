@@ -637,3 +637,24 @@ The decode sits before the registers, so en and hold come straight from flip-flo
 are glitch-free. en[3] and en[2] carry the same value but stay two flip-flops (the build
 marks the flops keep), so each output pin has its own flop and no output is a copy of
 another net.
+
+## 27. model_char (benches/model/char.sp)
+
+The deck holds the IP's blocks as ip/codalift.spice wires them, with the loop opened: the
+bench sets the enable code, and a source behind 50 ohm holds the rail, with its 200 pF
+and the load sink, at each level. Each of the thirteen operating points lasts 150 ns from
+a CLK rising edge: one period to settle, then two periods (four phases) measured. The last
+three points step VDD by 0.1 V (down at ff_hot, where VDD is already 1.98 V) for the
+charge's supply slope. seg_ctrl runs on the comparators' decisions with its outputs on
+their wire loads only, so its supply current is counted while the pump takes the bench's
+code. The static draw of the other blocks is averaged over all the points.
+
+## 28. model_bench (scripts/model_bench.sh)
+
+The command assembles three decks from the corner's header and netlist: the
+characterisation deck, benches/thresholds.sp without mismatch, and benches/regulate.sp at
+100 uA (the transistor reference). The last runs beside the other two. model_params.py
+turns the first two runs' figures into the model's parameter list, the model runs in
+Icarus with the load that the sink draws at 2.80 V in the characterisation run, and the
+bench prints the model's figures (prefixed model_), the transistors' mean rail and
+rail_err_mv.

@@ -180,6 +180,11 @@ ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the
   mismatch run 32 mV early at ff_hot. None was kept. In regulate the mean step is about
   0.2 ns, set by the error control, so the 5 ns maximum step never binds.
 
+- **The model's block run took about 900 s a corner** with a 50 ps step (sign-off run,
+  shared machine). Fix: benches/model/char.sp runs with a 100 ps step. A copy at tt moved
+  every charge a phase by at most 0.2 % (q4_280_pc 12.349 to 12.362 pC) and took 260 s
+  under the same load.
+
 ## divider and strongarm
 
 - **StrongARM drains pushed to 2.49 V at the strobe** (the input pair's channel charge).

@@ -1,0 +1,291 @@
+# Codalift datasheet
+
+Regulated 2.8 V on-chip voltage doubler for CMOS image sensors, SKY130.
+
+## 1. Function
+
+Codalift lifts the sensor's 1.8 V supply to a regulated 2.8 V rail for the pixel array's
+transfer-gate and reset drivers. It holds the rail between 2.70 and 2.90 V at loads from
+10 to 100 uA into the array's 200 pF, from -20 to 85 C, with a supply from 1.62 to 1.98 V.
+It takes the sensor's 20 MHz clock and 1.2 V reference and needs no trim.
+
+The regulation is the automatic driving buffer ("Design and Implementation of Regulated
+Charge Pump with High Precision for USB-OTG Application", KAIST master's thesis, 2003,
+section 4.1.4). Three clocked StrongARM comparators watch the rail through a compensated
+res_high_po divider at 2.75, 2.80 and 2.85 V. At every clock edge the segment control
+registers their decisions and enables a number of four equal driver segments, which push
+the bottom plates of two 50 pF MIM pump capacitors in the next half period. The table
+gives the number of segments for each rail bracket.
+
+| Rail | Segments driving |
+|---|---|
+| above 2.85 V | none |
+| 2.80 to 2.85 V | one |
+| 2.75 to 2.80 V | two |
+| below 2.75 V | four |
+
+Each segment's output stage is a mirror leg of a VREF-over-resistor bias, so a segment
+moves a limited charge a phase, and the pumping strength follows the load while the
+ripple does not. The doubler is two cross-coupled sides with g5v0d10v5 pass switches
+driven by level shifters from VH (the higher of rail and supply), bootstrapped precharge
+switches and native precharge diodes. A warm-up comparator with 100 mV of hysteresis
+holds the pump, with the rail precharged through the diodes, until the supply passes
+1.50 V.
+
+```
+ VREF ─┬───────────┬────────────────┬────────────────────────┐   VREF feeds gates only
+       ▼           ▼                ▼                        ▼
+ VDD ─► warmup   bias ─IBP─┐    strongarm x3 ◄─T275,T280,T285─ divider ◄──┐
+          │ WARM           │        ▲  │ C275 C280 C285                   │
+          ▼                │   CKS  │  ▼                                  │
+ CLK ─► clkgen ────────────┼────────┘  seg_ctrl (SystemVerilog, kit cells)│
+          │ CKA CKB   CK2 ─┼──────────►│ EN1..EN4, HOLD    (WARM resets it)
+          ▼                ▼           ▼                                  │
+       pump_core: 2 sides x 4 driver segments, 2 level shifters,          │
+       VH selector, bootstrapped precharge switches, diodes,              │
+       pass switches, 2 x 50 pF ──────────────────────────────────────────┴──► RAIL
+```
+
+## 2. Pins
+
+The block has five pins, in the order of the subcircuit ip/codalift.spice.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.8 V supply, 1.62 to 1.98 V |
+| VSS | supply | ground |
+| CLK | input | 20 MHz clock, 0 to VDD, from the sensor |
+| VREF | input | 1.2 V reference; drives gates only, draws no DC current |
+| RAIL | output | regulated 2.8 V rail into the pixel array |
+
+## 3. Operating conditions
+
+The figures of this datasheet hold within the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Clock frequency | | 20 | | MHz |
+| Clock source impedance | | 200 | | ohm |
+| Reference VREF | | 1.20 | | V |
+| Reference source impedance | | 5 | | kohm |
+| Rail capacitance (the array, outside the block) | | 200 | | pF |
+| Rail load current | 0 | | 100 | uA |
+
+## 4. Electrical characteristics
+
+Every figure in this section comes from one run of `signoff run signoff/codalift.toml` on
+this machine (2026-12-23, verdict SIGNOFF OPEN), the same circuit that CI signs off. Every
+block is transistors. The pump core is its drawn layout's C extraction ("extracted"), the
+other blocks their schematics with junction areas and estimated wire loads. The corners
+are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot
+(1.98 V, 85 C, low). The bench feeds the clock behind 200 ohm and the reference behind
+5 kohm, and loads the rail with 200 pF and a g5v0d10v5 mirror sink. The table gives each
+figure by corner.
+
+| Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Mean rail | 100 uA | 2.70 to 2.90 V | 2.804 | 2.794 | 2.812 | extracted core |
+| Lowest rail, settled | 10 uA | at least 2.70 V | 2.840 | 2.841 | 2.842 | extracted core |
+| Lowest rail, settled | 100 uA | at least 2.70 V | 2.786 | 2.754 | 2.792 | extracted core |
+| Highest rail, settled | 10 uA | at most 2.90 V | 2.863 | 2.883 | 2.867 | extracted core |
+| Highest rail, settled | 100 uA | at most 2.90 V | 2.823 | 2.829 | 2.834 | extracted core |
+| Ripple, peak to peak (mV) | 10 uA | at most 80 (40 stretch) | 22.9 | 42.6 | 25.2 | extracted core |
+| Ripple, peak to peak (mV) | 100 uA | at most 80 | 37.1 | 75.3 | 42.5 | extracted core |
+| Start-up (us) | 10 us VDD ramp, 100 uA, from VDD = 1.62 V | at most 6 | 0.345 | 0.542 | 0.281 | extracted core |
+| Lowest rail, load step | 10 to 100 uA in 10 ns, 100 mV 1 MHz on VDD | at least 2.65 V | 2.786 | 2.777 | 2.790 | extracted core |
+| Highest rail, load step | the same | at most 2.95 V | 2.864 | 2.859 | 2.868 | extracted core |
+| Supply current, no load (uA) | 0 uA | at most 170 | 97.4 | | | extracted core |
+| Supply current (uA) | 100 uA | | 440.0 | 430.5 | 470.9 | extracted core |
+| Efficiency (%) | 100 uA | at least 45 (55 stretch) | 35.7 | 40.4 | 30.4 | extracted core |
+| Segments enabled, mean | 100 uA | | 1.24 | 1.58 | 1.09 | extracted core |
+| Bias loop phase margin (deg) | | at least 60 | 76.0 | 71.4 | 79.2 | schematic |
+| Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | +0.9 | +2.3 | +2.1 | model, extracted core |
+
+The thresholds, referred to the rail, were run over 30 fixed-seed mismatch samples at
+each corner (`thresholds`, divider, comparators and clock generator, schematic). The table
+gives the spread of their errors from nominal and the smallest gap between neighbours.
+
+| Threshold | Limit | tt (mV) | ss_cold (mV) | ff_hot (mV) |
+|---|---|---|---|---|
+| 2.75 V | within 20 mV | -6.0 to +6.0 | -6.9 to +7.0 | -6.1 to +5.9 |
+| 2.80 V | within 20 mV | -8.0 to +5.0 | -9.0 to +5.0 | -8.1 to +5.0 |
+| 2.85 V | within 20 mV | -8.0 to +5.0 | -8.0 to +5.0 | -8.1 to +3.9 |
+| Smallest gap | above 0 | 39.0 | 38.0 | 39.0 |
+
+Two figures miss their limits. The efficiency at typical is 35.7 % against 45 % (section
+5), and the stretch ripple at 10 uA is 42.6 mV at ss_cold against 40 mV. At ss_cold and
+100 uA the rail reaches the 2.75 V trip, so the loop uses two and four segments there as
+well as one and two, and the ripple doubles.
+
+## 5. Power
+
+At typical and 100 uA the block draws 440 uA from VDD, and its efficiency is 35.7 %,
+short of the 45 % required. `pump_phase` prints a loss table at the one-segment code, the
+100 uA operating point, with the rail held at 2.80 V, on the extracted core at tt. Each
+figure is a charge a phase.
+
+| Figure | Charge a phase (pC) |
+|---|---|
+| segment charge into the bottom plate | 3.32 |
+| pass switch's net charge into the rail | 2.53 |
+| lift: segment charge that never reaches the rail | 0.79 |
+| back-flow through the pass switch at the opening | 0.53 |
+| VH's draw from the rail | 0.74 |
+| precharge switch boost driver | 0.52 |
+| the rest of the core: chains, shifters, detector | 1.62 |
+| pump core's draw from VDD | 7.99 |
+| net charge into the rail | 1.71 |
+
+The charge a phase is not a multiple of one segment's. The rail model's characterisation
+at tt (section 6) gives the figures below for each code, with the rail at 2.80 V.
+
+| Code | Segments | Into the rail (pC) | From VDD, pump core (pC) |
+|---|---|---|---|
+| 0000 | 0 | -0.04 | 0.66 |
+| 1000 | 1 | 1.68 | 7.86 |
+| 1100 | 2 | 5.12 | 15.07 |
+| 1111 | 4 | 12.35 | 29.83 |
+
+A segment adds about 3.4 pC a phase to the rail, less a fixed 1.7 pC that the lift, the
+back-flow and VH's draw take in every pumping phase. At 100 uA the loop alternates
+between one and two segments, so most phases pay that fixed part for a small net charge.
+The other blocks draw 50.5 uA together at tt (bias, clock generator, comparators,
+warm-up detector and the segment control's cells).
+
+## 6. Rail model
+
+model/codalift_rail.sv is a real-number SystemVerilog model of the rail for a sensor's
+top-level simulations. It contains the product's rtl/seg_ctrl.sv, and its parameters are
+the charge a phase of each segment count at the three trips and its supply slope, the
+pump core's supply charge a phase, the other blocks' current, the three rail-referred
+thresholds, the divider's draw and the clock's window and strobe timing. The model bench
+(`model`, scripts/model_bench.sh) takes them at each corner from block runs on the
+extracted core (benches/model/char.sp and benches/thresholds.sp, through the corner's
+header and netlist), then runs the model and the whole IP on transistors from the same
+warm start at 100 uA, and prints the difference of the settled mean rail.
+
+The model's ports are listed below.
+
+| Port | Type | Description |
+|---|---|---|
+| clk | logic | the sensor's clock |
+| vdd | real | supply (V) |
+| iload | real | rail load (A) |
+| rail | real | rail (V) |
+| idd | real | supply current, average of the phase (A) |
+| warm, c275, c280, c285 | logic | warm-up and comparator decisions |
+| en[3:0], hold | logic | segment enables and warm-up hold from seg_ctrl |
+
+The model bench's run in the same sign-off run gave the figures below. The model's own
+figures come from the model, and the transistor figures from the whole IP with the
+extracted core, from the same warm start and window (1.5 to 4.5 us).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Mean rail, model (V) | 2.8052 | 2.7964 | 2.8139 |
+| Mean rail, transistors (V) | 2.8044 | 2.7942 | 2.8118 |
+| Difference (mV), limit 20 | +0.9 | +2.3 | +2.1 |
+| Ripple, model (mV) | 31.8 | 26.4 | 37.2 |
+| Ripple, transistors (mV) | 37.1 | 75.3 | 42.5 |
+| Supply current, model (uA) | 437.0 | 422.0 | 476.1 |
+| Supply current, transistors (uA) | 440.0 | 430.5 | 470.9 |
+| Segments enabled, mean, model | 1.25 | 1.57 | 1.11 |
+| Segments enabled, mean, transistors | 1.24 | 1.58 | 1.09 |
+
+The model follows the mean rail, the supply current and the segment mix. It does not
+follow the ripple at ss_cold, where the transistors' rail reaches the 2.75 V trip and
+the model's does not.
+
+The model integrates the rail's charge balance every 0.25 ns. The pump charge of the
+segment count enabled at the window's opening flows while the window is open, and the
+charge held flat outside the measured rail levels bounds it. In warm-up the rail follows
+the precharge diode, whose drop (0.4 V) and conductance (1 mS) are start-up figures that
+are not characterised. The model is not held to any figure but the settled mean rail at
+100 uA.
+
+## 7. Segment control
+
+rtl/seg_ctrl.sv registers the three decisions at every CK2 edge and decodes them by
+priority, so every code, an inconsistent one too, gives one of the four legal enable
+codes. WARM resets it asynchronously, and HOLD falls at the second CK2 edge after WARM
+falls. The project simulates it as the kit cells that Yosys maps it to, inside the
+whole IP.
+
+The logic has a self-checking testbench around the rail model (benches/logic/seg_ctrl_tb.sv:
+every comparator code from every code, the priority on inconsistent codes, warm-up entry
+and release, and the closed loop at 1.62, 1.80 and 1.98 V, at 10 and 100 uA and through a
+load step), and a reset test in Icarus (benches/logic/reset_tb.sv) that counts every
+unknown output after reset. It also goes through the kit's stock OpenROAD flow on
+sky130hd (flow/run.sh), timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, with a
+25 ns clock, and en and hold required 1.5 ns after CK2. The table gives the figures of the
+same sign-off run.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Failed checks, self-checking bench | 0 | 0 |
+| Unknown outputs after reset | 0 | 0 |
+| Worst setup slack (slow corner) | at least 0 ns | 0.255 ns |
+| Worst hold slack (fast corner) | at least 0 ns | 0.253 ns |
+| Routing violations and unrouted nets | 0 | 0 |
+
+## 8. Typical curves
+
+Each curve below names the run that made it. The scripts that draw them are
+scripts/datasheet_runs.sh, scripts/efficiency_sweep.sh, scripts/plot_datasheet.py and
+scripts/plot_thresholds.py (`make plots`, `make efficiency`).
+
+### 8.1 Rail at 10 and 100 uA
+
+The rail settles inside the band at both loads (regulate at tt, extracted core, window
+1.5 to 4.5 us; `make plots`).
+
+![rail at 10 and 100 uA](plots/rail_tt.png)
+
+### 8.2 Start-up
+
+VDD ramps from 0 to 1.80 V in 10 us with 100 uA on the rail. The warm-up detector holds
+the pump until VDD passes 1.50 V, and the rail enters the 2.65 to 2.95 V band 0.35 us
+after VDD reaches 1.62 V (startup at tt, extracted core; `make plots`).
+
+![start-up](plots/startup_tt.png)
+
+### 8.3 Load step
+
+The load steps from 10 to 100 uA and back with 10 ns edges while a 100 mV, 1 MHz square
+rides on VDD (loadstep at tt, extracted core; `make plots`).
+
+![load step](plots/loadstep_tt.png)
+
+### 8.4 Threshold spread
+
+The three thresholds' errors over 30 fixed-seed mismatch samples at each corner
+(thresholds, schematic; `make plots`).
+
+![threshold spread](plots/thresholds.png)
+
+### 8.5 Efficiency against load
+
+The efficiency rises with the load, since the other blocks' current and each pumping
+phase's fixed loss are spread over more delivered charge. The table gives the sweep's
+figures (regulate at tt, extracted core, window 1.5 to 4.5 us; `make efficiency`).
+
+| Load (uA) | Efficiency (%) | Supply current (uA) | Mean rail (V) | Ripple (mV) |
+|---|---|---|---|---|
+| 10 | 11.1 | 145.1 | 2.854 | 22.9 |
+| 25 | 18.8 | 212.5 | 2.847 | 35.4 |
+| 50 | 26.1 | 305.4 | 2.843 | 22.2 |
+| 75 | 30.4 | 388.2 | 2.810 | 40.4 |
+| 100 | 35.7 | 440.1 | 2.804 | 37.1 |
+
+![efficiency against load](plots/efficiency_tt.png)
+
+## 9. Layout
+
+The pump core (switches, driver segments, level shifters and the two pump capacitors) is
+drawn by layout/pump_core.tcl from the kit's device generators. It is 500.3 by 222.0 um
+(111,471 um2), with zero DRC errors and an LVS match in `signoff run
+signoff/pump_core.toml`. The other blocks are not drawn.
+
+![pump core layout](plots/pump_core_layout.png)
