@@ -103,6 +103,10 @@ figure by corner.
 | Bias loop phase margin (deg) | | at least 60 | 76.0 | 71.4 | 79.2 | schematic |
 | Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | +0.9 | +2.3 | +2.1 | model, extracted core |
 
+The supply current, efficiency and segment mean at ss_cold and ff_hot come from the model
+bench's transistor run at 100 uA in the same sign-off run (the regulate deck); the
+specification holds efficiency and no-load current at tt only.
+
 The thresholds, referred to the rail, were run over 30 fixed-seed mismatch samples at
 each corner (`thresholds`, divider, comparators and clock generator, schematic). The table
 gives the spread of their errors from nominal and the smallest gap between neighbours.
@@ -123,8 +127,8 @@ well as one and two, and the ripple doubles.
 
 At typical and 100 uA the block draws 440 uA from VDD, and its efficiency is 35.7 %,
 short of the 45 % required. `pump_phase` prints a loss table at the one-segment code, the
-100 uA operating point, with the rail held at 2.80 V, on the extracted core at tt. Each
-figure is a charge a phase.
+100 uA operating point, with the rail held at 2.80 V, on the extracted core at tt, in the
+same sign-off run. Each figure is a charge a phase.
 
 | Figure | Charge a phase (pC) |
 |---|---|
