@@ -34,9 +34,9 @@ synthesisable SystemVerilog built to kit standard cells and simulated as transis
 The datasheet, doc/datasheet.md, gives every figure by corner, the loss table, the rail
 model, the segment control's figures and the curves. The table below gives each locked
 row's worst figure over the corners tt, ss_cold and ff_hot (and over 30 fixed-seed
-mismatch samples a corner for the thresholds), from one run of `signoff run
-signoff/codalift.toml` on this machine on 2026-12-23 (verdict SIGNOFF OPEN), on the
-circuit that CI signs off. Every block is transistors; the pump core is its drawn
+mismatch samples a corner for the thresholds), from the sign-off run inside `.ci/run` in
+a fresh clone on this machine on 2026-12-23 (`signoff run signoff/codalift.toml`, verdict
+SIGNOFF OPEN). Every block is transistors; the pump core is its drawn
 layout's C extraction ("extracted"), every other block its schematic.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
@@ -54,7 +54,7 @@ layout's C extraction ("extracted"), every other block its schematic.
 | efficiency at 100 uA | at least 45 % | 35.7 % (IDD 440 uA) | tt | extracted core | missed: pending |
 | efficiency_stretch | at least 55 % | 35.7 % | tt | extracted core | missed (stretch) |
 | bias_stability: phase margin | at least 60 deg | 71.4 deg | ss_cold | schematic | met |
-| model_agreement: model minus transistors | within 20 mV | +2.3 mV | ss_cold | model against extracted core | met |
+| model_agreement: model minus transistors | within 20 mV | +2.2 mV | ff_hot | model against extracted core | met |
 | logic_bench: failed checks | 0 | 0 | | RTL (Icarus) | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
 | flow_setup_slack | at least 0 ns | 0.255 ns | ss_n40C_1v60 | routed (OpenROAD) | met |
@@ -80,7 +80,7 @@ same runs. The table gives the row that caught each one.
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_comp_wrong_node | the bias loop's compensation MIM on the follower's output | bias_stability, 14.6 deg |
-| divider_tap_slip | the 2.80 V comparator on the divider's 2.85 V tap (top level) | model_agreement, -53.2 mV at tt (-48.2 to -53.2 over the corners) |
+| divider_tap_slip | the 2.80 V comparator on the divider's 2.85 V tap (top level) | model_agreement, -53.3 mV at tt (-49.6 to -53.3 over the corners) |
 | logic_decode_slip | seg_ctrl's 2.80 V row decoded as two segments | logic_bench, 65 failed checks |
 | layout_missing_strap | segment 4's output strap left out of the drawn core | LVS of signoff/pump_core.toml (last `.ci/run`) |
 
@@ -122,27 +122,25 @@ prints. Nothing is released while a row is open.
 
 ## 3. CPU time
 
-The table lists ngspice's analysis time by bench in the sign-off run above, one thread a
-run. That run shared the machine with two other simulations, so its times are longer
-than those of a run alone.
+The table lists ngspice's analysis time by bench in the sign-off run inside that
+`.ci/run`, one thread a run, eight runs sharing the machine.
 
 | Bench | Runs | Seconds a run | CPU-minutes |
 |---|---|---|---|
-| model (block runs with a 50 ps step, and the whole IP) | 3 | 1,993 to 2,046 | 100.5 |
-| startup | 3 | 1,396 to 1,898 | 80.9 |
-| regulate | 7 | 445 to 738 | 65.4 |
-| pump_phase | 3 | 876 to 965 | 46.6 |
-| thresholds | 90 | 23 to 40 | 45.7 |
-| loadstep | 3 | 525 to 645 | 29.3 |
-| pump_release | 3 | 473 to 741 | 29.1 |
-| faults (bias_loop, model and logic reruns) | 9 | | 57.1 |
+| regulate | 7 | 473 to 755 | 70.3 |
+| startup | 3 | 1,113 to 1,363 | 62.1 |
+| model (block runs and the whole IP) | 3 | 1,055 to 1,137 | 54.9 |
+| thresholds | 90 | 22 to 43 | 38.3 |
+| pump_phase | 3 | 553 to 587 | 28.7 |
+| pump_release | 3 | 509 to 586 | 27.3 |
+| loadstep | 3 | 473 to 539 | 25.0 |
+| faults (bias_loop, model and logic reruns) | 9 | | 40.3 |
 | bias_loop, logic, flow | 5 | under 60 | under 2 |
 
-In all about 455 CPU-minutes, against the plan's 100 (pending as ci_cpu_budget); the
-rows took 2,960 s of wall time and the faults 1,141 s. The model's block run has since
-moved to a 100 ps step, which took 260 s against about 900 s at tt (design notes, "CI
-time"). The whole-IP decks integrate with gear, about twice the cost of the trapezoidal
-rule, since the latter's ringing flipped the kit flops.
+In all about 350 CPU-minutes, against the plan's 100 (pending as ci_cpu_budget). The
+rows took 2,508 s of wall time and the faults 972 s, and the whole `.ci/run` about
+61 minutes. The whole-IP decks integrate with gear, about twice the cost of the
+trapezoidal rule, since the latter's ringing flipped the kit flops.
 
 ## 4. Crossings
 
@@ -200,4 +198,6 @@ The project's files are laid out as follows.
 
 signoff/pending lists every row that is missed: the efficiency at typical, three of the
 review's rows at ss_cold (precharge level, reverse charge, VH at release), the review's
-F6 case at ss_cold, one crossing of `make box`, and the CI time over the plan's budget.
+F6 case at ss_cold, one crossing of `make box`, the whole-IP decks' tolerance (the
+segment control's flops flip together twice in a regulate run at the default reltol),
+and the CI time over the plan's budget.

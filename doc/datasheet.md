@@ -75,8 +75,9 @@ The figures of this datasheet hold within the conditions below.
 
 ## 4. Electrical characteristics
 
-Every figure in this section comes from one run of `signoff run signoff/codalift.toml` on
-this machine (2026-12-23, verdict SIGNOFF OPEN), the same circuit that CI signs off. Every
+Every figure in this section comes from the sign-off run inside `.ci/run` in a fresh
+clone on this machine (`signoff run signoff/codalift.toml`, 2026-12-23, verdict SIGNOFF
+OPEN). Every
 block is transistors. The pump core is its drawn layout's C extraction ("extracted"), the
 other blocks their schematics with junction areas and estimated wire loads. The corners
 are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot
@@ -101,7 +102,7 @@ figure by corner.
 | Efficiency (%) | 100 uA | at least 45 (55 stretch) | 35.7 | 40.4 | 30.4 | extracted core |
 | Segments enabled, mean | 100 uA | | 1.24 | 1.58 | 1.09 | extracted core |
 | Bias loop phase margin (deg) | | at least 60 | 76.0 | 71.4 | 79.2 | schematic |
-| Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | +0.9 | +2.3 | +2.1 | model, extracted core |
+| Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | +0.7 | +0.9 | +2.2 | model, extracted core |
 
 The supply current, efficiency and segment mean at ss_cold and ff_hot come from the model
 bench's transistor run at 100 uA in the same sign-off run (the regulate deck); the
@@ -188,14 +189,14 @@ extracted core, from the same warm start and window (1.5 to 4.5 us).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Mean rail, model (V) | 2.8052 | 2.7964 | 2.8139 |
+| Mean rail, model (V) | 2.8051 | 2.7951 | 2.8140 |
 | Mean rail, transistors (V) | 2.8044 | 2.7942 | 2.8118 |
-| Difference (mV), limit 20 | +0.9 | +2.3 | +2.1 |
-| Ripple, model (mV) | 31.8 | 26.4 | 37.2 |
+| Difference (mV), limit 20 | +0.7 | +0.9 | +2.2 |
+| Ripple, model (mV) | 32.1 | 26.9 | 37.4 |
 | Ripple, transistors (mV) | 37.1 | 75.3 | 42.5 |
-| Supply current, model (uA) | 437.0 | 422.0 | 476.1 |
+| Supply current, model (uA) | 437.6 | 421.9 | 476.0 |
 | Supply current, transistors (uA) | 440.0 | 430.5 | 470.9 |
-| Segments enabled, mean, model | 1.25 | 1.57 | 1.11 |
+| Segments enabled, mean, model | 1.25 | 1.57 | 1.10 |
 | Segments enabled, mean, transistors | 1.24 | 1.58 | 1.09 |
 
 The model follows the mean rail, the supply current and the segment mix. It does not
@@ -246,6 +247,11 @@ The rail settles inside the band at both loads (regulate at tt, extracted core, 
 1.5 to 4.5 us; `make plots`).
 
 ![rail at 10 and 100 uA](plots/rail_tt.png)
+
+The two one-phase bursts of four segments at 10 uA (near 3.15 and 3.80 us) are numerical:
+all six flops of the segment control flip together in mid-phase at ngspice's default
+tolerance, and the same deck with reltol 1e-4 shows neither burst (design notes, "CI
+time").
 
 ### 8.2 Start-up
 

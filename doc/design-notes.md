@@ -185,6 +185,16 @@ ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the
   every charge a phase by at most 0.2 % (q4_280_pc 12.349 to 12.362 pC) and took 260 s
   under the same load.
 
+- **All six seg_ctrl flops flipped together in mid-phase** (regulate, tt, 10 uA,
+  sign-off decks): at 3154.8 and 3804.9 ns, 4 ns after a CK2 edge with every input
+  steady, hold_q1 and the four enable flops went to 1 at once, so four segments drove for
+  one phase at a rail of 2.856 V, and HOLD rose for the next; hold_q1 also flipped alone
+  at 1679.7 ns (`make plots` trace, and a copy of the deck with more nodes saved). The
+  same deck with reltol 1e-4 in place of the default 1e-3 shows none of these events;
+  its rail moves by at most 2.2 mV (ripple 20.6 against 22.9 mV, mean 2.8539 against
+  2.8535 V) and it takes about 1.6 times the CPU time. The sign-off decks still run at
+  the default tolerance (listed in signoff/pending as seg_ctrl_numeric_flips).
+
 ## divider and strongarm
 
 - **StrongARM drains pushed to 2.49 V at the strobe** (the input pair's channel charge).
