@@ -4,6 +4,7 @@ loadstep: 10 to 100 uA and back (10 ns edges) under a 100 mV 1 MHz square on VDD
 * ==============================================================================
 .include $ROOT/ip/codalift.spice
 .include $ROOT/benches/common/whole_ip.inc
+.include $ROOT/benches/common/trace.inc
 
 * --- Supply -------------------------------------------------------------------
 * keeps the square inside 1.62..1.98 V
@@ -19,9 +20,11 @@ Iload 0    IREF PWL(0 10u 2u 10u 2.01u 100u 3.5u 100u 3.51u 10u)
 
 .ic v(RAIL)=2.8
 .save v(RAIL) v(VDD) i(Vdd)
-* Integrate with gear: under the trapezoidal rule the kit flops of seg_ctrl flipped
-* on numerical ringing of CK2's falling edge.
-.options method=gear
+* The default charge tolerance (1e-14 C) leaves a kit flop's femtofarad nodes
+* unchecked, and the seg_ctrl flops flipped away from their clock edges (gear and
+* trapezoidal alike, and at 1e-15 still at ss_cold); 1e-16 is the cheapest cure
+* found (design notes, "CI time").
+.options method=trap chgtol=1e-16
 .tran 5n 5u
 
 * --- Rail from 1.5 to 5 us ----------------------------------------------------

@@ -58,7 +58,9 @@ Ermo rmo  0   RAILP 0 1
 Vrm3 rmo  rm3 0.3
 Evh2 vh2  0   xdut.vh 0 0.5
 
-.tran 20p 3000n
+* 100 ps step: against 20 ps at tt, q4_rel_pc moved 0.07 %, vh_err_mv 0.004 mV and
+* the shifter's delays at most 1 %, at a quarter of the CPU time (design notes)
+.tran 100p 3000n
 
 * --- Charge a phase into the 1.1 V rail ---------------------------------------
 .meas tran qi4           integ i(Vmr) from=1800n to=2300n

@@ -4,6 +4,7 @@ regulate: the whole IP from a warm state, settled rail at {iload}
 * ==============================================================================
 .include $ROOT/ip/codalift.spice
 .include $ROOT/benches/common/whole_ip.inc
+.include $ROOT/benches/common/trace.inc
 
 * --- Supply and load ----------------------------------------------------------
 * warm-up start at 1.30 V: every latch starts defined
@@ -11,22 +12,29 @@ Vdd   VDDS 0    PWL(0 1.30 50n 1.30 250n {vdd})
 * load setting, from its own source
 Iload 0    IREF {iload}
 
-.ic v(RAIL)=2.8
-.save v(RAIL) v(VDD) i(Vdd) i(Vsink) v(xdut.EN1) v(xdut.EN2) v(xdut.EN3) v(xdut.EN4) v(xdut.HOLD) v(xdut.CK2)
-* Integrate with gear: under the trapezoidal rule the kit flops of seg_ctrl flipped
-* on numerical ringing of CK2's falling edge.
-.options method=gear
-.tran 5n 4.5u
+* --- Bench-side power and segment count ---------------------------------------
+Bpin PIN   0 V = -v(VDD) * i(Vdd)
+Bpld PLOAD 0 V = v(RAIL) * i(Vsink)
+Bseg SEGS  0 V = (v(xdut.EN1) + v(xdut.EN2) + v(xdut.EN3) + v(xdut.EN4)) / v(VDD)
 
-* --- Window 1.5..4.5 us -------------------------------------------------------
-.meas tran rail_min       min v(RAIL) from=1.5u to=4.5u
-.meas tran rail_max       max v(RAIL) from=1.5u to=4.5u
-.meas tran rail_mean      avg v(RAIL) from=1.5u to=4.5u
+.ic v(RAIL)=2.8
+.save v(RAIL) v(VDD) i(Vdd) i(Vsink) v(PIN) v(PLOAD) v(SEGS)
+* The default charge tolerance (1e-14 C) leaves a kit flop's femtofarad nodes
+* unchecked, and the seg_ctrl flops flipped away from their clock edges (gear and
+* trapezoidal alike, and at 1e-15 still at ss_cold); 1e-16 is the cheapest cure
+* found (design notes, "CI time").
+.options method=trap chgtol=1e-16
+.tran 5n 3.5u
+
+* --- Window 1.5..3.5 us -------------------------------------------------------
+.meas tran rail_min       min v(RAIL) from=1.5u to=3.5u
+.meas tran rail_max       max v(RAIL) from=1.5u to=3.5u
+.meas tran rail_mean      avg v(RAIL) from=1.5u to=3.5u
 .meas tran ripple_pp      param='(rail_max-rail_min)*1000'
-.meas tran idd_a          avg i(Vdd) from=1.5u to=4.5u
+.meas tran idd_a          avg i(Vdd) from=1.5u to=3.5u
 .meas tran idd_avg        param='-idd_a*1e6'
-.meas tran pin            avg par('-v(VDD)*i(Vdd)') from=1.5u to=4.5u
-.meas tran pload          avg par('v(RAIL)*i(Vsink)') from=1.5u to=4.5u
+.meas tran pin            avg v(PIN) from=1.5u to=3.5u
+.meas tran pload          avg v(PLOAD) from=1.5u to=3.5u
 .meas tran efficiency_pct param='100*pload/pin'
-.meas tran seg_mean       avg par('(v(xdut.EN1)+v(xdut.EN2)+v(xdut.EN3)+v(xdut.EN4))/v(VDD)') from=1.5u to=4.5u
+.meas tran seg_mean       avg v(SEGS) from=1.5u to=3.5u
 .end

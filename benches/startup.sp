@@ -4,11 +4,14 @@ startup: VDD from 0 to {vdd} in 10 us at 100 uA; time to the rail inside 2.65..2
 * ==============================================================================
 .include $ROOT/ip/codalift.spice
 .include $ROOT/benches/common/whole_ip.inc
+.include $ROOT/benches/common/trace.inc
 
 * --- Supply and load ----------------------------------------------------------
 * VDD passes 1.62 V at t162
 .param t162  = {10u*1.62/vdd}
-.param tstop = {t162 + 7u}
+* 3 us past t162 and 2 us past the ramp's end; a rail still out of band at the
+* end reads over 1000
+.param tstop = {max(t162 + 3u, 12u)}
 Vdd   VDDS 0    PWL(0 0 10u {vdd})
 Iload 0    IREF 100u
 
@@ -16,9 +19,11 @@ Iload 0    IREF 100u
 Bout OUTB 0 V = (v(RAIL) < 2.65 || v(RAIL) > 2.95) ? 1 : 0
 
 .save v(RAIL) v(VDD) v(OUTB) v(xdut.WARM) v(xdut.HOLD)
-* Integrate with gear: under the trapezoidal rule the kit flops of seg_ctrl flipped
-* on numerical ringing of CK2's falling edge.
-.options method=gear
+* The default charge tolerance (1e-14 C) leaves a kit flop's femtofarad nodes
+* unchecked, and the seg_ctrl flops flipped away from their clock edges (gear and
+* trapezoidal alike, and at 1e-15 still at ss_cold); 1e-16 is the cheapest cure
+* found (design notes, "CI time").
+.options method=trap chgtol=1e-16
 .tran 5n {tstop}
 
 * --- Settling time ------------------------------------------------------------

@@ -28,7 +28,9 @@ def check(box_path, signoff_path):
             mine = box.get(key)
             theirs = signoff.get(key)
             if isinstance(mine, list) and isinstance(theirs, list):
-                names = {entry.get("name") for entry in mine + theirs}
+                # every cell; of the benches, those the crossings run
+                pool = mine if key == "bench" else mine + theirs
+                names = {entry.get("name") for entry in pool}
                 for name in sorted(names, key=str):
                     one = [e for e in mine if e.get("name") == name]
                     two = [e for e in theirs if e.get("name") == name]
@@ -172,11 +174,15 @@ def table(box_path, runs, out, benches, crossings):
                 body.append(f"| {bench} | {crossing} | {figure} | {value} | {status} |")
 
     total = len(benches) * len(crossings)
+    drawn = [f"{c['name']} (extracted, parasitics {c.get('parasitics', 'none')})"
+             for c in load(box_path).get("cell", []) if "layout" in c]
+    cells = (", ".join(drawn) + " from its layout, the other cells as schematics"
+             if drawn else "every cell as its schematic")
     text = [
         "# Crossings",
         "",
         f"Each bench below ran once at each crossing of {box_path} through"
-        " `signoff sim`, on the schematic. The table lists every figure that a run"
+        f" `signoff sim`, {cells}. The table lists every figure that a run"
         " printed, with the verdict of each row that judges it; a run that failed or"
         " printed no figure is a FAIL line.",
         "",

@@ -21,7 +21,7 @@ mkdir -p "$runs"
 crossings=$("$PY" box/collect.py corners "$config") || exit 1
 
 # ------------------------------------------------------------------------------
-# Runs, two at a time
+# Runs, BOX_LANES at a time (default two)
 # ------------------------------------------------------------------------------
 run_one() {
   local bench=$1 crossing=$2
@@ -38,7 +38,7 @@ for bench in $benches; do
   for crossing in $crossings; do
     echo "$bench $crossing"
   done
-done | xargs -P 2 -L 1 bash -c 'run_one "$0" "$1"'
+done | xargs -P "${BOX_LANES:-2}" -L 1 bash -c 'run_one "$0" "$1"'
 
 # ------------------------------------------------------------------------------
 # Table

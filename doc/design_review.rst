@@ -10,8 +10,10 @@ Codalift design review
 
 The plan was reviewed three times: once before any circuit existed (cases F1 to F10),
 once more on the plan and the specification (case V1), and once on the first whole
-circuit (cases R1 to R6). Each case that held is listed below with its severity, the fix
-or the reason for none, and the row, bench or run that covers it. Rows named here run in
+circuit (cases R1 to R6); the review of the drawn core (D1 to D5) and of the redesign
+plan (P1 to P5) followed. Each case that held and is built is listed below with its
+severity, the fix or the reason for none, and the row, bench or run that covers it; of
+the last two reviews, P3 and P4 are built so far. Rows named here run in
 ``signoff run signoff/codalift.toml`` at every corner unless the row says otherwise, and
 their figures are in the README's results table.
 
@@ -139,3 +141,21 @@ their figures are in the README's results table.
      - minor
      - This table is the one review document; V1 names the devices of the netlist.
      - reading
+   * - P3
+     - The CI budget could not close with a global tolerance, and an RTL stand-in for
+       seg_ctrl would put ideal sources between the comparators and the pump core.
+     - major
+     - The flops' cure is a tighter charge tolerance (chgtol 1e-15, trapezoidal rule) in
+       the whole-IP decks, cheaper than a global reltol of 1e-4; decks cut to the time
+       their figures read; the divider slip aimed at a short whole-IP bench; seg_ctrl
+       stays transistors. The per-bench CPU table is in the design notes ("CI time").
+     - README section 3 (CPU time of the last fresh-clone run); signoff/pending row
+       ci_cpu_budget while over 180 CPU-minutes
+   * - P4
+     - A stray-flip count at the ports would miss a lone internal flip (hold_q1 flipped
+       alone at 1679.7 ns and reached HOLD only at the next CK2 edge).
+     - major
+     - scripts/stray_flips.py reads the Q of every kit flop in the seg_ctrl netlist,
+       internal ones included, from each whole-IP run's trace.
+     - rows stray_flips_regulate, stray_flips_noload, stray_flips_startup,
+       stray_flips_loadstep, stray_flips_model, stray_flips_top_sensing (at most 0)

@@ -11,8 +11,8 @@ jobs=${JOBS:-2}
 mkdir -p "$out"
 
 # --- Arguments ----------------------------------------------------------------
-# --reuse reruns the decks of an earlier signoff run in build/plots instead of
-# running signoff again; a missing deck still fails.
+# --reuse takes the traces of an earlier signoff run in build/plots instead of
+# running signoff again; a missing trace still fails.
 reuse=0
 steps=()
 for arg in "$@"; do
@@ -50,45 +50,11 @@ signoff_run() {
   grep -qE "$pattern" "$folder.log" || fail "$bench printed no figures (see $folder.log)"
 }
 
-# --- Waveform reruns ----------------------------------------------------------
-# rerun DECK_FOLDER SPICEINIT NAME EXTRA_SAVE VECTOR...
-rerun() {
-  local deck=$1 spiceinit=$2 name=$3 save=$4
-  shift 4
-  local work="$out/waves/$name"
-  [ -f "$deck/run.sp" ] || fail "$deck/run.sp is missing"
-  [ -f "$spiceinit" ]   || fail "$spiceinit is missing"
-  rm -rf "$work"
-  mkdir -p "$work"
-  cp "$deck/cells.spice" "$spiceinit" "$work/"
-
-  # signoff's .spiceinit (compatibility mode hsa, one thread) keeps the trajectory
-  # of the signoff run; an added .save line changes only what is kept.
-  sed '/^\.end$/d' "$deck/run.sp" > "$work/trace.sp"
-  {
-    [ -z "$save" ] || echo ".save $save"
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "run"
-    echo "wrdata trace.txt $*"
-    echo "quit"
-    echo ".endc"
-    echo ".end"
-  } >> "$work/trace.sp"
-
-  (cd "$work" && ngspice trace.sp < /dev/null > trace.log 2>&1) || fail "ngspice failed on $name"
-  [ "$(wc -l < "$work/trace.txt" 2>/dev/null || echo 0)" -gt 2 ] \
-    || fail "$name wrote no waveform (see $work/trace.log)"
-
-  # same measures as the signoff run, digit for digit: the same trajectory.
-  # Measures over par() fail in the rerun, whose .save keeps not their hidden
-  # nodes, and so do those built on them; the rest are compared.
-  grep -E '^[a-z][a-z0-9_]* += ' "$work/trace.log" | grep -v ' failed$' > "$work/measures.rerun" \
-    || fail "$name evaluated no measure (see $work/trace.log)"
-  grep -F -x -f "$work/measures.rerun" "$deck/run.log" > "$work/measures.signoff" || true
-  diff "$work/measures.rerun" "$work/measures.signoff" > "$work/measures.diff" \
-    || fail "$name left the signoff run's trajectory (see $work/measures.diff)"
+# --- Waveforms ----------------------------------------------------------------
+# trace RUN_FOLDER TARGET: the trace that the signoff run itself wrote
+trace() {
+  [ "$(wc -l < "$1/trace.txt" 2>/dev/null || echo 0)" -gt 2 ] || fail "$1 wrote no trace"
+  cp "$1/trace.txt" "$2"
 }
 
 # window FROM TO SOURCE TARGET: the header and the rows inside FROM..TO seconds
@@ -100,27 +66,23 @@ window() {
 startup_step() {
   local folder="$out/startup_tt"
   signoff_run startup tt "$folder" "^startup tt.*settle_us=" -j "$jobs"
-  rerun "$folder/spec/startup/tt" "$folder/spice/.spiceinit" startup_tt "" \
-        "v(RAIL)" "v(VDD)" "v(xdut.WARM)"
-  cp "$out/waves/startup_tt/trace.txt" "$out/startup_tt.txt"
+  trace "$folder/spec/startup/tt" "$out/startup_tt.txt"
 }
 
 loadstep_step() {
   local folder="$out/loadstep_tt"
   signoff_run loadstep tt "$folder" "^loadstep tt.*rail_min=" -j "$jobs"
-  # the bench saves no load current
-  rerun "$folder/spec/loadstep/tt" "$folder/spice/.spiceinit" loadstep_tt "i(Vsink)" \
-        "v(RAIL)" "v(VDD)" "i(Vsink)"
-  cp "$out/waves/loadstep_tt/trace.txt" "$out/loadstep_tt.txt"
+  trace "$folder/spec/loadstep/tt" "$out/loadstep_tt.txt"
 }
 
 # The efficiency sweep's signoff run holds the regulate decks at 10 and 100 uA.
 regulate_step() {
-  local folder="$out/efficiency_tt" load
+  local folder="$out/efficiency_tt" load from to
+  from=$(awk '/^\.meas tran rail_min/ {sub(/from=/, "", $6); sub(/u$/, "e-6", $6); print $6}' benches/regulate.sp)
+  to=$(awk '/^\.meas tran rail_min/ {sub(/to=/, "", $7); sub(/u$/, "e-6", $7); print $7}' benches/regulate.sp)
   for load in 10u 100u; do
-    rerun "$folder/spec/regulate/tt_iload_$load" "$folder/spice/.spiceinit" "regulate_tt_$load" "" \
-          "v(RAIL)" "v(VDD)" "v(xdut.EN1)" "v(xdut.EN2)" "v(xdut.EN3)" "v(xdut.EN4)"
-    window 1.5e-6 4.5e-6 "$out/waves/regulate_tt_$load/trace.txt" "$out/regulate_tt_$load.txt"
+    trace "$folder/spec/regulate/tt_iload_$load" "$out/regulate_tt_$load.full.txt"
+    window "$from" "$to" "$out/regulate_tt_$load.full.txt" "$out/regulate_tt_$load.txt"
   done
 }
 

@@ -37,6 +37,9 @@ run_spice char
 run_spice thresholds
 wait "$whole"
 
+# --- seg_ctrl's flops in the transistor run ------------------------------------------
+"$py" "$root/scripts/stray_flips.py" trace.txt --netlist "$SIGNOFF_NETLIST"
+
 # --- Model: parameters from the block runs, then the same start and window --------
 "$py" "$root/scripts/model_params.py" params char.log thresholds.log > rail_params.svh
 sink=$("$py" "$root/scripts/model_params.py" figure char.log isink_ua)

@@ -12,8 +12,10 @@ netlist (sky130_fd_sc_hd.spice). The output holds one .subckt named after the to
 with ports VDD VSS and then the module's ports in declaration order (a scalar port `clk`
 becomes CLK, bit i of a bus `en` becomes EN<i+1>), then a copy of the kit's .subckt of
 every cell used. Each instance lists its nets in the order of the kit's own .subckt line;
-VPWR and VPB go to VDD, VGND and VNB to VSS. Where an output port carries a net that
-already has a name (another port), a kit buffer drives it: no 0 V jumper is written.
+VPWR and VPB go to VDD, VGND and VNB to VSS. An inner net that carries an RTL signal
+keeps its name (bit i of a bus as name<i+1>); other inner nets are nN. Where an output
+port carries a net that already has a name (another port), a kit buffer drives it: no
+0 V jumper is written.
 Any unknown cell or pin, a constant on a pin, or a missing file stops the script with a
 non-zero exit.
 """
@@ -80,6 +82,20 @@ def convert(design, kit, top, source="", kit_path=""):
                 buffers.append((names[bit], spice_name))
             else:
                 names[bit] = spice_name
+
+    # RTL signals inside the block keep their names (bit i of a bus as name<i+1>), so
+    # that benches can probe a flop that drives no port and each flop's D
+    taken = {p.upper() for p in ports}
+    for nname, info in sorted(mod.get("netnames", {}).items()):
+        bits = info.get("bits", [])
+        if info.get("hide_name", 1):
+            continue
+        for i, bit in enumerate(bits):
+            label = nname if len(bits) == 1 else f"{nname}{i + 1}"
+            if isinstance(bit, str) or bit in names or label.upper() in taken:
+                continue
+            names[bit] = label
+            taken.add(label.upper())
 
     def net(bit):
         if isinstance(bit, str):

@@ -4,8 +4,9 @@
 # ==============================================================================
 """Segment count against the rail, from a whole-IP transient.
 
-Reads an ngspice `wrdata` table whose columns are, in pairs (time, value):
-RAIL, EN1, EN2, EN3, EN4, CK2, VDD. At every CK2 rise the segment control
+Reads an ngspice `wrdata` table written with wr_singlescale and wr_vecnames (a header
+of vector names, then time and one column a vector) that holds v(RAIL), v(VDD),
+v(xdut.CK2) and v(xdut.EN1) to v(xdut.EN4); other columns are ignored. At every CK2 rise the segment control
 registers the comparators' decisions of the previous strobe (made about one
 CLK half-period earlier, at the previous CK2 + the strobe lag), so each
 enable count is paired with the rail at the previous CK2 rise.
@@ -28,18 +29,21 @@ NAMES = ["RAIL", "EN1", "EN2", "EN3", "EN4", "CK2", "VDD"]
 def load(path):
     """Return time and a dict of the named columns; fail on a garbled table."""
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with open(path) as f:
+            head = [n.lower() for n in f.readline().split()]
+        data = np.loadtxt(path, ndmin=2, skiprows=1)
     except (OSError, ValueError) as err:
         raise SystemExit(f"segcount: cannot read {path}: {err}")
-    if data.shape[1] != 2 * len(NAMES) or data.shape[0] < 2:
-        raise SystemExit(f"segcount: {path} has {data.shape[1]} columns and "
-                         f"{data.shape[0]} rows; want {2 * len(NAMES)} columns")
+    want = {n: f"v({n.lower()})" if n in ("RAIL", "VDD") else f"v(xdut.{n.lower()})" for n in NAMES}
+    missing = [v for v in want.values() if v not in head]
+    if not head or head[0] != "time" or missing or data.shape[1] != len(head) or data.shape[0] < 2:
+        raise SystemExit(f"segcount: {path} is no trace with time and {', '.join(want.values())}")
     t = data[:, 0]
     step = np.diff(t)
     if np.any(step < 0):
         raise SystemExit(f"segcount: {path}: time goes backwards")
     keep = np.concatenate(([True], step > 0))   # ngspice repeats a breakpoint's time
-    return t[keep], {n: data[keep, 2 * i + 1] for i, n in enumerate(NAMES)}
+    return t[keep], {n: data[keep, head.index(v)] for n, v in want.items()}
 
 
 def rising_edges(t, v, level):
@@ -80,7 +84,7 @@ def table(pairs):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("table", help="wrdata file: RAIL EN1 EN2 EN3 EN4 CK2 VDD")
+    ap.add_argument("table", help="wrdata file with a header of vector names")
     ap.add_argument("--from", dest="t_from", type=float, default=0.0,
                     help="first time to count (s)")
     ap.add_argument("--png", help="write a plot of the count against the rail")

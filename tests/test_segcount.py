@@ -15,10 +15,12 @@ import segcount  # noqa: E402
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "segcount.py"
 
 
+HEAD = "time v(rail) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.ck2) v(vdd)"
+
+
 def write_table(path, t, cols):
-    """cols in the order RAIL EN1 EN2 EN3 EN4 CK2 VDD; wrdata repeats time."""
-    data = np.column_stack([x for c in cols for x in (t, c)])
-    np.savetxt(path, data)
+    """cols in the order RAIL EN1 EN2 EN3 EN4 CK2 VDD, single scale, names on top."""
+    np.savetxt(path, np.column_stack([t] + list(cols)), header=HEAD, comments="")
 
 
 def synthetic(rails, counts, vdd=1.8, half=25e-9, dt=0.1e-9):
@@ -75,7 +77,7 @@ def test_missing_input_fails(tmp_path):
 
 def test_wrong_columns_fail(tmp_path):
     f = tmp_path / "w.txt"
-    np.savetxt(f, np.zeros((5, 4)))
+    np.savetxt(f, np.zeros((5, 4)), header="time v(rail) v(vdd) v(xdut.ck2)", comments="")
     with pytest.raises(SystemExit):
         segcount.load(f)
 

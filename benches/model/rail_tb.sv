@@ -9,7 +9,7 @@ module rail_tb;
     real vdd_final    = 1.80;
     real load         = 100.0e-6;
     real window_start = 1500.0;
-    real window_end   = 4500.0;
+    real window_end   = 3500.0;
     real t_step       = 0.25;
 
     // --- Stimulus ----------------------------------------------------------------
