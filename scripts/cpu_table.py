@@ -6,11 +6,12 @@
 
 usage: cpu_table.py [RUN_DIR]   (default build/signoff/codalift)
 
-A run is a folder under RUN_DIR/spec/BENCH/ (a row's run) or RUN_DIR/faults/NAME/
-(a fault's rerun); its time is the sum of the 'Total analysis time' lines of its .log
-files (a command bench's own ngspice logs included). Prints a Markdown table, a line a
-bench and a line a fault, then the total; a bench whose runs hold no such line (the
-logic and flow benches run no ngspice) is listed as such, without a figure.
+A run is a folder RUN_DIR/spec/BENCH/RUN (a row's run) or
+RUN_DIR/faults/NAME/run/spec/BENCH/RUN (a fault's rerun) holding run.log or command.log;
+its time is the sum of the 'Total analysis time' lines of its .log files (a command
+bench's own ngspice logs included). Prints a Markdown table, a line a
+bench and a line a fault, then the total; a bench whose runs hold no such line (logic
+and flow run no ngspice; bias_loop's AC runs print none) is listed without a figure.
 """
 import re
 import sys
@@ -29,15 +30,14 @@ def run_seconds(folder):
 def runs(top):
     """{group: [seconds of each run, None where no ngspice ran]}"""
     groups = {}
-    for log in sorted(top.rglob("run.log")):
-        rel = log.parent.relative_to(top).parts
-        if rel[0] == "spec" and len(rel) >= 3:
-            group = rel[1]
-        elif rel[0] == "faults" and len(rel) >= 2:
-            group = f"fault {rel[1]}"
-        else:
+    folders = sorted({log.parent for pattern in ("run.log", "command.log") for log in top.rglob(pattern)})
+    for folder in folders:
+        rel = folder.relative_to(top).parts
+        if "spec" not in rel or len(rel) - rel.index("spec") != 3:
             continue
-        groups.setdefault(group, []).append(run_seconds(log.parent))
+        bench = rel[rel.index("spec") + 1]
+        group = f"fault {rel[1]} ({bench})" if rel[0] == "faults" else bench
+        groups.setdefault(group, []).append(run_seconds(folder))
     if not groups:
         raise SystemExit(f"Error: cpu_table: no runs under {top}")
     return groups
@@ -52,7 +52,7 @@ def main(argv):
     for name, all_secs in sorted(groups.items(), key=lambda kv: -sum(x or 0 for x in kv[1])):
         secs = [x for x in all_secs if x is not None]
         if not secs:
-            print(f"| {name} | {len(all_secs)} | no ngspice run | |")
+            print(f"| {name} | {len(all_secs)} | no analysis time printed | |")
             continue
         total += sum(secs)
         span = f"{min(secs):,.0f}" if len(secs) == 1 else f"{min(secs):,.0f} to {max(secs):,.0f}"

@@ -121,6 +121,11 @@ def command(path, process="tt", *extra):
                            *extra], capture_output=True, text=True, env=env)
 
 
+def failed(done):
+    """A failed run exits non-zero and prints no figure."""
+    return done.returncode != 0 and "stray_flips =" not in done.stdout
+
+
 def test_command_prints_the_figure(tmp_path):
     trace = write(tmp_path / "f.txt", q1=[(20e-9, VDD)])
     done = command(trace)
@@ -133,9 +138,7 @@ def test_command_prints_the_figure(tmp_path):
 def test_missing_q_or_d_column_fails(tmp_path, vector):
     trace = write(tmp_path / "f.txt")
     trace.write_text(trace.read_text().replace(vector, "v(xdut.other)"))
-    done = command(trace)
-    assert done.returncode != 0
-    assert "stray_flips =" not in done.stdout
+    assert failed(command(trace))
 
 
 def test_garbled_or_missing_input_fails(tmp_path):
@@ -144,9 +147,7 @@ def test_garbled_or_missing_input_fails(tmp_path):
     lines[40] = "1.0e-9 garbled"
     trace.write_text("\n".join(lines) + "\n")
     for path in (trace, tmp_path / "absent.txt"):
-        done = command(path)
-        assert done.returncode != 0
-        assert "stray_flips =" not in done.stdout
+        assert failed(command(path))
 
 
 def test_no_clock_edge_fails(tmp_path):
@@ -179,6 +180,4 @@ def test_the_bound_follows_the_process(tmp_path):
 
 def test_a_process_with_no_bound_fails(tmp_path):
     trace = write(tmp_path / "f.txt")
-    done = command(trace, "nokit")
-    assert done.returncode != 0
-    assert "stray_flips =" not in done.stdout
+    assert failed(command(trace, "nokit"))

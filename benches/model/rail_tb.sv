@@ -73,7 +73,9 @@ module rail_tb;
         end
     end
 
+    // +window_end= (ns) shortens the window to the transistor run's
     initial begin
+        void'($value$plusargs("window_end=%f", window_end));
         #(window_end + 1.0);
         if (count == 0) $fatal(1, "rail_tb: no sample in the window");
         $display("model_rail_mean_v = %.6f", rail_sum / count);

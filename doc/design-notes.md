@@ -186,14 +186,83 @@ ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the
   under the same load.
 
 - **All six seg_ctrl flops flipped together in mid-phase** (regulate, tt, 10 uA,
-  sign-off decks): at 3154.8 and 3804.9 ns, 4 ns after a CK2 edge with every input
-  steady, hold_q1 and the four enable flops went to 1 at once, so four segments drove for
-  one phase at a rail of 2.856 V, and HOLD rose for the next; hold_q1 also flipped alone
-  at 1679.7 ns (`make plots` trace, and a copy of the deck with more nodes saved). The
-  same deck with reltol 1e-4 in place of the default 1e-3 shows none of these events;
-  its rail moves by at most 2.2 mV (ripple 20.6 against 22.9 mV, mean 2.8539 against
-  2.8535 V) and it takes about 1.6 times the CPU time. The sign-off decks still run at
-  the default tolerance (listed in signoff/pending as seg_ctrl_numeric_flips).
+  sign-off decks, gear at the default tolerances): at 3154.8 and 3804.9 ns, 4 ns after a
+  CK2 edge with every input steady, hold_q1 and the four enable flops went to 1 at once,
+  so four segments drove for one phase at a rail of 2.856 V, and HOLD rose for the next;
+  hold_q1 also flipped alone at 1679.7 ns. Fix: scripts/stray_flips.py counts, in every
+  whole-IP run, each change at the Q of every kit flop of the seg_ctrl netlist that is not
+  the flop's first change after a CK2 rising edge, within its clock-to-output bound and
+  to D's level at that edge (rows stray_flips_*, at most 0); the decks run the
+  trapezoidal rule with a charge tolerance of 1e-16 C, where no run shows one. The
+  settings tried are below.
+
+- **Settings tried, regulate at tt, 10 uA, 4.5 us** (copies of the sign-off deck, 8 to
+  11 other runs sharing the machine, so the wall times are rough; the second group's
+  times are ngspice's analysis time). The table gives the stray changes found and the
+  rail over the window 1.5 to 4.5 us.
+
+  | Setting | Stray changes | Time | Rail min / max / mean (V) | Ripple (mV) |
+  |---|---|---|---|---|
+  | gear, default tolerances | 3 events (above) | about 18 min wall | 2.8399 / 2.8628 / 2.8535 | 22.9 |
+  | trapezoidal, xmu 0.4 | 2 events (1979 ns, 4130 ns) | about 15 min wall | not kept | |
+  | trapezoidal, chgtol 1e-16 | none | about 31 min wall | not kept | |
+  | gear, chgtol 1e-15 | none | about 34 min wall | 2.8423 / 2.8630 / 2.8543 | 20.7 |
+  | gear, reltol 3e-4 | none | about 36 min wall | not kept | |
+  | gear, trtol 1 | none | about 36 min wall | not kept | |
+  | gear, reltol 1e-4 | none | about 46 min wall | 2.8421 / 2.8626 / 2.8539 | 20.6 |
+  | gear, chgtol 1e-16 | unfinished at 35 min | | | |
+  | trapezoidal, chgtol 1e-15 | none | 1,164 s | 2.8416 / 2.8629 / 2.8540 | 21.3 |
+  | gear, chgtol 3e-15 | none | 1,691 s | not kept | |
+  | gear, largest step 1 ns | 1 (EN1 at 3255.57 ns, 4.57 ns after CK2) | 1,403 s | not kept | |
+
+  Gear and the trapezoidal rule flip alike. A likely reading, not traced in ngspice: the
+  default charge tolerance (1e-14 C) exceeds the charge on a flop's internal node (a few
+  fF at 1.8 V, an estimate), so the step control accepts large errors there.
+
+- **The trapezoidal rule at chgtol 1e-15 still flipped at ss_cold.** regulate at 10 uA
+  (3.5 us): EN1 rose 7.42 ns after a CK2 edge at 1508.7 ns, hold_q1 and HOLD at 1857.6 ns;
+  startup: hold_q1 went to 1 against D at 0, 4.82 ns after CK2 at 9981.2 ns, and HOLD
+  followed. Copies of the two ss_cold decks at once, five to eight runs sharing the
+  machine, gave the figures below (startup to 10.05 us, past both events).
+
+  | Deck | Setting | Stray changes | Analysis time | Rail min / max / mean (V), ripple (mV) |
+  |---|---|---|---|---|
+  | regulate, 10 uA | trapezoidal, chgtol 1e-15 | 3 | 804 s | 2.8251 / 2.8566 / 2.8492, 31.5 |
+  | regulate, 10 uA | trapezoidal, chgtol 1e-16 | none | 724 s | 2.8406 / 2.8559 / 2.8498, 15.3 |
+  | regulate, 10 uA | trapezoidal, chgtol 1e-17 | none | 859 s | 2.8407 / 2.8561 / 2.8503, 15.5 |
+  | regulate, 10 uA | gear, chgtol 1e-15 | none | 818 s | 2.8407 / 2.8560 / 2.8502, 15.4 |
+  | startup | trapezoidal, chgtol 1e-15 | 2 | 1,087 s (13 us) | |
+  | startup | trapezoidal, chgtol 1e-16 | none | 810 s | |
+  | startup | gear, chgtol 1e-15 | none | 828 s | |
+  | startup | trapezoidal, chgtol 1e-15, reltol 1e-4 | none | 1,296 s | |
+
+  The flips had doubled the ripple there (31.5 against 15.3 mV). Fix: trapezoidal rule,
+  chgtol 1e-16 in every whole-IP deck, the cheapest of the clean settings in these runs;
+  a global reltol of 1e-4 costs 1.6 times.
+
+- **A clocked change at ss_cold takes up to 3.3 ns.** With a 3 ns bound at every corner,
+  loadstep at ss_cold counted seven changes of EN1 3.1 to 3.3 ns after CK2, each to D's
+  level. In the whole IP, CK2 to EN rising takes 1.78 to 1.95 ns at tt and 2.3 to 3.3 ns at
+  ss_cold, falling about 0.9 ns (over the plan's 1.5 ns; signoff/pending,
+  ck2_to_en_whole_ip). Fix: the bound follows the process, about 1.5 times the slowest
+  clocked change seen there: 3 ns at tt and ff, 5 ns at ss.
+
+- **Levers on CI time**, each weighed on copies of the decks at tt (figures against the
+  sign-off deck in the same conditions). The table gives each lever, the CPU time it
+  saves and the figures it moved; a lever that moved a rail figure by more than 2 mV or a
+  charge a phase by more than 1 % was not kept.
+
+  | Lever | CPU saved | Figures moved | Kept |
+  |---|---|---|---|
+  | divider_tap_slip aimed at top_decisions (top_sensing, 1 us of the whole IP, rail held at three levels) in place of model_agreement | about 50 CPU-minutes: the fault reran the model bench, three whole-IP runs and three block runs (about 55), now three top_sensing runs (83 s at tt) | none: a fault's rerun; caught with wrong_bits 1 at tt (100 read at 2.825 V) | yes |
+  | regulate and the model's transistor run cut from 4.5 to 3.5 us, window 1.5 to 3.5 us | a fifth of the simulated time of ten runs | on one tt, 10 uA trace: every rail figure within 0.1 mV (window 1.5 to 3.0 us moved the ripple by 1.0 mV) | yes |
+  | startup cut from 7 us past VDD = 1.62 V to 3 us past it, at least 12 us | a quarter of the simulated time of three runs | settle_us reads the last excursion, 0.28 to 0.55 us after 1.62 V in the last sign-off run; a rail still out of band at the end reads over 1000 | yes |
+  | `make sim` runs each regulate deck once, its trace read by the segment count and the plots | one run of each deck | none | yes |
+  | pump_release at a 100 ps step (was 20 ps) | 592 to 135 s a run at tt | q4_rel_pc -0.07 %, vh_err_mv 0.004 mV, shifter delays at most 1.0 % | yes |
+  | pump_phase at a 50 ps step | 512 to 317 s a run at tt | q1, q2, q4 within 0.14 %; qrev_pc +1.7 %, loss_rev_pc +1.0 % | no |
+  | pump_phase at a 100 ps step | 512 to 126 s | loss_seg_pc +1.2 %, qrev_pc +2.1 %, loss_lift_pc -4.8 %, qpd_pct -3.8 % | no |
+  | pump_phase with each code's window cut from 500 to 250 ns | 482 against 512 s, the machine's load differing | q4_pc +1.1 %, q2_pc +0.6 %: the charge a phase still drifts within a code's block | no |
+  | extraction thresholds dropping small couplings | not tried | | |
 
 ## divider and strongarm
 
