@@ -145,12 +145,13 @@ their figures are in the README's results table.
      - The CI budget could not close with a global tolerance, and an RTL stand-in for
        seg_ctrl would put ideal sources between the comparators and the pump core.
      - major
-     - The flops' cure is a tighter charge tolerance (chgtol 1e-15, trapezoidal rule) in
+     - The flops' cure is a tighter charge tolerance (chgtol 1e-16, trapezoidal rule) in
        the whole-IP decks, cheaper than a global reltol of 1e-4; decks cut to the time
        their figures read; the divider slip aimed at a short whole-IP bench; seg_ctrl
        stays transistors. The per-bench CPU table is in the design notes ("CI time").
-     - README section 3 (CPU time of the last fresh-clone run); signoff/pending row
-       ci_cpu_budget while over 180 CPU-minutes
+       CI stays over the budget: 375.6 CPU-minutes and 54.9 minutes.
+     - README section 3 (CPU time of a fresh-clone run); signoff/pending row
+       ci_cpu_budget
    * - P4
      - A stray-flip count at the ports would miss a lone internal flip (hold_q1 flipped
        alone at 1679.7 ns and reached HOLD only at the next CK2 edge).

@@ -42,7 +42,8 @@ done
 
 # --- Table --------------------------------------------------------------------
 {
-  echo "# regulate, tt, extracted core, window 1.5..4.5 us: signoff sim --at iload=$(IFS=,; echo "${loads[*]}")"
+  window=$(awk '/^\.meas tran rail_min/ {sub(/from=/, "", $6); sub(/to=/, "", $7); print $6 ".." $7}' benches/regulate.sp)
+  echo "# regulate, tt, extracted core, window $window: signoff sim --at iload=$(IFS=,; echo "${loads[*]}")"
   echo "iload_ua,efficiency_pct,idd_avg_ua,rail_mean_v,ripple_pp_mv"
   printf '%s\n' "${rows[@]}"
 } > "$table"

@@ -35,26 +35,26 @@ The datasheet, doc/datasheet.md, gives every figure by corner, the loss table, t
 model, the segment control's figures and the curves. The table below gives each locked
 row's worst figure over the corners tt, ss_cold and ff_hot (and over 30 fixed-seed
 mismatch samples a corner for the thresholds), from the sign-off run inside `.ci/run` in
-a fresh clone on this machine on 2026-12-23 (`signoff run signoff/codalift.toml`, verdict
-SIGNOFF OPEN). Every block is transistors; the pump core is its drawn
+a fresh clone of commit a89be21 on this machine on 2026-12-24 (`signoff run
+signoff/codalift.toml`, verdict SIGNOFF OPEN). Every block is transistors; the pump core is its drawn
 layout's C extraction ("extracted"), every other block its schematic.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, function: mean rail at 100 uA | 2.70 to 2.90 V | 2.794 to 2.812 V | ss_cold, ff_hot | extracted core | met |
-| settled_min at 10 and 100 uA | at least 2.70 V | 2.754 V | ss_cold, 100 uA | extracted core | met |
-| settled_max at 10 and 100 uA | at most 2.90 V | 2.883 V | ss_cold, 10 uA | extracted core | met |
-| ripple at 10 and 100 uA | at most 80 mV | 75.3 mV | ss_cold, 100 uA | extracted core | met |
-| ripple_light_stretch at 10 uA | at most 40 mV | 42.6 mV | ss_cold | extracted core | missed (stretch) |
-| startup_time | at most 6 us | 0.542 us | ss_cold | extracted core | met |
-| loadstep_min, loadstep_max | 2.65 to 2.95 V | 2.777 to 2.868 V | ss_cold, ff_hot | extracted core | met |
+| function_tt, function: mean rail at 100 uA | 2.70 to 2.90 V | 2.795 to 2.812 V | ss_cold, ff_hot | extracted core | met |
+| settled_min at 10 and 100 uA | at least 2.70 V | 2.777 V | ss_cold, 100 uA | extracted core | met |
+| settled_max at 10 and 100 uA | at most 2.90 V | 2.868 V | ff_hot, 10 uA | extracted core | met |
+| ripple at 10 and 100 uA | at most 80 mV | 42.3 mV | ff_hot, 100 uA | extracted core | met |
+| ripple_light_stretch at 10 uA | at most 40 mV | 25.8 mV | ff_hot | extracted core | met (stretch) |
+| startup_time | at most 6 us | 0.497 us | ss_cold | extracted core | met |
+| loadstep_min, loadstep_max | 2.65 to 2.95 V | 2.779 to 2.868 V | ss_cold, ff_hot | extracted core | met |
 | threshold_275, _280, _285: error | within 20 mV | -9.0 to +7.0 mV | ss_cold | schematic | met |
 | threshold_order: smallest gap | above 0 | 38.0 mV | ss_cold | schematic | met |
-| noload_current | at most 170 uA | 97.4 uA | tt | extracted core | met |
-| efficiency at 100 uA | at least 45 % | 35.7 % (IDD 440 uA) | tt | extracted core | missed: pending |
-| efficiency_stretch | at least 55 % | 35.7 % | tt | extracted core | missed (stretch) |
+| noload_current | at most 170 uA | 92.4 uA | tt | extracted core | met |
+| efficiency at 100 uA | at least 45 % | 35.4 % (IDD 443 uA) | tt | extracted core | missed: pending |
+| efficiency_stretch | at least 55 % | 35.4 % | tt | extracted core | missed (stretch) |
 | bias_stability: phase margin | at least 60 deg | 71.4 deg | ss_cold | schematic | met |
-| model_agreement: model minus transistors | within 20 mV | +2.2 mV | ff_hot | model against extracted core | met |
+| model_agreement: model minus transistors | within 20 mV | +2.6 mV | ff_hot | model against extracted core | met |
 | logic_bench: failed checks | 0 | 0 | | RTL (Icarus) | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
 | flow_setup_slack | at least 0 ns | 0.255 ns | ss_n40C_1v60 | routed (OpenROAD) | met |
@@ -62,7 +62,8 @@ layout's C extraction ("extracted"), every other block its schematic.
 | flow_violations | 0 | 0 | | routed (OpenROAD) | met |
 
 The project's own rows hold the review's findings (doc/design_review.rst) on the
-extracted core at every corner, in the same run.
+extracted core at every corner, the flops' numerics in every whole-IP run, and the
+comparators' decisions in the whole IP, in the same run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -73,21 +74,24 @@ extracted core at every corner, in the same run.
 | review_r2_reverse | at most 0.1 pC | 0.48 pC (tt 0.34, ff_hot 0.20) | ss_cold | missed: pending |
 | review_vh_release | at least -100 mV | -398 mV (tt -98, ff_hot -88) | ss_cold | missed: pending |
 | review_vh_pumping | at least -100 mV | -77 mV | ff_hot | met |
+| stray_flips_regulate, _noload, _startup, _loadstep, _model, _top_sensing: seg_ctrl flop changes away from a CK2 edge | at most 0 | 0 in each of the 19 whole-IP runs | every run | met |
+| top_decisions: comparator bits read wrong at 2.775, 2.825, 2.875 V | at most 0 | 0 | every corner | met |
 
 The four planted faults, each a patch that signoff applies to a copy, were caught in the
 same runs. The table gives the row that caught each one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| bias_comp_wrong_node | the bias loop's compensation MIM on the follower's output | bias_stability, 14.6 deg |
-| divider_tap_slip | the 2.80 V comparator on the divider's 2.85 V tap (top level) | model_agreement, -53.3 mV at tt (-49.6 to -53.3 over the corners) |
+| bias_comp_wrong_node | the bias loop's compensation MIM on the follower's output | bias_stability, 14.6 to 18.0 deg |
+| divider_tap_slip | the 2.80 V comparator on the divider's 2.85 V tap (top level) | top_decisions, one bit wrong at each corner (at tt, 100 read at 2.825 V) |
 | logic_decode_slip | seg_ctrl's 2.80 V row decoded as two segments | logic_bench, 65 failed checks |
 | layout_missing_strap | segment 4's output strap left out of the drawn core | LVS of signoff/pump_core.toml (last `.ci/run`) |
 
 The efficiency row is missed after three recorded attempts (doc/design-notes.md,
 "Power at 100 uA"). On the schematic with estimated plate and wire loads it reached
 44.3 % at tt; the drawn core's wiring on its switching nets costs about 1.9 pC a phase
-more than the estimates, and the extracted figure is 35.7 %. The precharge and VH rows
+more than the estimates, and the extracted figure is 35.7 % (35.4 % in this run, whose
+whole-IP decks run at a tighter charge tolerance; section 3). The precharge and VH rows
 missed at ss_cold come from the same wiring.
 
 The drawn core's own sign-off is `signoff run signoff/pump_core.toml` (kind analog): zero
@@ -122,25 +126,35 @@ prints. Nothing is released while a row is open.
 
 ## 3. CPU time
 
-The table lists ngspice's analysis time by bench in the sign-off run inside that
-`.ci/run`, one thread a run, eight runs sharing the machine.
+The table lists ngspice's analysis time by bench in the sign-off run of codalift.toml
+inside `.ci/run` in a fresh clone of commit a89be21 on 2026-12-24 (8 cores, eight runs at
+a time; scripts/cpu_table.py made the table from that run's logs). The commits after it
+change documents, comments, plots and signoff/pending's prose only. A run's analysis time
+counts the time it waits when runs outnumber cores.
 
 | Bench | Runs | Seconds a run | CPU-minutes |
 |---|---|---|---|
-| regulate | 7 | 473 to 755 | 70.3 |
-| startup | 3 | 1,113 to 1,363 | 62.1 |
-| model (block runs and the whole IP) | 3 | 1,055 to 1,137 | 54.9 |
-| thresholds | 90 | 22 to 43 | 38.3 |
-| pump_phase | 3 | 553 to 587 | 28.7 |
-| pump_release | 3 | 509 to 586 | 27.3 |
-| loadstep | 3 | 473 to 539 | 25.0 |
-| faults (bias_loop, model and logic reruns) | 9 | | 40.3 |
-| bias_loop, logic, flow | 5 | under 60 | under 2 |
+| regulate | 7 | 627 to 1,080 | 97.3 |
+| startup | 3 | 1,451 to 1,624 | 76.1 |
+| model (block runs and the whole IP to 2.5 us) | 3 | 1,154 to 1,312 | 61.2 |
+| loadstep | 3 | 779 to 1,112 | 47.6 |
+| thresholds | 90 | 24 to 38 | 44.4 |
+| pump_phase | 3 | 694 to 716 | 35.1 |
+| pump_release | 3 | 180 to 275 | 11.5 |
+| top_sensing | 3 | 133 to 156 | 7.4 |
+| fault divider_tap_slip (top_sensing) | 3 | 150 to 173 | 5.4 |
+| bias_loop, logic, flow and their faults | 9 | no analysis time printed | |
+| all | 127 | | 385.9 |
 
-In all about 350 CPU-minutes, against the plan's 100 (pending as ci_cpu_budget). The
-rows took 2,508 s of wall time and the faults 972 s, and the whole `.ci/run` about
-61 minutes. The whole-IP decks integrate with gear, about twice the cost of the
-trapezoidal rule, since the latter's ringing flipped the kit flops.
+The whole `.ci/run` took 54.9 minutes and 375.6 CPU-minutes (user and system time of
+the process tree), the rows 2,748 s of wall time and the faults 354 s; the longest run,
+startup at ss_cold, took 27.1 minutes. The plan's budget is 40 minutes and 180
+CPU-minutes, the longest run at most 30 minutes: CI is over it, and signoff/pending lists
+it (ci_cpu_budget). The whole-IP decks run the trapezoidal rule at a charge tolerance of
+1e-16 C, where no seg_ctrl flop changes state away from its clock edge; at the default
+tolerances they did, and the settled figures carried those events. The design notes
+("CI time") hold the settings tried, each lever weighed with the figures it moved, and
+the table of this run against the two before it.
 
 ## 4. Crossings
 
@@ -195,7 +209,7 @@ The project's files are laid out as follows.
 | flow/ | seg_ctrl through the stock OpenROAD flow: config.mk, seg_ctrl.sdc, run.sh and its Tcl |
 | signoff/ | codalift.toml, pump_core.toml, the locked limits' copy, and pending |
 | box/ | the crossings' configuration and runner (`make box`) |
-| scripts/ | the main job, the model and logic bench commands, the plots and sweeps, the layout picture |
+| scripts/ | the main job, the model and logic bench commands, the stray-flip count, the CPU table, the plots and sweeps, the layout picture |
 | tests/ | tests of the project's scripts; tests/cases/ their inputs; tests/faults/ the planted faults |
 | doc/ | datasheet.md, design_review.rst (the review's cases), design-notes.md (failures met, with cause and fix), circuit-notes.md (the reasoning behind each block and bench), plots/ |
 
@@ -203,6 +217,6 @@ The project's files are laid out as follows.
 
 signoff/pending lists every row that is missed: the efficiency at typical, three of the
 review's rows at ss_cold (precharge level, reverse charge, VH at release), the review's
-F6 case at ss_cold, one crossing of `make box`, the whole-IP decks' tolerance (the
-segment control's flops flip together twice in a regulate run at the default reltol),
-and the CI time over the plan's budget.
+F6 case at ss_cold (swept before the whole-IP decks' tolerance was tightened, not yet run
+again), the misses of `make box` on the extracted core, the whole IP's CK2-to-EN delay
+over the plan's 1.5 ns, and the CI time over the plan's budget.

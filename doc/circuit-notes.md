@@ -394,16 +394,19 @@ VDD starts at 1.30 V (warm-up holds, seg_ctrl reset: a defined start), ramps to 
 chosen so the square stays inside 1.62..1.98 V: vlo = min(max({vdd} - 0.05, 1.62), 1.88).
 The load steps up at 2 us and down at 3.5 us; the rail is judged from 1.5 to 5 us.
 
-Gear integration: with the default trapezoidal rule the kit flops of seg_ctrl were seen
-to flip on numerical ringing of CK2's falling edge (regulate, tt, 10 uA: all four
-segments for one phase, the rail to 2.92 V); gear showed no such event. The same note
-stood in regulate and startup.
+Numerics, as in every whole-IP deck: the trapezoidal rule with a charge tolerance of
+1e-16 C, where no seg_ctrl flop changes state away from a CK2 edge (at the default
+tolerances they did, with gear and the trapezoidal rule alike; design notes, "CI time").
+benches/common/trace.inc writes the rail, the load current and every flop's D and Q to
+trace.txt, which scripts/stray_flips.py reads after the run (stray_flips).
 
 ## 12. regulate (benches/regulate.sp)
 
 VDD starts at 1.30 V (warm-up holds the pump, seg_ctrl is reset: a defined start for
 every latch), ramps to {vdd} in 0.2 us; the rail starts warm at 2.80 V. The window
-1.5..4.5 us follows about 1.2 us of pumping from release. Prints (row units): rail_min
+1.5..3.5 us follows about 1.2 us of pumping from release; the run ends with it. The
+power and segment count are bench-side B-sources (PIN, PLOAD, SEGS), since the deck's
+control block runs the analysis and keeps only saved vectors. Prints (row units): rail_min
 rail_max rail_mean (V), ripple_pp (mV), idd_avg (uA, from VDD), efficiency_pct (rail
 power into the load over VDD power), and seg_mean (mean enabled segments in the window,
 for the datasheet). Iref is the bench's load setting, an ideal current from its own
@@ -411,14 +414,23 @@ source (not VDD).
 
 ## 13. startup (benches/startup.sp)
 
-VDD reaches 1.62 V at t162 = 10 us x 1.62 / {vdd}; the run goes on 7 us past it.
+VDD reaches 1.62 V at t162 = 10 us x 1.62 / {vdd}; the run goes on 3 us past it, and at
+least to 12 us (2 us past the ramp's end).
 settle_us: the last time the rail leaves or enters the band (2.65..2.95 V) after t162,
 minus t162, floored at 0; 1000 is added if the rail is outside the band 10 ns before the
 end of the run. A bench-side flag (outside the IP, not part of it) marks the rail out of
 band. The load sinks 100 uA from the rail from the start (the mirror's output follows the
 rail up; it takes its full current once the rail passes its saturation voltage).
 
-## 14. pump_phase (benches/pump_phase.sp)
+## 14. top_sensing (benches/top_sensing.sp)
+
+The whole IP with the rail held by a source behind 10 ohm at 2.775, 2.825 and 2.875 V,
+400 and 700 ns apart (200 pF on the rail as in the other decks), from the same warm-up
+start as regulate, 1 us. It reads the three comparator outputs at the end of each level
+and prints wrong_bits, the number that differ from 100, 110 and 111 (row top_decisions),
+and stray_flips. It is the short bench that the top-level divider slip fails.
+
+## 15. pump_phase (benches/pump_phase.sp)
 
 The rail is 200 pF plus a stiff 2.8 V source behind 50 ohm, so it stays at 2.80 V and
 the charge the pump delivers per phase is the integral of the current out of the
@@ -473,7 +485,7 @@ Pull-down charge inside side A's driven windows at 1100. Level shifter delay, si
 1100: CKA at VDD/2 to MP's gate at VH/2. Segments' headroom: VDD - peak of B_A at 1100.
 Gate boost timing, side A at 1100: after B_A is low, ended before CKA opens.
 
-## 15. pump_release (benches/pump_release.sp)
+## 16. pump_release (benches/pump_release.sp)
 
 VDD ramps from 0 to the release level vrel = 1.5 V in 1 us with HOLD = 1 (warm-up:
 nothing pumps); RAIL is 200 pF held at 1.1 V by a source behind 50 ohm, as at the
@@ -499,7 +511,7 @@ from 2.3 to 2.8 us. HOLD and EN1..EN4 are at VDD level (they follow the supply r
 derived signals are bench only. Charge a phase into the 1.1 V rail at 1111 (10 periods,
 20 phases). MP off (gate >= RAIL - 0.3 V) to the pull-down's gate at 0.3 V, side A.
 
-## 16. sa_decision (benches/sa_decision.sp)
+## 17. sa_decision (benches/sa_decision.sp)
 
 CLK is a 0..VDD square (1 ns edges) behind 200 ohm into clkgen; its CKS strobes one
 strongarm at every CLK edge (40 MHz of strobes). INN = {vref}; INP steps between
@@ -510,7 +522,7 @@ the next stage: a kit flop D input and its wire (estimate). The bench prints dec
 and dec_fall_ns (CKS rise to OUT at VDD/2, ns), dec_max_ns, and isa_ua (the comparator's
 average supply current over four strobes, uA).
 
-## 17. seg_logic (benches/seg_logic.sp)
+## 18. seg_logic (benches/seg_logic.sp)
 
 clk pulses (1.5 ns wide, like CK2) every 25 ns, rising at 5 ns + k x 25 ns (edge k).
 Inputs change 12.5 ns after an edge, so they are stable at the next rise.
@@ -525,7 +537,7 @@ The bench prints the decoded enable code (EN1 = 1, EN2 = 2, EN3 = 4, EN4 = 8) an
 (0/1) just before each next edge, and the clk-to-output delays in ns. The bench-side
 readers load nothing.
 
-## 18. thresholds (benches/thresholds.sp)
+## 19. thresholds (benches/thresholds.sp)
 
 VDD {vdd} behind 1 ohm; CLK a 0..VDD square (1 ns edges) behind 200 ohm into clkgen,
 whose CKS strobes the three comparators at every CLK edge (40 MHz); VREF {vref} behind
@@ -547,7 +559,7 @@ step a trip moves by one strobe (1 mV) in some runs (tt: err_285_mv -1.02 agains
 -0.04); at ff_hot a 2 ns step tripped 36 mV early, and 1 ns 32 mV early in a mismatch
 run. CPU: about 22 to 25 s a run here (signoff sim --samples 0 at tt, ss_cold, ff_hot).
 
-## 19. warmup_trip (benches/warmup_trip.sp)
+## 20. warmup_trip (benches/warmup_trip.sp)
 
 VDD comes from a PWL source behind 1 ohm: 0 to 1.25 V in 2 us, then slowly (6 us) to
 {vdd}, 1 us flat, then slowly (6 us) back to 1.25 V. VREF = {vref} behind 5 kohm. WARM is
@@ -560,9 +572,9 @@ The bench prints VDD at WARM's crossings of VDD/2 (V), the hysteresis (mV), WARM
 VDD = 0.8 V on the way up (V), the no-reference release (V) and the supply current at
 {vdd} (uA).
 
-## 20. whole_ip (benches/common/whole_ip.inc)
+## 21. whole_ip (benches/common/whole_ip.inc)
 
-Bench surroundings shared by the whole-IP decks (regulate, startup, loadstep). Included by
+Bench surroundings shared by the whole-IP decks (regulate, startup, loadstep, top_sensing). Included by
 each deck; the deck itself sets VDD (node VDDS behind 1 ohm into VDD) and the sink's
 reference current Iref (from its own source into IREF, never from VDD).
 
@@ -578,7 +590,7 @@ Load: an nfet_g5v0d10v5 1:1 mirror sinking Iref from the rail; Vsink is an ammet
 so the load power is the real sink current times the rail. w = 10, l = 2: long channel
 for output resistance; at 100 uA VGS is about 1.1 V.
 
-## 21. build_seg_ctrl (scripts/build_seg_ctrl.sh)
+## 22. build_seg_ctrl (scripts/build_seg_ctrl.sh)
 
 The script builds seg_ctrl: rtl/seg_ctrl.sv -> sky130_fd_sc_hd cells (Yosys) ->
 build/seg_ctrl.spice. It runs from the project's root (the Makefile's rule for
@@ -592,26 +604,25 @@ stay two flops), synthesises flat, maps flops (dfflibmap) then logic (abc) to th
 turns constants into real tie cells (conb_1), and refuses any undriven or multiply driven
 net.
 
-## 22. run_sim (scripts/run_sim.sh)
+## 23. run_sim (scripts/run_sim.sh)
 
 The main job: the whole IP at typical. The script runs the regulate bench through signoff
-(figures at 100 uA and 10 uA), then runs the same generated decks once more with their
-waveforms written out, and prints the segment count against the rail
-(scripts/segcount.py). Plots go to build/sim/ (doc/plots holds committed copies made by
+(figures at 100 uA and 10 uA), and prints the segment count against the rail
+(scripts/segcount.py) from the trace that each of those runs wrote. Plots go to build/sim/ (doc/plots holds committed copies made by
 `make plots`).
 
-## 23. signoff_all (scripts/signoff_all.sh)
+## 24. signoff_all (scripts/signoff_all.sh)
 
 The script runs `signoff run` whole on each configuration in signoff/ and prints the
 pending list. It exits non-zero unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. Only
 SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending.
 
-## 24. CI script (.ci/run)
+## 25. CI script (.ci/run)
 
 CI installs what the project uses, then runs the README's test command (make test). It
 runs with an empty HOME and fails unless every sign-off verdict is PASS or OPEN.
 
-## 25. Makefile (Makefile)
+## 26. Makefile (Makefile)
 
 Targets: `make` builds what the simulations use (seg_ctrl synthesised to kit cells);
 `make sim` is the main job, the whole IP at typical, 100 uA (and the segment count at
@@ -621,7 +632,7 @@ device generators) and its picture. `make box` runs the crossings beyond CI: eac
 shortest bench at four crossings (build/box/box.md). `make f6` runs the review's F6
 sweep: regulate at 90, 100 and 110 uA at ss_cold and ff_hot (build/f6/).
 
-## 26. seg_ctrl (rtl/seg_ctrl.sv)
+## 27. seg_ctrl (rtl/seg_ctrl.sv)
 
 At each CK2 rising edge (a pulse at every CLK edge, 25 ns apart) the three comparator
 outputs are registered and decoded by priority: c285 gives 0000, else c280 gives 0001
@@ -638,7 +649,7 @@ are glitch-free. en[3] and en[2] carry the same value but stay two flip-flops (t
 marks the flops keep), so each output pin has its own flop and no output is a copy of
 another net.
 
-## 27. model_char (benches/model/char.sp)
+## 28. model_char (benches/model/char.sp)
 
 The deck holds the IP's blocks as ip/codalift.spice wires them, with the loop opened: the
 bench sets the enable code, and a source behind 50 ohm holds the rail, with its 200 pF
@@ -649,12 +660,30 @@ charge's supply slope. seg_ctrl runs on the comparators' decisions with its outp
 their wire loads only, so its supply current is counted while the pump takes the bench's
 code. The static draw of the other blocks is averaged over all the points.
 
-## 28. model_bench (scripts/model_bench.sh)
+## 29. model_bench (scripts/model_bench.sh)
 
 The command assembles three decks from the corner's header and netlist: the
 characterisation deck, benches/thresholds.sp without mismatch, and benches/regulate.sp at
-100 uA (the transistor reference). The last runs beside the other two. model_params.py
+100 uA (the transistor reference), cut to end at 2.5 us with its window 1.5..2.5 us. The
+last runs beside the other two, and stray_flips reads its trace. model_params.py
 turns the first two runs' figures into the model's parameter list, the model runs in
-Icarus with the load that the sink draws at 2.80 V in the characterisation run, and the
+Icarus with the load that the sink draws at 2.80 V in the characterisation run and the
+same window (+window_end), and the
 bench prints the model's figures (prefixed model_), the transistors' mean rail and
 rail_err_mv.
+
+## 30. stray_flips (scripts/stray_flips.py)
+
+Reads a whole-IP run's trace.txt and the seg_ctrl netlist that the run simulated, and
+counts each state change at the Q of every kit flop that is not the flop's first change
+after a CK2 rising edge, within its clock-to-output bound and to the level D had at that
+edge; WARM's reset and a supply under 1.0 V are exempt. The bound follows the process:
+3 ns at tt and ff, 5 ns at ss (CK2 to EN rising took up to 1.95 ns at tt and 3.27 ns at
+ss_cold in the whole IP). Prints stray_flips and one line a stray change.
+
+## 31. cpu_table (scripts/cpu_table.py)
+
+Sums ngspice's analysis time by bench over the runs of a sign-off run
+(build/signoff/codalift by default) and prints the Markdown table of the README's
+section 3.
+

@@ -193,8 +193,8 @@ ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the
   whole-IP run, each change at the Q of every kit flop of the seg_ctrl netlist that is not
   the flop's first change after a CK2 rising edge, within its clock-to-output bound and
   to D's level at that edge (rows stray_flips_*, at most 0); the decks run the
-  trapezoidal rule with a charge tolerance of 1e-16 C, where no run shows one. The
-  settings tried are below.
+  trapezoidal rule with a charge tolerance of 1e-16 C, where none of the 19 whole-IP runs
+  of the sign-off run shows one (runs B and C below). The settings tried are below.
 
 - **Settings tried, regulate at tt, 10 uA, 4.5 us** (copies of the sign-off deck, 8 to
   11 other runs sharing the machine, so the wall times are rough; the second group's
@@ -247,22 +247,67 @@ ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the
   ck2_to_en_whole_ip). Fix: the bound follows the process, about 1.5 times the slowest
   clocked change seen there: 3 ns at tt and ff, 5 ns at ss.
 
-- **Levers on CI time**, each weighed on copies of the decks at tt (figures against the
-  sign-off deck in the same conditions). The table gives each lever, the CPU time it
+- **Levers on CI time**, each weighed on copies of the decks at tt against the sign-off
+  deck in the same conditions, or on the traces of a sign-off run. The table gives each lever, the CPU time it
   saves and the figures it moved; a lever that moved a rail figure by more than 2 mV or a
   charge a phase by more than 1 % was not kept.
 
   | Lever | CPU saved | Figures moved | Kept |
   |---|---|---|---|
-  | divider_tap_slip aimed at top_decisions (top_sensing, 1 us of the whole IP, rail held at three levels) in place of model_agreement | about 50 CPU-minutes: the fault reran the model bench, three whole-IP runs and three block runs (about 55), now three top_sensing runs (83 s at tt) | none: a fault's rerun; caught with wrong_bits 1 at tt (100 read at 2.825 V) | yes |
+  | divider_tap_slip aimed at top_decisions (top_sensing, 1 us of the whole IP, rail held at three levels) in place of model_agreement | about 50 CPU-minutes: the fault reran the model bench, three whole-IP runs and three block runs (about 55), now three top_sensing runs (5.4 CPU-minutes in run C) | none: a fault's rerun; caught with wrong_bits 1 at tt (100 read at 2.825 V) | yes |
   | regulate and the model's transistor run cut from 4.5 to 3.5 us, window 1.5 to 3.5 us | a fifth of the simulated time of ten runs | on one tt, 10 uA trace: every rail figure within 0.1 mV (window 1.5 to 3.0 us moved the ripple by 1.0 mV) | yes |
-  | startup cut from 7 us past VDD = 1.62 V to 3 us past it, at least 12 us | a quarter of the simulated time of three runs | settle_us reads the last excursion, 0.28 to 0.55 us after 1.62 V in the last sign-off run; a rail still out of band at the end reads over 1000 | yes |
+  | startup cut from 7 us past VDD = 1.62 V to 3 us past it, at least 12 us | a quarter of the simulated time of three runs | settle_us reads the last excursion, 0.28 to 0.50 us after 1.62 V in runs B and C; a rail still out of band at the end reads over 1000 | yes |
   | `make sim` runs each regulate deck once, its trace read by the segment count and the plots | one run of each deck | none | yes |
   | pump_release at a 100 ps step (was 20 ps) | 592 to 135 s a run at tt | q4_rel_pc -0.07 %, vh_err_mv 0.004 mV, shifter delays at most 1.0 % | yes |
   | pump_phase at a 50 ps step | 512 to 317 s a run at tt | q1, q2, q4 within 0.14 %; qrev_pc +1.7 %, loss_rev_pc +1.0 % | no |
   | pump_phase at a 100 ps step | 512 to 126 s | loss_seg_pc +1.2 %, qrev_pc +2.1 %, loss_lift_pc -4.8 %, qpd_pct -3.8 % | no |
   | pump_phase with each code's window cut from 500 to 250 ns | 482 against 512 s, the machine's load differing | q4_pc +1.1 %, q2_pc +0.6 %: the charge a phase still drifts within a code's block | no |
+  | the model bench's transistor run ended at 2.5 us, its window and the model's 1.5 to 2.5 us | 88.0 to 61.2 CPU-minutes (runs B and C below) | rail_err_mv +2.27 / +0.09 / +1.79 to +2.01 / -0.30 / +2.61 mV at tt / ss_cold / ff_hot (at most 0.8 mV) | yes |
+  | the longest benches listed first in the configuration | none: signoff's order did not follow it | none | kept, no effect |
   | extraction thresholds dropping small couplings | not tried | | |
+
+- **CPU time by bench.** The table gives each bench's ngspice analysis time in
+  CPU-minutes, summed over its runs by scripts/cpu_table.py, in three sign-off runs
+  inside `.ci/run` in fresh clones on this machine (8 cores, eight runs at a time), and
+  an estimate of what the planned work adds. Column A is the run of 2026-12-23 (gear at
+  the default tolerances, before the levers above); B is the run of commit 8563a0e
+  (trapezoidal rule at chgtol 1e-16 and the levers kept); C is the run of commit a89be21,
+  which also ends the model bench's transistor run at 2.5 us. The analysis time is the time each run
+  reports, which counts waiting where runs outnumber cores.
+
+  | Bench | A | B | C | Planned additions (estimate) |
+  |---|---|---|---|---|
+  | regulate (7 runs) | 70.3 | 92.2 | 97.3 | |
+  | model: transistor run, characterisation, thresholds (3) | 54.9 | 88.0 | 61.2 | |
+  | startup (3) | 62.1 | 72.5 | 76.1 | |
+  | loadstep (3) | 25.0 | 49.2 | 47.6 | |
+  | thresholds (90) | 38.3 | 44.2 | 44.4 | |
+  | pump_phase (3) | 28.7 | 42.7 | 35.1 | |
+  | pump_release (3) | 27.3 | 14.7 | 11.5 | |
+  | top_sensing (3) | | 11.0 | 7.4 | |
+  | faults | 40.3 | 8.6 | 5.4 | |
+  | segment-charge bench, 30 mismatch samples a corner (90) | | | | 30 to 60, at 20 to 40 s a run as thresholds |
+  | three drawn sensing blocks, a row each | | | | 35 to 65: their extraction in the whole-IP decks (10 to 20 % of about 290), and each row's block bench |
+  | all | about 350 | 423.1 | 385.9 | about 500 to 550 |
+  | `.ci/run`, CPU (user and system) | not measured | 394.7 | 375.6 | |
+  | `.ci/run`, wall | about 61 min | 60.3 min | 54.9 min | |
+
+  The whole-IP runs alone (regulate, the model's transistor run, startup, loadstep,
+  top_sensing and its fault) took about 290 CPU-minutes in run B and 270 in run C, more
+  than the plan's 180
+  for the whole of CI before any block bench; every row, corner and fault of them stands,
+  and each deck already ends where its figures end. At the cured numerics a whole-IP
+  microsecond costs about 1.7 times what gear at the default tolerances cost (regulate:
+  473 to 755 s for 4.5 us in A, 590 to 1,002 s for 3.5 us in B). The budget stays open
+  (signoff/pending, ci_cpu_budget). Attempts: solver options on the decks (above, none
+  kept); the levers kept in B; the model run cut in C. Listing the longest benches first
+  in the configuration (run C) did not change the order in which signoff starts runs: in
+  C as in B it started the seven regulate runs and startup at tt first, and the model
+  runs among the last; in B they ran alone at the end of the rows for about ten minutes.
+  Run C's longest run, startup at ss_cold, took 27.1 minutes; on a 2-core machine its
+  375.6 CPU-minutes would take over three hours, beyond CI's 120 minutes. A deck's time
+  also varies with the machine's load from run to run: pump_phase, the same deck in all
+  three, took 28.7, 42.7 and 35.1 CPU-minutes.
 
 ## divider and strongarm
 
