@@ -95,7 +95,7 @@ whole-IP decks run at a tighter charge tolerance; section 3). The precharge and 
 missed at ss_cold come from the same wiring.
 
 The drawn core's own sign-off is `signoff run signoff/pump_core.toml` (kind analog): zero
-DRC errors, an LVS match, the row core_charge (2.96 pC a phase at ss_cold, at least
+DRC errors, an LVS match, the row core_charge (2.95 pC a phase at ss_cold, at least
 2.7 pC), the area goal (111,471 um2, at most 120,000) and the planted layout fault
 (segment 4's output strap left out, caught by LVS); these are from the last `.ci/run`.
 The datasheet's section 9 shows the layout.
@@ -114,8 +114,8 @@ build/seg_ctrl.spice, and the drawn pump core in build/layout/. `.ci/run` instal
 Debian packages the scripts use (make, patch, python3-pytest, python3-numpy,
 python3-matplotlib) and runs `make test` with an empty HOME. Other targets are
 `make model` (the model bench at tt), `make logic`, `make flow`, `make layout`,
-`make plots` and `make efficiency` (the datasheet's curves), `make box` (the crossings)
-and `make f6` (the review's load sweep).
+`make plots` and `make efficiency` (the datasheet's curves), `make box` (the crossings,
+BOX_LANES runs at a time, two by default) and `make f6` (the review's load sweep).
 
 The project needs the sign-off command `signoff` (read `signoff help`). `make test` runs
 `signoff run` on each configuration in signoff/: codalift.toml (kind models, the whole
@@ -154,7 +154,11 @@ it (ci_cpu_budget). The whole-IP decks run the trapezoidal rule at a charge tole
 1e-16 C, where no seg_ctrl flop changes state away from its clock edge; at the default
 tolerances they did, and the settled figures carried those events. The design notes
 ("CI time") hold the settings tried, each lever weighed with the figures it moved, and
-the table of this run against the two before it.
+the table of this run against the two before it. A further `.ci/run` in a fresh clone of
+commit 47c38a5 (documents, comments and plots changed since a89be21) was green as well:
+59.2 minutes and 403.4 CPU-minutes, ngspice analysis time 422.3 CPU-minutes, stray_flips
+0 in all 19 whole-IP runs, the same verdicts; the spread between the two is the
+machine's.
 
 ## 4. Crossings
 
