@@ -20,6 +20,8 @@ import sys
 
 import numpy as np
 
+from plot_datasheet import TableError, load_waves
+
 BRACKETS = [(-np.inf, 2.75, "below 2.75 V"), (2.75, 2.80, "2.75..2.80 V"),
             (2.80, 2.85, "2.80..2.85 V"), (2.85, np.inf, "above 2.85 V")]
 EXPECTED = {"below 2.75 V": 4, "2.75..2.80 V": 2, "2.80..2.85 V": 1, "above 2.85 V": 0}
@@ -28,22 +30,12 @@ NAMES = ["RAIL", "EN1", "EN2", "EN3", "EN4", "CK2", "VDD"]
 
 def load(path):
     """Return time and a dict of the named columns; fail on a garbled table."""
+    want = {n: f"v({n})" if n in ("RAIL", "VDD") else f"v(xdut.{n})" for n in NAMES}
     try:
-        with open(path) as f:
-            head = [n.lower() for n in f.readline().split()]
-        data = np.loadtxt(path, ndmin=2, skiprows=1)
-    except (OSError, ValueError) as err:
-        raise SystemExit(f"segcount: cannot read {path}: {err}")
-    want = {n: f"v({n.lower()})" if n in ("RAIL", "VDD") else f"v(xdut.{n.lower()})" for n in NAMES}
-    missing = [v for v in want.values() if v not in head]
-    if not head or head[0] != "time" or missing or data.shape[1] != len(head) or data.shape[0] < 2:
-        raise SystemExit(f"segcount: {path} is no trace with time and {', '.join(want.values())}")
-    t = data[:, 0]
-    step = np.diff(t)
-    if np.any(step < 0):
-        raise SystemExit(f"segcount: {path}: time goes backwards")
-    keep = np.concatenate(([True], step > 0))   # ngspice repeats a breakpoint's time
-    return t[keep], {n: data[keep, head.index(v)] for n, v in want.items()}
+        t, columns = load_waves(path, list(want.values()))
+    except TableError as err:
+        raise SystemExit(f"segcount: {err}")
+    return t, {n: columns[v] for n, v in want.items()}
 
 
 def rising_edges(t, v, level):
