@@ -16,8 +16,8 @@ Vref  VREFS 0   {vref}
 Rref  VREFS VREF 5k
 
 * --- Rail ---------------------------------------------------------------------
-* midway between the trips, 25 mV from each; 10 ohm returns a phase's charge
-* within a few ns
+* midway between the trips, 25 mV from each; 10 ohm with the 200 pF, a 2 ns time
+* constant (arithmetic, not a measured recovery)
 Vrail RAILS 0    PWL(0 2.775 400n 2.775 420n 2.825 700n 2.825 720n 2.875)
 Rrail RAILS RSNK 10
 * ammeter, as the load's in the other whole-IP decks
