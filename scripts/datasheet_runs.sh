@@ -4,6 +4,7 @@
 # ==============================================================================
 set -euo pipefail
 cd "$(dirname "$0")/.."
+PY=${PY:-/usr/bin/python3}
 out=build/plots
 config=signoff/codalift.toml
 # cores for one signoff run; 1 while another run shares the two cores
@@ -77,9 +78,10 @@ loadstep_step() {
 
 # The efficiency sweep's signoff run holds the regulate decks at 10 and 100 uA.
 regulate_step() {
-  local folder="$out/efficiency_tt" load from to
-  from=$(awk '/^\.meas tran rail_min/ {sub(/from=/, "", $6); sub(/u$/, "e-6", $6); print $6}' benches/regulate.sp)
-  to=$(awk '/^\.meas tran rail_min/ {sub(/to=/, "", $7); sub(/u$/, "e-6", $7); print $7}' benches/regulate.sp)
+  local folder="$out/efficiency_tt" load span from to
+  span=$("$PY" scripts/trace.py window benches/regulate.sp)
+  from=${span% *}
+  to=${span#* }
   for load in 10u 100u; do
     trace "$folder/spec/regulate/tt_iload_$load" "$out/regulate_tt_$load.full.txt"
     window "$from" "$to" "$out/regulate_tt_$load.full.txt" "$out/regulate_tt_$load.txt"

@@ -4,6 +4,7 @@
 # ==============================================================================
 set -uo pipefail
 cd "$(dirname "$0")/.."
+PY=${PY:-/usr/bin/python3}
 out=build/plots
 run="$out/efficiency_tt"
 loads=(10u 25u 50u 75u 100u)
@@ -12,6 +13,8 @@ jobs=${JOBS:-2}
 table="$out/efficiency.csv"
 mkdir -p "$out"
 rm -f "$table"
+# the deck's settled window (s), for the table's first line
+window=$("$PY" scripts/trace.py window benches/regulate.sp) || exit 1
 
 # signoff sim exits non-zero when a row is missed; the figures are printed either way
 signoff sim signoff/codalift.toml regulate --corner tt \
@@ -42,8 +45,8 @@ done
 
 # --- Table --------------------------------------------------------------------
 {
-  window=$(awk '/^\.meas tran rail_min/ {sub(/from=/, "", $6); sub(/to=/, "", $7); print $6 ".." $7}' benches/regulate.sp)
-  echo "# regulate, tt, extracted core, window $window: signoff sim --at iload=$(IFS=,; echo "${loads[*]}")"
+  span=$(awk '{printf "%gu..%gu", $1 * 1e6, $2 * 1e6}' <<< "$window")
+  echo "# regulate, tt, extracted core, window $span: signoff sim --at iload=$(IFS=,; echo "${loads[*]}")"
   echo "iload_ua,efficiency_pct,idd_avg_ua,rail_mean_v,ripple_pp_mv"
   printf '%s\n' "${rows[@]}"
 } > "$table"

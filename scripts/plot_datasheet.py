@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from trace import TraceError, waves
+
 BAND = (2.70, 2.90)
 SETTLE_BAND = (2.65, 2.95)
 LOADSTEP_FROM = 1.5e-6
@@ -28,49 +30,6 @@ class TableError(Exception):
 
 
 # --- Tables -------------------------------------------------------------------
-def load_waves(path, names):
-    """Time and the named columns of a wrdata table (single scale, names on top)."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as err:
-        raise TableError(f"cannot read {path}: {err.strerror}") from err
-    if not lines:
-        raise TableError(f"{path} is empty")
-    header = lines[0].split()
-    if not header or header[0].lower() != "time":
-        raise TableError(f"{path}: the first line is not a header starting with 'time'")
-    lower = [h.lower() for h in header]
-    missing = [n for n in names if n.lower() not in lower]
-    if missing:
-        raise TableError(f"{path}: no column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise TableError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(f) for f in fields]
-        except ValueError as err:
-            raise TableError(f"{path}:{number}: {err}") from err
-        if not all(math.isfinite(v) for v in values):
-            raise TableError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise TableError(f"{path}: {len(rows)} data rows, want two or more")
-
-    data = np.array(rows)
-    time = data[:, 0]
-    step = np.diff(time)
-    if np.any(step < 0):
-        raise TableError(f"{path}: time goes backwards")
-    # ngspice repeats a breakpoint's time
-    keep = np.concatenate(([True], step > 0))
-    columns = {n: data[keep, lower.index(n.lower())] for n in names}
-    return time[keep], columns
-
-
 def load_efficiency(path):
     """Run line and columns of the efficiency table."""
     path = Path(path)
@@ -230,12 +189,12 @@ def main(argv=None):
 
     # every table read before any figure is drawn
     try:
-        regulate = {load: load_waves(tables / f"regulate_tt_{load}.txt", REGULATE)
+        regulate = {load: waves(tables / f"regulate_tt_{load}.txt", REGULATE)
                     for load in ("10u", "100u")}
-        startup = load_waves(tables / "startup_tt.txt", STARTUP)
-        loadstep = load_waves(tables / "loadstep_tt.txt", LOADSTEP)
+        startup = waves(tables / "startup_tt.txt", STARTUP)
+        loadstep = waves(tables / "loadstep_tt.txt", LOADSTEP)
         efficiency = load_efficiency(tables / "efficiency.csv")
-    except TableError as err:
+    except (TableError, TraceError) as err:
         print(f"plot_datasheet: {err}", file=sys.stderr)
         return 1
 

@@ -20,7 +20,7 @@ import sys
 
 import numpy as np
 
-from plot_datasheet import TableError, load_waves
+from trace import TraceError, waves
 
 BRACKETS = [(-np.inf, 2.75, "below 2.75 V"), (2.75, 2.80, "2.75..2.80 V"),
             (2.80, 2.85, "2.80..2.85 V"), (2.85, np.inf, "above 2.85 V")]
@@ -32,8 +32,8 @@ def load(path):
     """Return time and a dict of the named columns; fail on a garbled table."""
     want = {n: f"v({n})" if n in ("RAIL", "VDD") else f"v(xdut.{n})" for n in NAMES}
     try:
-        t, columns = load_waves(path, list(want.values()))
-    except TableError as err:
+        t, columns = waves(path, list(want.values()))
+    except TraceError as err:
         raise SystemExit(f"segcount: {err}")
     return t, {n: columns[v] for n, v in want.items()}
 

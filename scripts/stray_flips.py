@@ -29,15 +29,14 @@ import os
 import re
 import sys
 
+import trace
+from trace import TraceError
+
 LOW, HIGH = 0.3, 0.7      # share of VDD that ends a state change
 TCQ = {"tt": 3e-9, "ss": 5e-9, "ff": 3e-9}    # clock-to-output bound by process (s)
 CELL = re.compile(r"sky130_fd_sc_\w+__\w+$", re.I)
 FLOP = re.compile(r"__df\w+$", re.I)
 TIE = re.compile(r"__conb_\w+$", re.I)
-
-
-class TraceError(Exception):
-    pass
 
 
 def flops(netlist):
@@ -66,29 +65,6 @@ def flops(netlist):
     if not found:
         raise TraceError(f"{netlist}: no flop instance found")
     return found, ties
-
-
-def read_trace(path):
-    """({name: column index}, rows) from a wrdata file with a header of names."""
-    with open(path) as f:
-        head = f.readline().split()
-        if len(head) < 2 or head[0].lower() != "time":
-            raise TraceError(f"{path}: the first line is not a header of vector names")
-        rows = []
-        for n, line in enumerate(f, 2):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(w) for w in words]
-            except ValueError:
-                raise TraceError(f"{path}:{n}: unparsed line") from None
-            if len(values) != len(head):
-                raise TraceError(f"{path}:{n}: {len(values)} columns, header has {len(head)}")
-            rows.append(values)
-    if len(rows) < 2:
-        raise TraceError(f"{path}: fewer than two time points")
-    return {name.lower(): i for i, name in enumerate(head)}, rows
 
 
 def column(names, net, path):
@@ -148,7 +124,8 @@ def value_at(rows, col, t):
 def strays(path, netlist, tcq, vmin):
     """[(time, Q net, reason)] of every stray change, in time order."""
     instances, ties = flops(netlist)
-    names, rows = read_trace(path)
+    table = trace.read(path)
+    names, rows = table.index, table.rows
     vdd, warm, ck2 = (column(names, n, path) for n in ("VDD", "WARM", "CK2"))
     edges = rising(rows, ck2, vdd)
     if not edges:

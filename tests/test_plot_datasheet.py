@@ -44,16 +44,6 @@ def write_all(folder, steps=400):
 
 
 # --- Known answers ------------------------------------------------------------
-def test_waves_known_answer_and_repeated_time(tmp_path):
-    path = tmp_path / "w.txt"
-    time = np.array([0.0, 1e-9, 1e-9, 2e-9])
-    write_waves(path, ["v(RAIL)", "v(VDD)"], time,
-                [np.array([2.7, 2.8, 2.8, 2.9]), np.full(4, 1.8)])
-    t, columns = plot_datasheet.load_waves(path, ["v(rail)", "v(VDD)"])
-    assert list(t) == [0.0, 1e-9, 2e-9]
-    assert list(columns["v(rail)"]) == pytest.approx([2.7, 2.8, 2.9])
-
-
 def test_segments_counts_enables_above_half_supply():
     columns = {"v(VDD)": np.array([1.8, 1.8, 1.8]),
                "v(xdut.EN1)": np.array([1.8, 1.8, 0.0]),
@@ -100,13 +90,10 @@ def test_missing_table_fails(tmp_path):
     assert not (tmp_path / "plots").exists()
 
 
+# the reader's own failures are in test_trace.py
 @pytest.mark.parametrize("damage", [
     lambda text: text.replace("2.800", "2.8x0", 1),
-    lambda text: text.rsplit("\n", 3)[0] + "\n 1.0e-6 2.8\n",
     lambda text: text.replace("v(VDD)", "v(VSS)"),
-    lambda text: text.split("\n", 1)[1],
-    lambda text: text.split("\n", 2)[0] + "\n",
-    lambda text: text.replace("2.800", "nan", 1),
 ])
 def test_garbled_waves_fail(tmp_path, damage):
     tables = tmp_path / "tables"

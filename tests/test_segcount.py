@@ -62,6 +62,7 @@ def test_wrong_count_is_not_hidden():
     assert rows["above 2.85 V"][4] == 1 and rows["above 2.85 V"][0] == 0
 
 
+# --- Bad input: the reader's own failures are in test_trace.py -----------------
 def test_garbled_input_fails(tmp_path):
     f = tmp_path / "bad.txt"
     f.write_text("0 1 2\nnot numbers\n")
@@ -78,20 +79,5 @@ def test_missing_input_fails(tmp_path):
 def test_wrong_columns_fail(tmp_path):
     f = tmp_path / "w.txt"
     np.savetxt(f, np.zeros((5, 4)), header="time v(rail) v(vdd) v(xdut.ck2)", comments="")
-    with pytest.raises(SystemExit):
-        segcount.load(f)
-
-
-def test_repeated_time_is_dropped_and_backwards_time_fails(tmp_path):
-    rails = [2.70, 2.77, 2.82]
-    t, cols = synthetic(rails, [0, 4, 2])
-    t = np.insert(t, 10, t[10])                 # a breakpoint written twice
-    cols = [np.insert(c, 10, c[10]) for c in cols]
-    f = tmp_path / "w.txt"
-    write_table(f, t, cols)
-    tt, sig = segcount.load(f)
-    assert np.all(np.diff(tt) > 0) and len(tt) == len(t) - 1
-    t[20] = t[5]                                # time going backwards: garbled
-    write_table(f, t, cols)
     with pytest.raises(SystemExit):
         segcount.load(f)

@@ -141,13 +141,23 @@ def test_missing_q_or_d_column_fails(tmp_path, vector):
     assert failed(command(trace))
 
 
-def test_garbled_or_missing_input_fails(tmp_path):
+# the reader's own failures are in test_trace.py; here, that the command reports them
+@pytest.mark.parametrize("damage", [
+    None,
+    lambda lines: lines[:40] + ["1.0e-9 garbled"] + lines[41:],
+    lambda lines: lines[1:],
+    lambda lines: lines[:40] + [lines[40].rsplit(" ", 1)[0]] + lines[41:],
+    lambda lines: lines[:2],
+])
+def test_garbled_or_missing_input_fails(tmp_path, damage):
     trace = write(tmp_path / "f.txt")
-    lines = trace.read_text().splitlines()
-    lines[40] = "1.0e-9 garbled"
-    trace.write_text("\n".join(lines) + "\n")
-    for path in (trace, tmp_path / "absent.txt"):
-        assert failed(command(path))
+    if damage is None:
+        trace = tmp_path / "absent.txt"
+    else:
+        trace.write_text("\n".join(damage(trace.read_text().splitlines())) + "\n")
+    done = command(trace)
+    assert failed(done) and done.returncode == 1
+    assert done.stdout.startswith("Error: stray_flips: ") and str(trace) in done.stdout
 
 
 def test_no_clock_edge_fails(tmp_path):
