@@ -4,17 +4,33 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim test clean box layout f6 model logic flow plots efficiency
+.PHONY: all sim test clean box box-ip layout f6 model logic flow plots efficiency
 PYTHON_EXE ?= /opt/eda/bin/python3
-all: build/seg_ctrl.spice build/layout/pump_core.gds
+all: build/seg_ctrl.spice build/layout/pump_core.gds build/pump_core_merged.spice
 
 build/seg_ctrl.spice: rtl/seg_ctrl.sv scripts/build_seg_ctrl.sh scripts/seg_ctrl_spice.py
 	bash scripts/build_seg_ctrl.sh
 
 # Pump core layout and picture
 layout: build/layout/pump_core.gds
+# Magic exits 0 on a Tcl error in its script, so a missing GDS or an "Error" line fails
 build/layout/pump_core.gds: layout/pump_core.tcl layout/lib.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "magic: layout/pump_core.tcl > build/layout/magic.log"
+	@if ! magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	       layout/pump_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	    || [ ! -s $@ ] || grep -q '^Error' build/layout/magic.log; then \
+	  tail -n 40 build/layout/magic.log >&2; \
+	  echo "magic: the layout failed (build/layout/magic.log)" >&2; \
+	  rm -f $@; exit 1; \
+	fi
+
+# Drawn core's extraction, exact parallel copies merged
+build/pump_core_merged.spice: build/layout/pump_core.gds ip/pump_core.spice signoff/pump_core.toml scripts/merge_parallel.py
+	@signoff extract signoff/pump_core.toml pump_core --out build/pump_core_extract > build/pump_core_extract.log 2>&1 \
+		|| { cat build/pump_core_extract.log >&2; exit 1; }
+	@$(PY) scripts/merge_parallel.py build/extracted/pump_core.spice -o $@
 
 doc/plots/pump_core_layout.png: build/layout/pump_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py
@@ -36,6 +52,10 @@ test: all
 # Crossings beyond CI
 box: all
 	bash box/run.sh
+
+# Whole-IP leg of the crossings: regulate at 10 and 100 uA
+box-ip: all
+	BOX_OUT=build/box_ip BOX_BENCHES="regulate@iload=10u regulate@iload=100u" bash box/run.sh
 
 # F6 sweep
 f6: all

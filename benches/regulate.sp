@@ -19,10 +19,10 @@ Bseg SEGS  0 V = (v(xdut.EN1) + v(xdut.EN2) + v(xdut.EN3) + v(xdut.EN4)) / v(VDD
 
 .ic v(RAIL)=2.8
 .save v(RAIL) v(VDD) i(Vdd) i(Vsink) v(PIN) v(PLOAD) v(SEGS)
-* The default charge tolerance (1e-14 C) leaves a kit flop's femtofarad nodes
-* unchecked, and the seg_ctrl flops flipped away from their clock edges (gear and
-* trapezoidal alike, and at 1e-15 still at ss_cold); 1e-16 is the cheapest cure
-* found (design notes, "CI time").
+* The charge tolerance sits below the charge of every inner node of the
+* seg_ctrl flops, which carry their extracted junctions and wiring; at the
+* default, or with the kit's bare cell netlists, the flops flipped away from
+* their clock edges (design notes, "CI time").
 .options method=trap chgtol=1e-16
 .tran 5n 3.5u
 

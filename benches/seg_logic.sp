@@ -28,11 +28,12 @@ Rc285 C285S C285 1k
 
 * --- Segment control ----------------------------------------------------------
 X1  VDD  0 CLK WARM C275 C280 C285 EN1 EN2 EN3 EN4 HOLD seg_ctrl
-CL1 EN1  0 20f
-CL2 EN2  0 20f
-CL3 EN3  0 20f
-CL4 EN4  0 20f
-CLH HOLD 0 20f
+* the extracted pump core's load (en_load at tt) and 20 fF of top-level wire
+CL1 EN1  0 72f
+CL2 EN2  0 74f
+CL3 EN3  0 72f
+CL4 EN4  0 68f
+CLH HOLD 0 89f
 
 * bench-side readers: enable code and hold as numbers
 Bcode code  0 V='u(v(EN1)-{vdd/2}) + 2*u(v(EN2)-{vdd/2}) + 4*u(v(EN3)-{vdd/2}) + 8*u(v(EN4)-{vdd/2})'

@@ -19,10 +19,10 @@ Iload 0    IREF 100u
 Bout OUTB 0 V = (v(RAIL) < 2.65 || v(RAIL) > 2.95) ? 1 : 0
 
 .save v(RAIL) v(VDD) v(OUTB) v(xdut.WARM) v(xdut.HOLD)
-* The default charge tolerance (1e-14 C) leaves a kit flop's femtofarad nodes
-* unchecked, and the seg_ctrl flops flipped away from their clock edges (gear and
-* trapezoidal alike, and at 1e-15 still at ss_cold); 1e-16 is the cheapest cure
-* found (design notes, "CI time").
+* The charge tolerance sits below the charge of every inner node of the
+* seg_ctrl flops, which carry their extracted junctions and wiring; at the
+* default, or with the kit's bare cell netlists, the flops flipped away from
+* their clock edges (design notes, "CI time").
 .options method=trap chgtol=1e-16
 .tran 5n {tstop}
 

@@ -27,10 +27,10 @@ Crail RAIL  0    200p
 Xdut VDD 0 CLK VREF RAIL codalift
 
 .save v(RAIL) v(xdut.C275) v(xdut.C280) v(xdut.C285)
-* The default charge tolerance (1e-14 C) leaves a kit flop's femtofarad nodes
-* unchecked, and the seg_ctrl flops flipped away from their clock edges (gear and
-* trapezoidal alike, and at 1e-15 still at ss_cold); 1e-16 is the cheapest cure
-* found (design notes, "CI time").
+* The charge tolerance sits below the charge of every inner node of the
+* seg_ctrl flops, which carry their extracted junctions and wiring; at the
+* default, or with the kit's bare cell netlists, the flops flipped away from
+* their clock edges (design notes, "CI time").
 .options method=trap chgtol=1e-16
 .tran 5n 1000n
 

@@ -8,8 +8,8 @@ import tomllib
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
-SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$")
-ROW = re.compile(r"^row (\S+), (met|missed) on the (\w+): (.*) \((.*)\) at (\S+)$")
+SUMMARY = re.compile(r"^(\S+) (\S+(?: \S+=\S+)?): (.*)$")
+ROW = re.compile(r"^row (\S+), (met|missed) on the (\w+): (.*) \((.*)\) at (\S+(?: \S+=\S+)?)$")
 
 
 def load(path):
@@ -65,7 +65,7 @@ def number(text):
 
 def read_log(folder):
     figures = {}
-    for name in ("run.log", "command.log"):
+    for name in ("run.log", "command.log", "post.log"):
         log = folder / name
         if log.is_file():
             for line in log.read_text(errors="replace").splitlines():
@@ -99,16 +99,35 @@ def agree(printed, logged):
     return abs(one - two) <= 1e-3 * max(abs(one), abs(two)) + 1e-30
 
 
-def one_run(runs, bench, crossing, rows):
+def split_entry(entry):
+    """'regulate@iload=10u' -> ('regulate', 'iload=10u'); a plain bench has no parameter."""
+    bench, _, at = entry.partition("@")
+    return bench, at
+
+
+def applies(row_at, at):
+    """A row with no parameters applies to every run, one with some only where the run's is listed."""
+    if not row_at:
+        return True
+    name, _, value = at.partition("=")
+    listed = row_at.get(name)
+    listed = [listed] if isinstance(listed, str) else listed or []
+    return value in listed
+
+
+def one_run(runs, entry, crossing, rows):
     """Lines (figure, value, status) of one run and whether it failed."""
-    name = f"{bench}.{crossing}"
+    bench, at = split_entry(entry)
+    name = f"{entry}.{crossing}"
     out, code = runs / f"{name}.out", runs / f"{name}.rc"
     if not out.is_file() or not code.is_file():
         return [("", "", "FAIL: the run left no output")], True
     text = out.read_text(errors="replace")
     status = code.read_text().strip()
-    shown, more = read_summary(text, bench, crossing)
-    figures = read_log(runs / name / "spec" / bench / crossing)
+    where = f"{crossing} {at}" if at else crossing
+    folder = f"{crossing}_{at.replace('=', '_')}" if at else crossing
+    shown, more = read_summary(text, bench, where)
+    figures = read_log(runs / name / "spec" / bench / folder)
     last = text.strip().splitlines()[-1] if text.strip() else "no output"
 
     if shown is None or not figures:
@@ -122,14 +141,15 @@ def one_run(runs, bench, crossing, rows):
     judged = {}
     for line in text.splitlines():
         match = ROW.match(line)
-        if match and match.group(6) == crossing:
+        if match and match.group(6) == where:
             row, verdict, limit = match.group(1), match.group(2), match.group(5)
             judged[row] = (verdict, limit)
 
     failed = False
     lines = []
-    expected = {row: figure for row, (figure, where) in rows.items()
-                if figure.startswith(bench + ".") and (where is None or crossing in where)}
+    expected = {row: figure for row, (figure, corners, row_at) in rows.items()
+                if figure.startswith(bench + ".") and (corners is None or crossing in corners)
+                and applies(row_at, at)}
     for figure, value in figures.items():
         parts = []
         if number(value) is None:
@@ -162,7 +182,7 @@ def one_run(runs, bench, crossing, rows):
 def table(box_path, runs, out, benches, crossings):
     rows = {}
     for spec in load(box_path).get("spec", []):
-        rows[spec["name"]] = (spec["figure"], spec.get("corners"))
+        rows[spec["name"]] = (spec["figure"], spec.get("corners"), spec.get("at", {}))
     runs = Path(runs)
     body, failures, misses = [], 0, 0
     for bench in benches:

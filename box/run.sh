@@ -6,10 +6,11 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 PY=${PY:-/usr/bin/python3}
 config=box/box.toml
-out=build/box
+out=${BOX_OUT:-build/box}
 runs=$out/runs
 
-# longest first, so that the two lanes finish together
+# longest first, so that the two lanes finish together; BENCH@NAME=VALUE runs a
+# bench at one row parameter (the whole-IP leg: regulate@iload=10u)
 benches=${BOX_BENCHES:-"pump_phase pump_release thresholds sa_decision warmup_trip bias_loop seg_logic clk_timing"}
 
 # ------------------------------------------------------------------------------
@@ -24,12 +25,13 @@ crossings=$("$PY" box/collect.py corners "$config") || exit 1
 # Runs, BOX_LANES at a time (default two)
 # ------------------------------------------------------------------------------
 run_one() {
-  local bench=$1 crossing=$2
-  local name="$bench.$crossing"
-  signoff sim "$config" "$bench" --corner "$crossing" -j 1 --out "$runs/$name" \
+  local entry=$1 crossing=$2
+  local name="$entry.$crossing" bench=${1%%@*} at=()
+  [[ $entry == *@* ]] && at=(--at "${entry#*@}")
+  signoff sim "$config" "$bench" --corner "$crossing" "${at[@]}" -j 1 --out "$runs/$name" \
     > "$runs/$name.out" 2>&1
   echo $? > "$runs/$name.rc"
-  echo "box: $bench at $crossing, exit $(cat "$runs/$name.rc")"
+  echo "box: $entry at $crossing, exit $(cat "$runs/$name.rc")"
 }
 export -f run_one
 export config runs

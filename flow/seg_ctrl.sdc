@@ -29,12 +29,16 @@ set_false_path -from [get_ports warm]
 
 # --- Outputs -------------------------------------------------------------------
 
-# en and hold settle 1.5 ns after CK2, before the pump window opens at 2.5 ns
+# en and hold settle 1.5 ns after CK2, before the pump window opens
 set_output_delay -clock clk -max 23.5 [all_outputs]
 set_output_delay -clock clk -min  0.0 [all_outputs]
 
-# Segment enable gates plus 20 fF wire
-set_load 0.03 [all_outputs]
+# The extracted pump core's load (bench en_load, tt) plus 20 fF of top-level wire
+set_load 0.072 [get_ports {en[0]}]
+set_load 0.074 [get_ports {en[1]}]
+set_load 0.072 [get_ports {en[2]}]
+set_load 0.068 [get_ports {en[3]}]
+set_load 0.089 [get_ports hold]
 
 # --- Derates -------------------------------------------------------------------
 

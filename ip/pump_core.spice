@@ -8,10 +8,22 @@
 * HOLD inverter
 XHI holdb HOLD VDD VSS pump_core_inv wn=0.65 wp=1.3 l=0.15
 
+* --- Enable buffers -----------------------------------------------------------
+* seg_ctrl drives the first stage and the port's strap (about 50 fF); the second
+* stages drive the straps to both sides (180 to 210 fF of wiring)
+XEB1 en1n EN1  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
+XEB2 en2n EN2  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
+XEB3 en3n EN3  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
+XEB4 en4n EN4  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
+XED1 en1i en1n VDD VSS pump_core_inv wn=2    wp=4    l=0.15
+XED2 en2i en2n VDD VSS pump_core_inv wn=2    wp=4    l=0.15
+XED3 en3i en3n VDD VSS pump_core_inv wn=2    wp=4    l=0.15
+XED4 en4i en4n VDD VSS pump_core_inv wn=2    wp=4    l=0.15
+
 * --- Sides --------------------------------------------------------------------
 * CKO, the other side's window, times this side's boost
-XSA VDD VSS RAIL vh CKA CKB EN1 EN2 EN3 EN4 holdb IBP t_a gn_a pump_core_side
-XSB VDD VSS RAIL vh CKB CKA EN1 EN2 EN3 EN4 holdb IBP t_b gn_b pump_core_side
+XSA VDD VSS RAIL vh CKA CKB en1i en2i en3i en4i holdb IBP t_a gn_a pump_core_side
+XSB VDD VSS RAIL vh CKB CKA en1i en2i en3i en4i holdb IBP t_b gn_b pump_core_side
 
 * --- Boosted gate precharge ---------------------------------------------------
 * cross-coupled; w=2: restores only leakage and coupling loss

@@ -124,10 +124,21 @@ pc::column pump_core_side {
 } $side_ports $vhc_region $core_height
 
 # ------------------------------------------------------------------------------
-# Shared: HOLD inverter, gate precharge, rail diode, VH selector
+# Shared: enable buffers, HOLD inverter, gate precharge, rail diode, VH selector
 # ------------------------------------------------------------------------------
 
-set shared_ports {VDD VSS RAIL VH HOLD HOLDB GNA GNB}
+set shared_ports {VDD VSS RAIL VH HOLD HOLDB GNA GNB EN1 EN2 EN3 EN4 EN1I EN2I EN3I EN4I}
+
+pc::row pump_core_enable [concat \
+    [pc::inv xeb1 en1n EN1  VDD VSS 0.42 0.84 0.15] \
+    [pc::inv xed1 EN1I en1n VDD VSS 2    4    0.15] \
+    [pc::inv xeb2 en2n EN2  VDD VSS 0.42 0.84 0.15] \
+    [pc::inv xed2 EN2I en2n VDD VSS 2    4    0.15] \
+    [pc::inv xeb3 en3n EN3  VDD VSS 0.42 0.84 0.15] \
+    [pc::inv xed3 EN3I en3n VDD VSS 2    4    0.15] \
+    [pc::inv xeb4 en4n EN4  VDD VSS 0.42 0.84 0.15] \
+    [pc::inv xed4 EN4I en4n VDD VSS 2    4    0.15] \
+] {VDD VSS EN1 EN2 EN3 EN4 EN1I EN2I EN3I EN4I}
 
 pc::row pump_core_hold [concat \
     [pc::inv xhi HOLDB HOLD VDD VSS 0.65 1.3 0.15] \
@@ -158,6 +169,7 @@ pc::row pump_core_select [concat \
 ] {VDD VSS RAIL VH cmp cmpb}
 
 pc::column pump_core_shared {
+    {pump_core_enable    {}}
     {pump_core_hold      {}}
     {pump_core_reference {}}
     {pump_core_compare   {}}
@@ -271,10 +283,14 @@ foreach {net width sa sb sh ears} [list \
     holdb 1.6 HOLDB HOLDB HOLDB {} \
     CKA   1.6 CKW   CKO   {}    {} \
     CKB   1.6 CKO   CKW   {}    {} \
-    EN1   1.6 EN1   EN1   {}    {} \
-    EN2   1.6 EN2   EN2   {}    {} \
-    EN3   1.6 EN3   EN3   {}    {} \
-    EN4   1.6 EN4   EN4   {}    {} \
+    EN1   1.6 {}    {}    EN1   {} \
+    EN2   1.6 {}    {}    EN2   {} \
+    EN3   1.6 {}    {}    EN3   {} \
+    EN4   1.6 {}    {}    EN4   {} \
+    en1i  1.6 EN1   EN1   EN1I  {} \
+    en2i  1.6 EN2   EN2   EN2I  {} \
+    en3i  1.6 EN3   EN3   EN3I  {} \
+    en4i  1.6 EN4   EN4   EN4I  {} \
     IBP   1.6 IBP   IBP   {}    {} \
 ] {
     set xs {}

@@ -20,9 +20,8 @@ D had at that crossing. It is a reset when WARM is above VDD/2 then or rose with
 before it. Below vmin the logic has no defined levels and nothing counts. Every other
 change is stray. Prints stray_flips = N, and one line a stray change.
 
-tcq defaults to the bound of TCQ for the process in $SIGNOFF_PROCESS: about 1.5 times
-the slowest clocked change seen in the whole-IP runs at that process (CK2 to EN rising:
-1.95 ns at tt, 3.27 ns at ss_cold; ff is faster than tt).
+tcq defaults to TCQ, the plan's bound from CK2 to EN. Where any change is clocked,
+also prints ck2_to_q_ns, the slowest.
 """
 import argparse
 import os
@@ -33,7 +32,7 @@ import trace
 from trace import TraceError
 
 LOW, HIGH = 0.3, 0.7      # share of VDD that ends a state change
-TCQ = {"tt": 3e-9, "ss": 5e-9, "ff": 3e-9}    # clock-to-output bound by process (s)
+TCQ = 1.5e-9              # clock-to-output bound (s)
 CELL = re.compile(r"sky130_fd_sc_\w+__\w+$", re.I)
 FLOP = re.compile(r"__df\w+$", re.I)
 TIE = re.compile(r"__conb_\w+$", re.I)
@@ -123,6 +122,11 @@ def value_at(rows, col, t):
 
 def strays(path, netlist, tcq, vmin):
     """[(time, Q net, reason)] of every stray change, in time order."""
+    return timing(path, netlist, tcq, vmin)[0]
+
+
+def timing(path, netlist, tcq, vmin):
+    """(strays as above, lag of the slowest clocked change or None)."""
     instances, ties = flops(netlist)
     table = trace.read(path)
     names, rows = table.index, table.rows
@@ -131,7 +135,7 @@ def strays(path, netlist, tcq, vmin):
     if not edges:
         raise TraceError(f"{path}: CK2 never rises")
     resets = rising(rows, warm, vdd)
-    found = []
+    found, slowest = [], None
     for _, d_net, q_net in instances:
         q_col = column(names, q_net, path)
         d_col = None if d_net.lower() in ties else column(names, d_net, path)
@@ -157,15 +161,17 @@ def strays(path, netlist, tcq, vmin):
                 found.append((t, q_net, f"a second change {lag * 1e9:.2f} ns after CK2 rose"))
             elif level != d_level:
                 found.append((t, q_net, f"to {level} against D at {d_level}, {lag * 1e9:.2f} ns after CK2 rose"))
+            else:
+                slowest = lag if slowest is None else max(slowest, lag)
             last_edge = edge
-    return sorted(found)
+    return sorted(found), slowest
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("trace", nargs="?")
     ap.add_argument("--netlist")
-    ap.add_argument("--tcq", type=float, help="clock-to-output bound (s); default by process")
+    ap.add_argument("--tcq", type=float, default=TCQ, help="clock-to-output bound (s)")
     ap.add_argument("--vmin", type=float, default=1.0, help="lowest VDD with logic levels (V)")
     a = ap.parse_args(argv)
     run = os.environ.get("SIGNOFF_DIR", ".")
@@ -173,19 +179,15 @@ def main(argv=None):
     netlist = a.netlist or next(p for p in (os.path.join(run, "cells.spice"), "build/seg_ctrl.spice")
                                 if os.path.exists(p) or p.startswith("build"))
     try:
-        tcq = a.tcq
-        if tcq is None:
-            process = os.environ.get("SIGNOFF_PROCESS", "")
-            if process not in TCQ:
-                raise TraceError(f"no clock-to-output bound for process '{process}' (give --tcq)")
-            tcq = TCQ[process]
-        found = strays(path, netlist, tcq, a.vmin)
+        found, slowest = timing(path, netlist, a.tcq, a.vmin)
     except (OSError, TraceError) as e:
         print(f"Error: stray_flips: {e}")
         return 1
     for t, net, reason in found:
         print(f"stray change of {net} at {t * 1e9:.2f} ns, {reason}")
     print(f"stray_flips = {len(found)}")
+    if slowest is not None:
+        print(f"ck2_to_q_ns = {slowest * 1e9:.3f}")
     return 0
 
 

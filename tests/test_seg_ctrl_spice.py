@@ -128,3 +128,48 @@ def test_main_exits_non_zero_on_missing_file_and_wrong_ports(tmp_path):
     assert ss.main([str(net), str(kit_path), str(out), "--top", "top",
                     "--ports", "VDD VSS A B Y"]) == 0
     assert ".subckt top VDD VSS A B Y" in out.read_text()
+
+
+# --- Cells from their layout extraction ----------------------------------------
+EXTRACTED_INV = """* kit__inv_1, extracted
+.subckt kit__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB pfet ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15
+Cw0 A Y 1.5e-16
+.ends kit__inv_1
+"""
+
+
+def cell_folder(tmp_path, inv_text=EXTRACTED_INV):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    (folder / "kit__inv_1.spice").write_text(inv_text)
+    (folder / "kit__nand2_1.spice").write_text(
+        ".subckt kit__nand2_1 B A VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB pfet w=1 l=0.15\n.ends\n")
+    return folder
+
+
+def test_cells_come_from_their_extraction(kit, tmp_path):
+    text, _ = ss.convert(design(NAND_INV), kit, "top", cells=str(cell_folder(tmp_path)))
+    assert "Cw0 A Y 1.5e-16" in text
+    assert "X1 Y A VGND VNB nfet w=0.5 l=0.15" not in text     # the kit's copy is not used
+    assert instances(text)[1] == ["X2_inv_1", "n5", "VSS", "VSS", "VDD", "VDD", "Y", "kit__inv_1"]
+    assert "layout extraction" in text.splitlines()[2]
+
+
+def test_extracted_cell_with_other_pins_or_missing_fails(kit, tmp_path):
+    swapped = EXTRACTED_INV.replace("A VGND VNB VPB VPWR Y", "Y VGND VNB VPB VPWR A")
+    with pytest.raises(ss.NetlistError, match="differ"):
+        ss.convert(design(NAND_INV), kit, "top", cells=str(cell_folder(tmp_path, swapped)))
+    (tmp_path / "cells" / "kit__nand2_1.spice").unlink()
+    with pytest.raises(OSError):
+        ss.convert(design(NAND_INV), kit, "top", cells=str(tmp_path / "cells"))
+
+
+def test_list_prints_the_cells_used(tmp_path, capsys):
+    kit_path = tmp_path / "kit.spice"
+    kit_path.write_text(KIT)
+    net = tmp_path / "n.json"
+    net.write_text(json.dumps(design(NAND_INV)))
+    assert ss.main([str(net), str(kit_path), str(tmp_path / "o.spice"), "--top", "top", "--list"]) == 0
+    assert capsys.readouterr().out.split() == ["kit__inv_1", "kit__nand2_1"]
+    assert not (tmp_path / "o.spice").exists()

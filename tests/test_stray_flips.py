@@ -127,10 +127,10 @@ def failed(done):
 
 
 def test_command_prints_the_figure(tmp_path):
-    trace = write(tmp_path / "f.txt", q1=[(20e-9, VDD)])
+    trace = write(tmp_path / "f.txt", q1=[(20e-9, VDD)], d1=[(5e-9, VDD)], en1=[(10.8e-9, VDD)])
     done = command(trace)
     assert done.returncode == 0
-    assert done.stdout.splitlines()[-1] == "stray_flips = 1"
+    assert done.stdout.splitlines()[-2] == "stray_flips = 1"
     assert "hold_q1" in done.stdout
 
 
@@ -181,13 +181,23 @@ def test_every_flop_of_the_built_netlist_is_found():
     assert pairs[5][0] == "hold_q1" and ties[pairs[5][1]] == 0
 
 
-def test_the_bound_follows_the_process(tmp_path):
-    trace = write(tmp_path / "f.txt", d1=[(5e-9, VDD)], en1=[(14e-9, VDD)])
-    assert command(trace, "tt").stdout.splitlines()[-1] == "stray_flips = 1"
-    assert command(trace, "ss").stdout.splitlines()[-1] == "stray_flips = 0"
-    assert command(trace, "ss", "--tcq", "2e-9").stdout.splitlines()[-1] == "stray_flips = 1"
+def test_the_bound_is_the_plans_and_can_be_given(tmp_path):
+    # EN1 follows D 1.3 ns after CK2 (edge at 10 ns): clocked under 1.5 ns, not under 1 ns
+    trace = write(tmp_path / "f.txt", d1=[(5e-9, VDD)], en1=[(11.3e-9, VDD)])
+    lines = command(trace).stdout.splitlines()
+    assert lines[-2] == "stray_flips = 0"
+    assert lines[-1].startswith("ck2_to_q_ns = ") and float(lines[-1].split()[-1]) == pytest.approx(1.3, abs=0.03)
+    assert command(trace, "tt", "--tcq", "1e-9").stdout.splitlines()[-1] == "stray_flips = 1"
 
 
-def test_a_process_with_no_bound_fails(tmp_path):
-    trace = write(tmp_path / "f.txt")
-    assert failed(command(trace, "nokit"))
+def test_slowest_clocked_change_is_the_larger_lag_in_either_order(tmp_path):
+    for first, second in ((10.4e-9, 36.2e-9), (11.2e-9, 35.4e-9)):
+        trace = write(tmp_path / "f.txt", d1=[(5e-9, VDD), (30e-9, 0.0)],
+                      en1=[(first, VDD), (second, 0.0)])
+        _, slowest = stray_flips.timing(str(trace), str(NETLIST), 1.5e-9, 1.0)
+        assert slowest == pytest.approx(1.2e-9, abs=0.03e-9)
+
+
+def test_no_clocked_change_prints_no_lag(tmp_path):
+    lines = command(write(tmp_path / "f.txt")).stdout.splitlines()
+    assert lines == ["stray_flips = 0"]
