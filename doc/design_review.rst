@@ -11,9 +11,10 @@ Codalift design review
 The plan was reviewed three times: once before any circuit existed (cases F1 to F10),
 once more on the plan and the specification (case V1), and once on the first whole
 circuit (cases R1 to R6); the review of the drawn core (D1 to D5) and of the redesign
-plan (P1 to P5) followed. Each case that held and is built is listed below with its
-severity, the fix or the reason for none, and the row, bench or run that covers it; of
-the last two reviews, P3 and P4 are built so far. Rows named here run in
+plan (P1 to P5) and after the trusted sign-off (T1 to T3) followed. Each case that held
+and is built is listed below with its severity, the fix or the reason for none, and the
+row, bench or run that covers it; of the last three reviews, P3, P4 and T1 to T3 are
+built so far. Rows named here run in
 ``signoff run signoff/codalift.toml`` at every corner unless the row says otherwise, and
 their figures are in the README's results table.
 
@@ -160,3 +161,32 @@ their figures are in the README's results table.
        internal ones included, from each whole-IP run's trace.
      - rows stray_flips_regulate, stray_flips_noload, stray_flips_startup,
        stray_flips_loadstep, stray_flips_model, stray_flips_top_sensing (at most 0)
+   * - T1
+     - At ff, -20 C, 1.98 V with low passives (inside the range, outside CI's corners) the
+       chgtol cure failed: EN1..EN4 rose together against D at 0, and the rail reached
+       2.9215 V at 10 uA.
+     - critical
+     - Traced to one accepted 219 ps step in which every latch of the kit flop took the
+       other state while CK2 had not moved: the kit's cell netlist gives the flop's inner
+       nodes almost no charge. seg_ctrl's cells are now simulated from their layout
+       extraction, at chgtol 1e-16 (design notes, "CI time"). The box gains that crossing
+       and a whole-IP leg.
+     - rows stray_flips_* at CI's corners; ``make box-ip`` (regulate at 10 and 100 uA at
+       the box's five crossings, row ip_stray_flips), stray_flips 0 in every run
+   * - T2
+     - A segment enable could land inside the window it precedes: CK2 to EN 1.78 to
+       3.27 ns in the whole IP against the plan's 1.5 ns, on 125 to 172 fF of the drawn
+       core's wiring that the logic bench's 20 fF did not show.
+     - major
+     - The pump core buffers each enable where it enters (seg_ctrl sees 68 to 89 fF,
+       bench en_load); seg_ctrl's flops at drive 4; the logic bench and the flow take the
+       measured loads; the stray-flip bound is the plan's 1.5 ns.
+     - rows en_lead_regulate, en_lead_startup, en_lead_loadstep (at least 0.5 ns, bench
+       post en_timing); flow_setup_slack
+   * - T3
+     - CI cost more than the plan allows: 432 extracted core devices, 180 of them exact
+       parallel copies.
+     - minor
+     - The whole-IP decks simulate Magic's extraction with exact copies merged (m=N),
+       within 0.28 mV and 0.0002 % of the unmerged netlist; Magic's log goes to a file.
+     - README section 3; signoff/pending row ci_cpu_budget

@@ -222,7 +222,9 @@ each, 10 fF (estimates until layout), equal on both inputs.
 The Codalift charge-pump core holds the automatic driving buffer and the doubler. Its
 ports are VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBP. CKA and CKB are the
 non-overlapping pump windows from clkgen (active high, VDD domain). EN1..EN4 are the
-segment enables from seg_ctrl, priority codes 0000, 1000, 1100, 1111. HOLD is 1 in
+segment enables from seg_ctrl, priority codes 0000, 1000, 1100, 1111; each enters
+through a buffer of two inverters in the shared column, whose second stage drives the
+straps to both sides, so that seg_ctrl sees about 50 fF (bench en_load). HOLD is 1 in
 warm-up: nothing pumps, both bottom plates are held low. IBP is the gate voltage of
 bias's diode, two pfet_01v8 W 4 / L 1 in series, at VDD.
 
@@ -532,7 +534,9 @@ Inputs change 12.5 ns after an edge, so they are stable at the next rise.
 - edges 5..10 walk the codes (c285 c280 c275): 001, 011, 111, 100 and 010
   (inconsistent), then 000; warm rises again at 267.5 ns (asynchronous reset).
 
-Every source is 0..VDD with 0.2 ns edges behind a resistor; each output carries 20 fF.
+Every source is 0..VDD with 0.2 ns edges behind a resistor; each output carries the load
+it sees in the whole IP: the extracted pump core's (bench en_load at tt) and 20 fF of
+top-level wire, 68 to 74 fF on EN1..EN4 and 89 fF on HOLD.
 The bench prints the decoded enable code (EN1 = 1, EN2 = 2, EN3 = 4, EN4 = 8) and hold
 (0/1) just before each next edge, and the clk-to-output delays in ns. The bench-side
 readers load nothing.
@@ -677,11 +681,25 @@ rail_err_mv.
 Reads a whole-IP run's trace.txt and the seg_ctrl netlist that the run simulated, and
 counts each state change at the Q of every kit flop that is not the flop's first change
 after a CK2 rising edge, within its clock-to-output bound and to the level D had at that
-edge; WARM's reset and a supply under 1.0 V are exempt. The bound follows the process:
-3 ns at tt and ff, 5 ns at ss (CK2 to EN rising took up to 1.95 ns at tt and 3.27 ns at
-ss_cold in the whole IP). Prints stray_flips and one line a stray change.
+edge; WARM's reset and a supply under 1.0 V are exempt. The bound is the plan's CK2 to
+EN, 1.5 ns, at every process. Prints stray_flips, one line a stray change, and
+ck2_to_q_ns, the slowest clocked change.
 
-## 31. cpu_table (scripts/cpu_table.py)
+## 31. en_timing (scripts/en_timing.py)
+
+Reads the same trace and finds each state change of EN1..EN4 and HOLD (timed at VDD/2)
+and the first opening of a pump window after it (CKA or CKB rising through VDD/2).
+Prints en_lead_ns, the least time between the two, the change that set it, and
+en_changes; a trace with no such change fails.
+
+## 32. en_load (benches/en_load.sp)
+
+The extracted pump core and the bias block, the rail held at 2.8 V and both windows
+closed; EN1..EN4 rise one at a time and HOLD falls, each with 100 ps edges from a source
+through an ammeter. The charge each draws over the swing, divided by VDD, is printed as
+c_en1_ff .. c_hold_ff.
+
+## 33. cpu_table (scripts/cpu_table.py)
 
 Sums ngspice's analysis time by bench over the runs of a sign-off run
 (build/signoff/codalift by default) and prints the Markdown table of the README's

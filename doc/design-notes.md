@@ -247,6 +247,82 @@ ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the
   ck2_to_en_whole_ip). Fix: the bound follows the process, about 1.5 times the slowest
   clocked change seen there: 3 ns at tt and ff, 5 ns at ss.
 
+- **The cure held at CI's three corners only.** regulate at ff, -20 C, 1.98 V, low
+  passives, 10 uA (the fastest logic of the range), trapezoidal rule at chgtol 1e-16:
+  EN1..EN4 rose together at 1104.0 to 1104.3 ns, 3.2 to 3.4 ns after CK2 rose, with
+  every D at 0 (a copy of the deck to 1.25 us with every inner node of two enable flops
+  saved, `signoff sim` on a scratch configuration of that crossing). The saved nodes
+  show the cause. From 1102.9 ns the step grew to 233 ps while nothing moved; the step
+  that ended at 1103.56 ns, 219 ps long, came as CK2 began to fall and the pump windows
+  opened, and in that one accepted step every latch of the flop took the other state
+  (the master's a_543_47 from 1.98 to 0.31 V, the slave's a_1108_47 from 0 to 1.24 V,
+  a_1283_21 from 1.98 to 0.42 V) while CK2 still read 1.979 V; the stack node a_651_413
+  went to -0.96 V, which no circuit can reach. Cause: the kit's cell netlist has no
+  junction areas and no wiring, so the flop's stack nodes hold almost no charge and its
+  storage nodes little more; an error in them stays under the step control's charge
+  floor, and with a 219 ps step the capacitors no longer anchor the cross-coupled
+  latches, so the Newton iteration settled in the other state. Fix: seg_ctrl's kit
+  cells are simulated from their layout extraction (`signoff extract` on each cell
+  used; scripts/build_seg_ctrl.sh), which gives every inner node its junctions and 0.01
+  to 3.1 fF of wiring (dfrtp_4: stack nodes 0.09 to 0.34 um2 of junction, storage nodes
+  1.2 to 3.1 fF of wiring), and the decks keep chgtol 1e-16, below the charge of every
+  such node. The settings weighed on the same 1.25 us copy at that crossing, six runs
+  sharing the machine, each ngspice's analysis time:
+
+  | Flop netlist | Setting | Flip at 1104 ns | Analysis time |
+  |---|---|---|---|
+  | kit cells | trapezoidal, chgtol 1e-16 (the former decks) | yes | 141 s |
+  | kit cells | gear, chgtol 1e-16 | no | 430 s |
+  | kit cells | trapezoidal, chgtol 1e-16, trtol 1 | no | 561 s |
+  | kit cells | trapezoidal, chgtol 1e-16, reltol 1e-4 | no | 695 s |
+  | extracted cells | trapezoidal, default tolerances | no | 128 s |
+  | extracted cells | gear, default tolerances | no | 199 s |
+  | extracted cells | trapezoidal, chgtol 1e-16 | no | 203 s |
+
+  The extracted cells at the default tolerances were the cheapest clean run, but there
+  the 1e-14 C floor still lies above the charge of the flop's nodes: in that run one
+  356 ps step spanned CK2's whole falling edge, and the flop kept its state only
+  because its nodes now had capacitance to hold it. That rests on no bound, so it was
+  not kept. The kept setting, extracted cells at chgtol 1e-16, costs about 1.4 times
+  the former decks in that comparison; the merge of the pump core's parallel copies
+  (below) pays for it. The box's whole-IP leg (`make box-ip`: regulate at 10 and
+  100 uA at its five crossings, the new ff, -20 C, 1.98 V one included) and regulate,
+  startup and loadstep at ss_cold and regulate at tt and ff_hot were then run on the
+  kept setting: stray_flips 0 in every run (figures in the README, section 4).
+
+- **The enables took up to 3.3 ns from CK2 in the whole IP.** bench en_load (the
+  extracted pump core alone, each input stepped by an ammeter-fed source) read 172 fF on
+  EN1, 125 fF on EN2..EN4 and 66 fF on HOLD at tt, nearly the same at ss_cold and
+  ff_hot; of EN1's, 156 fF is drawn wiring (36.5 fF to EN2, 28.4 to CKB, 23.1 to CKA,
+  14.7 to holdb, 12.9 to VSS) and about 16 fF the gates of two NAND3s and two NAND2s.
+  The m4 port spines of each side column run the column's full height beside each other;
+  widening the metal5 straps' spacing to 6 um moved EN1 by 0.5 fF (a scratch layout,
+  not kept). With seg_ctrl's flops at drive 4 on that load, CK2 to EN was 1.40 ns at
+  ss_cold and 0.69 ns at ff, -20 C, 1.98 V (drive 2: 2.00 ns at ss_cold), but the
+  stock flow at ss_n40C_1v60 could not meet 1.5 ns on 192 fF (setup slack -0.205 ns
+  with buf_12 after dfrtp_4; dfrtp_4 alone takes 1.58 ns there by OpenSTA). Fix: the
+  pump core buffers each enable in its shared column (two inverters, the second
+  W 2 / 4 um driving the straps to both sides), so seg_ctrl sees 48 to 54 fF on each EN
+  (en_load at tt, the port's spine and strap) and 69 fF on HOLD, plus 20 fF of
+  top-level wire; the core grows to 516.3 x 222.0 um (114,614 um2). seg_ctrl's flops are
+  mapped at drive 4 (dfflibmap's dont_use on drives 1 and 2). In the whole IP, CK2 to
+  the slowest clocked flop change (stray_flips' ck2_to_q_ns) is then 1.05 to 1.11 ns at
+  the ss crossings and ss_cold, 1.24 ns in startup at ss_cold, and every enable and HOLD
+  change lands 2.7 ns or more before the next window opens (en_timing's en_lead_ns, new
+  rows en_lead_regulate, en_lead_startup, en_lead_loadstep, at least 0.5 ns). The
+  stray-flip bound is now the plan's CK2-to-EN bound, 1.5 ns, at every process.
+
+- **The main job printed rows for loads they do not judge.** `signoff sim` with
+  `--at iload=100u,10u` prints one line a row with the worst figure over both loads,
+  named by that load, so noload_current read 443 uA "at iload=100u". Fix:
+  scripts/run_sim.sh runs one `signoff sim` a load, side by side, and
+  scripts/rows_by_load.py shows only signoff's own lines of the rows that apply to that
+  load, with one line for each other row saying where it is judged.
+
+- **Magic exits 0 when its script fails.** The layout rule now sends Magic's 27,000
+  lines to build/layout/magic.log, deletes the GDS first, and fails on a missing GDS or
+  an `Error` line, printing the log's tail.
+
 - **Levers on CI time**, each weighed on copies of the decks at tt against the sign-off
   deck in the same conditions, or on the traces of a sign-off run. The table gives each lever, the CPU time it
   saves and the figures it moved; a lever that moved a rail figure by more than 2 mV or a
@@ -264,6 +340,7 @@ ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the
   | pump_phase with each code's window cut from 500 to 250 ns | 482 against 512 s, the machine's load differing | q4_pc +1.1 %, q2_pc +0.6 %: the charge a phase still drifts within a code's block | no |
   | the model bench's transistor run ended at 2.5 us, its window and the model's 1.5 to 2.5 us | 88.0 to 61.2 CPU-minutes (runs B and C below) | rail_err_mv +2.27 / +0.09 / +1.79 to +2.01 / -0.30 / +2.61 mV at tt / ss_cold / ff_hot (at most 0.8 mV) | yes |
   | the longest benches listed first in the configuration | none: signoff's order did not follow it | none | kept, no effect |
+  | the pump core's exact parallel copies merged into one instance with m=N (scripts/merge_parallel.py on Magic's extraction: 432 to 267 devices, 62 MIM pieces to 5; end fingers whose junction areas differ stay apart; 448 to 283 once the enable buffers were added) | pump_phase 593 to 406 s; regulate 844 to 746 s at 100 uA and 656 to 457 s at 10 uA (tt, pairs side by side) | every charge a phase within 0.0002 %, every rail figure within 0.28 mV, stray_flips 0; signoff's netgen run on the merged netlist: circuits match, 9,756 fF of wiring as Magic's; m=2 equals two copies exactly on six kit devices (a tiny deck) | yes |
   | extraction thresholds dropping small couplings | not tried | | |
 
 - **CPU time by bench.** The table gives each bench's ngspice analysis time in
@@ -369,6 +446,15 @@ setup slack at the slow corner.
 | no output port buffers | +0.255 | yes |
 | dfrtp_1 don't-use | +0.195 | no |
 | hold from a dfrbp's Q_N | -0.111 | no |
+| outputs loaded as measured in the whole IP (192, 146 and 86 fF), dfrtp_1 and _2 don't-use | -0.205 | no |
+| pump core buffers its enables: loads 68 to 89 fF, dfrtp_1 and _2 don't-use | -0.093 | no |
+| the same loads, the flow's own sizes (dfrtp_2 on en, dfrtp_1 and buf_12 on hold) | +0.014 | yes |
+
+The last three rows follow the measured loads (bench en_load, section "CI time"). At
+drive 4 a reset flop takes 1.2 ns to Q at ss_n40C_1v60 even lightly loaded, so the hold
+path through the set flop's inverter missed; the flow's resizer, left its own choice,
+meets the 1.5 ns budget with 14 ps to spare. The transistor netlist keeps drive 4,
+which is faster at the analog corners (CK2 to EN at most 1.24 ns, section "CI time").
 
 The stock flow has no setting that skips the clock tree; the hook flow/no_clock_tree.tcl
 removes the `clkbuf_*` cells and fails if there are none or some remain. With no tree
