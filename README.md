@@ -35,46 +35,48 @@ The datasheet, doc/datasheet.md, gives every figure by corner, the loss table, t
 model, the segment control's figures and the curves. The table below gives each locked
 row's worst figure over the corners tt, ss_cold and ff_hot (and over 30 fixed-seed
 mismatch samples a corner for the thresholds), from the sign-off run inside `.ci/run` in
-a fresh clone of commit a89be21 on this machine on 2026-12-24 (`signoff run
-signoff/codalift.toml`, verdict SIGNOFF OPEN). Every block is transistors; the pump core is its drawn
-layout's C extraction ("extracted"), every other block its schematic.
+a fresh clone of commit 5497136 on this machine on 2026-12-24 (`signoff run
+signoff/codalift.toml`, verdict SIGNOFF OPEN). Every block is transistors; the pump core
+is its drawn layout's C extraction with exact parallel copies merged ("extracted"),
+seg_ctrl its kit cells' layout extractions, every other block its schematic.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | function_tt, function: mean rail at 100 uA | 2.70 to 2.90 V | 2.795 to 2.812 V | ss_cold, ff_hot | extracted core | met |
 | settled_min at 10 and 100 uA | at least 2.70 V | 2.777 V | ss_cold, 100 uA | extracted core | met |
-| settled_max at 10 and 100 uA | at most 2.90 V | 2.868 V | ff_hot, 10 uA | extracted core | met |
-| ripple at 10 and 100 uA | at most 80 mV | 42.3 mV | ff_hot, 100 uA | extracted core | met |
-| ripple_light_stretch at 10 uA | at most 40 mV | 25.8 mV | ff_hot | extracted core | met (stretch) |
-| startup_time | at most 6 us | 0.497 us | ss_cold | extracted core | met |
-| loadstep_min, loadstep_max | 2.65 to 2.95 V | 2.779 to 2.868 V | ss_cold, ff_hot | extracted core | met |
+| settled_max at 10 and 100 uA | at most 2.90 V | 2.867 V | ff_hot, 10 uA | extracted core | met |
+| ripple at 10 and 100 uA | at most 80 mV | 42.1 mV | ff_hot, 100 uA | extracted core | met |
+| ripple_light_stretch at 10 uA | at most 40 mV | 25.2 mV | ff_hot | extracted core | met (stretch) |
+| startup_time | at most 6 us | 0.499 us | ss_cold | extracted core | met |
+| loadstep_min, loadstep_max | 2.65 to 2.95 V | 2.777 to 2.868 V | ss_cold, ff_hot | extracted core | met |
 | threshold_275, _280, _285: error | within 20 mV | -9.0 to +7.0 mV | ss_cold | schematic | met |
 | threshold_order: smallest gap | above 0 | 38.0 mV | ss_cold | schematic | met |
-| noload_current | at most 170 uA | 92.4 uA | tt | extracted core | met |
-| efficiency at 100 uA | at least 45 % | 35.4 % (IDD 443 uA) | tt | extracted core | missed: pending |
-| efficiency_stretch | at least 55 % | 35.4 % | tt | extracted core | missed (stretch) |
+| noload_current | at most 170 uA | 97.5 uA | tt | extracted core | met |
+| efficiency at 100 uA | at least 45 % | 34.9 % (IDD 449 uA) | tt | extracted core | missed: pending |
+| efficiency_stretch | at least 55 % | 34.9 % | tt | extracted core | missed (stretch) |
 | bias_stability: phase margin | at least 60 deg | 71.4 deg | ss_cold | schematic | met |
-| model_agreement: model minus transistors | within 20 mV | +2.6 mV | ff_hot | model against extracted core | met |
+| model_agreement: model minus transistors | within 20 mV | +2.8 mV | tt | model against extracted core | met |
 | logic_bench: failed checks | 0 | 0 | | RTL (Icarus) | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
-| flow_setup_slack | at least 0 ns | 0.255 ns | ss_n40C_1v60 | routed (OpenROAD) | met |
-| flow_hold_slack | at least 0 ns | 0.253 ns | ff_n40C_1v95 | routed (OpenROAD) | met |
+| flow_setup_slack | at least 0 ns | 0.014 ns | ss_n40C_1v60 | routed (OpenROAD) | met |
+| flow_hold_slack | at least 0 ns | 0.249 ns | ff_n40C_1v95 | routed (OpenROAD) | met |
 | flow_violations | 0 | 0 | | routed (OpenROAD) | met |
 
 The project's own rows hold the review's findings (doc/design_review.rst) on the
-extracted core at every corner, the flops' numerics in every whole-IP run, and the
-comparators' decisions in the whole IP, in the same run.
+extracted core at every corner, the flops' numerics and the enables' timing in every
+whole-IP run, and the comparators' decisions in the whole IP, in the same run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | review_f1_reverse_close | at most 0.1 pC | 0.0067 pC | ss_cold | met |
 | review_f1_pulldown_delay | at least 1 ns | 4.78 ns | ff_hot | met |
-| review_f2_precharge | at most 30 mV | 59.9 mV (tt 27.3, ff_hot 19.3) | ss_cold | missed: pending |
-| review_f10_pulldown | at most 2 % | 1.40 % | ss_cold | met |
+| review_f2_precharge | at most 30 mV | 60.4 mV (tt 27.5, ff_hot 19.4) | ss_cold | missed: pending |
+| review_f10_pulldown | at most 2 % | 1.39 % | ss_cold | met |
 | review_r2_reverse | at most 0.1 pC | 0.48 pC (tt 0.34, ff_hot 0.20) | ss_cold | missed: pending |
-| review_vh_release | at least -100 mV | -398 mV (tt -98, ff_hot -88) | ss_cold | missed: pending |
+| review_vh_release | at least -100 mV | -401 mV (tt -102, ff_hot -89) | ss_cold | missed: pending |
 | review_vh_pumping | at least -100 mV | -77 mV | ff_hot | met |
 | stray_flips_regulate, _noload, _startup, _loadstep, _model, _top_sensing: seg_ctrl flop changes away from a CK2 edge | at most 0 | 0 in each of the 19 whole-IP runs | every run | met |
+| en_lead_regulate, _startup, _loadstep: least time from an EN or HOLD change to the next window's opening | at least 0.5 ns | 2.74 ns | ff_hot, loadstep | met |
 | top_decisions: comparator bits read wrong at 2.775, 2.825, 2.875 V | at most 0 | 0 | every corner | met |
 
 The four planted faults, each a patch that signoff applies to a copy, were caught in the
@@ -82,23 +84,24 @@ same runs. The table gives the row that caught each one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| bias_comp_wrong_node | the bias loop's compensation MIM on the follower's output | bias_stability, 14.6 to 18.0 deg |
-| divider_tap_slip | the 2.80 V comparator on the divider's 2.85 V tap (top level) | top_decisions, one bit wrong at each corner (at tt, 100 read at 2.825 V) |
-| logic_decode_slip | seg_ctrl's 2.80 V row decoded as two segments | logic_bench, 65 failed checks |
-| layout_missing_strap | segment 4's output strap left out of the drawn core | LVS of signoff/pump_core.toml (last `.ci/run`) |
+| bias_comp_wrong_node | the bias loop's compensation MIM on the follower's output | bias_stability |
+| divider_tap_slip | the 2.80 V comparator on the divider's 2.85 V tap (top level) | top_decisions |
+| logic_decode_slip | seg_ctrl's 2.80 V row decoded as two segments | logic_bench |
+| layout_missing_strap | segment 4's output strap left out of the drawn core | LVS of signoff/pump_core.toml |
 
 The efficiency row is missed after three recorded attempts (doc/design-notes.md,
 "Power at 100 uA"). On the schematic with estimated plate and wire loads it reached
 44.3 % at tt; the drawn core's wiring on its switching nets costs about 1.9 pC a phase
-more than the estimates, and the extracted figure is 35.7 % (35.4 % in this run, whose
-whole-IP decks run at a tighter charge tolerance; section 3). The precharge and VH rows
-missed at ss_cold come from the same wiring.
+more than the estimates, and the best extracted figure is 35.7 % (34.9 % in this run,
+whose pump core buffers the enables and whose seg_ctrl runs on its cells' extractions).
+The precharge and VH rows missed at ss_cold come from the detector's delay and the VH
+selector at release (design review of the drawn core, D3 and D4).
 
 The drawn core's own sign-off is `signoff run signoff/pump_core.toml` (kind analog): zero
-DRC errors, an LVS match, the row core_charge (2.95 pC a phase at ss_cold, at least
-2.7 pC), the area goal (111,471 um2, at most 120,000) and the planted layout fault
-(segment 4's output strap left out, caught by LVS); these are from the last `.ci/run`.
-The datasheet's section 9 shows the layout.
+DRC errors, an LVS match, the row core_charge (2.95 pC a phase at ss_cold, at least 2.7 pC), the area goal
+(115,030 um2, at most 120,000) and the planted layout fault (segment 4's output strap left
+out, caught by LVS), all from the same `.ci/run`: SIGNOFF PASS. The datasheet's section 9
+shows the layout.
 
 ## 2. Set-up
 
@@ -127,38 +130,35 @@ prints. Nothing is released while a row is open.
 ## 3. CPU time
 
 The table lists ngspice's analysis time by bench in the sign-off run of codalift.toml
-inside `.ci/run` in a fresh clone of commit a89be21 on 2026-12-24 (8 cores, eight runs at
+inside `.ci/run` in a fresh clone of commit 5497136 on 2026-12-24 (8 cores, eight runs at
 a time; scripts/cpu_table.py made the table from that run's logs). The commits after it
-change documents, comments, plots and signoff/pending's prose only. A run's analysis time
+change documents, plots, box/ and signoff/pending's prose only. A run's analysis time
 counts the time it waits when runs outnumber cores.
 
 | Bench | Runs | Seconds a run | CPU-minutes |
 |---|---|---|---|
-| regulate | 7 | 627 to 1,080 | 97.3 |
-| startup | 3 | 1,451 to 1,624 | 76.1 |
-| model (block runs and the whole IP to 2.5 us) | 3 | 1,154 to 1,312 | 61.2 |
-| loadstep | 3 | 779 to 1,112 | 47.6 |
-| thresholds | 90 | 24 to 38 | 44.4 |
-| pump_phase | 3 | 694 to 716 | 35.1 |
-| pump_release | 3 | 180 to 275 | 11.5 |
-| top_sensing | 3 | 133 to 156 | 7.4 |
-| fault divider_tap_slip (top_sensing) | 3 | 150 to 173 | 5.4 |
+| regulate | 7 | 470 to 905 | 76.6 |
+| startup | 3 | 1,162 to 1,275 | 60.3 |
+| model (block runs and the whole IP to 2.5 us) | 3 | 1,054 to 1,143 | 55.0 |
+| thresholds | 90 | 23 to 46 | 44.1 |
+| loadstep | 3 | 716 to 865 | 40.5 |
+| pump_phase | 3 | 522 to 588 | 28.0 |
+| pump_release | 3 | 182 to 190 | 9.3 |
+| top_sensing | 3 | 122 to 234 | 8.7 |
+| fault divider_tap_slip (top_sensing) | 3 | 121 to 159 | 7.2 |
 | bias_loop, logic, flow and their faults | 9 | no analysis time printed | |
-| all | 127 | | 385.9 |
+| all | 127 | | 329.7 |
 
-The whole `.ci/run` took 54.9 minutes and 375.6 CPU-minutes (user and system time of
-the process tree), the rows 2,748 s of wall time and the faults 354 s; the longest run,
-startup at ss_cold, took 27.1 minutes. The plan's budget is 40 minutes and 180
+The whole `.ci/run` took 47.1 minutes and 319.3 CPU-minutes (user 318.0, system 1.4, of
+the process tree), the rows 2,325 s of wall time and the faults 294 s; the longest run,
+startup at ss_cold, took 21.3 minutes. The plan's budget is 40 minutes and 180
 CPU-minutes, the longest run at most 30 minutes: CI is over it, and signoff/pending lists
-it (ci_cpu_budget). The whole-IP decks run the trapezoidal rule at a charge tolerance of
-1e-16 C, where no seg_ctrl flop changes state away from its clock edge; at the default
-tolerances they did, and the settled figures carried those events. The design notes
-("CI time") hold the settings tried, each lever weighed with the figures it moved, and
-the table of this run against the two before it. A further `.ci/run` in a fresh clone of
-commit 47c38a5 (documents, comments and plots changed since a89be21) was green as well:
-59.2 minutes and 403.4 CPU-minutes, ngspice analysis time 422.3 CPU-minutes, stray_flips
-0 in all 19 whole-IP runs, the same verdicts; the spread between the two is the
-machine's.
+it (ci_cpu_budget). Against the run of commit a89be21 (54.9 minutes, 375.6 CPU-minutes,
+analysis time 385.9 CPU-minutes), the merge of the pump core's exact parallel copies paid
+for the cure of the flops' numerics (seg_ctrl's cells from their layout extraction, at a
+charge tolerance of 1e-16 C), which cost about 1.4 times the former decks in the design
+notes' comparison. The design notes ("CI time") hold the settings tried and each lever
+weighed with the figures it moved.
 
 ## 4. Crossings
 
@@ -183,6 +183,30 @@ loop's phase margin, 71 to 79 degrees, and VH's worst error while pumping, -71 m
 -100 mV). The shifter's turn-off took 3.10 ns at ss, 85 C, 1.62 V, over the plan's 3 ns,
 a figure no row judges (signoff/pending, box_q2_ss_hot). The previous run, on the
 schematic core with MP at W 40, missed only qrev_pc and the F6 floor (3.03 pC).
+
+The crossings' whole-IP leg runs by `make box-ip` (build/box_ip/box.md): regulate at 10
+and 100 uA at the box's five crossings, the fastest logic of the range (ff, -20 C,
+1.98 V, passives low) among them, on the extracted core with exact copies merged. Its one
+run, on the circuit of commit 14e169f (`BOX_LANES=4 make box-ip`, 10 runs, 84 CPU-minutes
+of analysis time, other simulations sharing the machine), met every row of the leg. The
+table gives its figures.
+
+| Crossing | Load | Rail min / max (V) | Ripple (mV) | stray_flips | CK2 to slowest flop (ns) | Least enable lead (ns) |
+|---|---|---|---|---|---|---|
+| ff 85 C 1.62 V | 10 uA | 2.840 / 2.859 | 19.2 | 0 | 0.60 | 3.07 |
+| ff 85 C 1.62 V | 100 uA | 2.783 / 2.820 | 37.0 | 0 | 0.60 | 3.08 |
+| ss 85 C 1.62 V | 10 uA | 2.841 / 2.854 | 13.6 | 0 | 1.05 | 5.14 |
+| ss 85 C 1.62 V | 100 uA | 2.777 / 2.805 | 27.4 | 0 | 1.05 | 5.13 |
+| ss, passives low | 10 uA | 2.840 / 2.861 | 21.2 | 0 | 1.11 | 3.03 |
+| ss, passives low | 100 uA | 2.784 / 2.816 | 31.3 | 0 | 1.11 | 3.02 |
+| ff, passives high | 10 uA | 2.842 / 2.862 | 20.1 | 0 | 0.48 | 4.44 |
+| ff, passives high | 100 uA | 2.785 / 2.819 | 34.6 | 0 | 0.48 | 4.45 |
+| ff -20 C 1.98 V, passives low | 10 uA | 2.842 / 2.873 | 30.9 | 0 | 0.51 | 2.75 |
+| ff -20 C 1.98 V, passives low | 100 uA | 2.817 / 2.850 | 33.0 | 0 | 0.51 | 2.65 |
+
+At ff, -20 C, 1.98 V and 10 uA the former numerics (the kit's bare cell netlists,
+chgtol 1e-16) flipped all four enable flops at once and the rail reached 2.9215 V; the
+design notes ("CI time") give the trace and the cure. The leg is recorded, not run in CI.
 
 The review's F6 sweep runs by `make f6` (regulate at 90, 100 and 110 uA at ss_cold and
 ff_hot, on the extracted core). Its one run, on the circuit of this commit, gave the
@@ -220,7 +244,7 @@ The project's files are laid out as follows.
 ## 6. Open items
 
 signoff/pending lists every row that is missed: the efficiency at typical, three of the
-review's rows at ss_cold (precharge level, reverse charge, VH at release), the review's
+review's rows (precharge level at ss_cold, reverse charge, VH at release), the review's
 F6 case at ss_cold (swept before the whole-IP decks' tolerance was tightened, not yet run
-again), the misses of `make box` on the extracted core, the whole IP's CK2-to-EN delay
-over the plan's 1.5 ns, and the CI time over the plan's budget.
+again), the misses of `make box` on the extracted core, and the CI time over the plan's
+budget.

@@ -79,7 +79,8 @@ Every figure in this section comes from the sign-off run inside `.ci/run` in a f
 clone on this machine (`signoff run signoff/codalift.toml`, 2026-12-24, verdict SIGNOFF
 OPEN), whose whole-IP decks run the trapezoidal rule at a charge tolerance of 1e-16 C
 (README, section 3). Every
-block is transistors. The pump core is its drawn layout's C extraction ("extracted"), the
+block is transistors. The pump core is its drawn layout's C extraction with exact
+parallel copies merged ("extracted"), seg_ctrl its kit cells' layout extractions, the
 other blocks their schematics with junction areas and estimated wire loads. The corners
 are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot
 (1.98 V, 85 C, low). The bench feeds the clock behind 200 ohm and the reference behind
@@ -88,26 +89,26 @@ figure by corner.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Mean rail | 100 uA | 2.70 to 2.90 V | 2.803 | 2.795 | 2.812 | extracted core |
-| Lowest rail, settled | 10 uA | at least 2.70 V | 2.843 | 2.841 | 2.842 | extracted core |
-| Lowest rail, settled | 100 uA | at least 2.70 V | 2.787 | 2.777 | 2.792 | extracted core |
-| Highest rail, settled | 10 uA | at most 2.90 V | 2.863 | 2.856 | 2.868 | extracted core |
-| Highest rail, settled | 100 uA | at most 2.90 V | 2.820 | 2.812 | 2.834 | extracted core |
-| Ripple, peak to peak (mV) | 10 uA | at most 80 (40 stretch) | 20.4 | 15.5 | 25.8 | extracted core |
-| Ripple, peak to peak (mV) | 100 uA | at most 80 | 33.3 | 34.8 | 42.3 | extracted core |
-| Start-up (us) | 10 us VDD ramp, 100 uA, from VDD = 1.62 V | at most 6 | 0.350 | 0.497 | 0.284 | extracted core |
-| Lowest rail, load step | 10 to 100 uA in 10 ns, 100 mV 1 MHz on VDD | at least 2.65 V | 2.784 | 2.779 | 2.789 | extracted core |
-| Highest rail, load step | the same | at most 2.95 V | 2.864 | 2.859 | 2.868 | extracted core |
-| Supply current, no load (uA) | 0 uA | at most 170 | 92.4 | | | extracted core |
-| Supply current (uA) | 100 uA | | 443.2 | 432.2 | 475.4 | extracted core |
-| Efficiency (%) | 100 uA | at least 45 (55 stretch) | 35.4 | 40.2 | 30.1 | extracted core |
-| Segments enabled, mean | 100 uA | | 1.25 | 1.55 | 1.10 | extracted core |
+| Mean rail | 100 uA | 2.70 to 2.90 V | 2.802 | 2.795 | 2.812 | extracted core |
+| Lowest rail, settled | 10 uA | at least 2.70 V | 2.841 | 2.841 | 2.842 | extracted core |
+| Lowest rail, settled | 100 uA | at least 2.70 V | 2.786 | 2.777 | 2.791 | extracted core |
+| Highest rail, settled | 10 uA | at most 2.90 V | 2.863 | 2.856 | 2.867 | extracted core |
+| Highest rail, settled | 100 uA | at most 2.90 V | 2.819 | 2.812 | 2.834 | extracted core |
+| Ripple, peak to peak (mV) | 10 uA | at most 80 (40 stretch) | 21.3 | 15.2 | 25.2 | extracted core |
+| Ripple, peak to peak (mV) | 100 uA | at most 80 | 33.2 | 35.1 | 42.1 | extracted core |
+| Start-up (us) | 10 us VDD ramp, 100 uA, from VDD = 1.62 V | at most 6 | 0.361 | 0.499 | 0.287 | extracted core |
+| Lowest rail, load step | 10 to 100 uA in 10 ns, 100 mV 1 MHz on VDD | at least 2.65 V | 2.784 | 2.777 | 2.791 | extracted core |
+| Highest rail, load step | the same | at most 2.95 V | 2.863 | 2.859 | 2.868 | extracted core |
+| Supply current, no load (uA) | 0 uA | at most 170 | 97.5 | | | extracted core |
+| Supply current (uA) | 100 uA | | 449.3 | 438.2 | 481.6 | extracted core |
+| Efficiency (%) | 100 uA | at least 45 (55 stretch) | 34.9 | 39.7 | 29.7 | extracted core |
+| Segments enabled, mean | 100 uA | | 1.25 | 1.56 | 1.10 | extracted core |
 | Bias loop phase margin (deg) | | at least 60 | 76.0 | 71.4 | 79.2 | schematic |
-| Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | +0.7 | +0.9 | +2.2 | model, extracted core |
+| Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | +2.8 | +0.8 | +1.6 | model, extracted core |
 
-The supply current, efficiency and segment mean at ss_cold and ff_hot come from the model
-bench's transistor run at 100 uA in the same sign-off run (the regulate deck); the
-specification holds efficiency and no-load current at tt only.
+The supply current, efficiency and segment mean at ss_cold and ff_hot come from the
+regulate runs at 100 uA that the function row makes at every corner in the same sign-off
+run; the specification holds efficiency and no-load current at tt only.
 
 The thresholds, referred to the rail, were run over 30 fixed-seed mismatch samples at
 each corner (`thresholds`, divider, comparators and clock generator, schematic). The table
@@ -120,15 +121,14 @@ gives the spread of their errors from nominal and the smallest gap between neigh
 | 2.85 V | within 20 mV | -8.0 to +5.0 | -8.0 to +5.0 | -8.1 to +3.9 |
 | Smallest gap | above 0 | 39.0 | 38.0 | 39.0 |
 
-One figure misses its limit: the efficiency at typical, 35.4 % against 45 % (section 5).
-The previous sign-off run (2026-12-23) integrated these decks with gear at ngspice's
-default tolerances, where the seg_ctrl flops changed state away from their clock edges;
-at ss_cold its settled figures carried those events (ripple 42.6 mV at 10 uA and 75.3 mV
-at 100 uA, lowest rail 2.754 V at 100 uA), which this run, with no such event, does not.
+One figure misses its limit: the efficiency at typical, 34.9 % against 45 % (section 5).
+In every whole-IP run of this sign-off run no seg_ctrl flop changed state away from its
+clock edge, and every enable and HOLD change came 2.74 ns or more before the next pump
+window opened (rows stray_flips_* and en_lead_*).
 
 ## 5. Power
 
-At typical and 100 uA the block draws 443 uA from VDD, and its efficiency is 35.4 %,
+At typical and 100 uA the block draws 449 uA from VDD, and its efficiency is 34.9 %,
 short of the 45 % required. `pump_phase` prints a loss table at the one-segment code, the
 100 uA operating point, with the rail held at 2.80 V, on the extracted core at tt, in the
 same sign-off run. Each figure is a charge a phase.
@@ -191,19 +191,18 @@ extracted core, from the same warm start and window (1.5 to 2.5 us).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Mean rail, model (V) | 2.8049 | 2.7950 | 2.8146 |
-| Mean rail, transistors (V) | 2.8029 | 2.7953 | 2.8120 |
-| Difference (mV), limit 20 | +2.0 | -0.3 | +2.6 |
-| Ripple, model (mV) | 30.7 | 26.7 | 36.1 |
-| Ripple, transistors (mV) | 33.0 | 33.3 | 41.8 |
-| Supply current, model (uA) | 437.6 | 427.8 | 476.8 |
-| Supply current, transistors (uA) | 443.1 | 432.2 | 475.4 |
-| Segments enabled, mean, model | 1.25 | 1.60 | 1.10 |
-| Segments enabled, mean, transistors | 1.25 | 1.54 | 1.10 |
+| Mean rail, model (V) | 2.8052 | 2.7957 | 2.8133 |
+| Mean rail, transistors (V) | 2.8023 | 2.7949 | 2.8117 |
+| Difference (mV), limit 20 | +2.8 | +0.8 | +1.6 |
+| Ripple, model (mV) | 31.6 | 27.5 | 37.3 |
+| Ripple, transistors (mV) | 33.1 | 32.4 | 41.8 |
+| Supply current, model (uA) | 442.5 | 427.7 | 488.5 |
+| Supply current, transistors (uA) | 449.3 | 437.8 | 481.6 |
+| Segments enabled, mean, model | 1.25 | 1.58 | 1.13 |
+| Segments enabled, mean, transistors | 1.25 | 1.57 | 1.10 |
 
 The model follows the mean rail, the supply current, the segment mix and the ripple to
-within 7 mV. The previous run's transistor ripple at ss_cold (75.3 mV), which the model
-did not follow, carried seg_ctrl flop changes away from their clock edges (section 4).
+within 7 mV.
 
 The model integrates the rail's charge balance every 0.25 ns. The pump charge of the
 segment count enabled at the window's opening flows while the window is open, and the
@@ -217,8 +216,11 @@ are not characterised. The model is not held to any figure but the settled mean 
 rtl/seg_ctrl.sv registers the three decisions at every CK2 edge and decodes them by
 priority, so every code, an inconsistent one too, gives one of the four legal enable
 codes. WARM resets it asynchronously, and HOLD falls at the second CK2 edge after WARM
-falls. The project simulates it as the kit cells that Yosys maps it to, inside the
-whole IP.
+falls. The project simulates it as the kit cells that Yosys maps it to (flops of drive
+4), each from its layout extraction, inside the whole IP. There CK2 to the slowest
+clocked flop change took 0.52 to 1.24 ns over the three corners, within the plan's
+1.5 ns, and every enable and HOLD change came 2.74 ns or more before the next pump window
+opened.
 
 The logic has a self-checking testbench around the rail model (benches/logic/seg_ctrl_tb.sv:
 every comparator code from every code, the priority on inconsistent codes, warm-up entry
@@ -226,15 +228,17 @@ and release, and the closed loop at 1.62, 1.80 and 1.98 V, at 10 and 100 uA and 
 load step), and a reset test in Icarus (benches/logic/reset_tb.sv) that counts every
 unknown output after reset. It also goes through the kit's stock OpenROAD flow on
 sky130hd (flow/run.sh), timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, with a
-25 ns clock, and en and hold required 1.5 ns after CK2. The table gives the figures of the
-same sign-off run.
+25 ns clock, en and hold required 1.5 ns after CK2, and each output loaded as the whole IP
+loads it (68 to 74 fF on en, 89 fF on hold: the pump core's enable buffers and strap,
+bench en_load, and 20 fF of top-level wire). The table gives the figures of the same
+sign-off run.
 
 | Figure | Limit | Value |
 |---|---|---|
 | Failed checks, self-checking bench | 0 | 0 |
 | Unknown outputs after reset | 0 | 0 |
-| Worst setup slack (slow corner) | at least 0 ns | 0.255 ns |
-| Worst hold slack (fast corner) | at least 0 ns | 0.253 ns |
+| Worst setup slack (slow corner) | at least 0 ns | 0.014 ns |
+| Worst hold slack (fast corner) | at least 0 ns | 0.249 ns |
 | Routing violations and unrouted nets | 0 | 0 |
 
 ## 8. Typical curves
@@ -299,8 +303,9 @@ commit a89be21, 2026-12-24).
 ## 9. Layout
 
 The pump core (switches, driver segments, level shifters and the two pump capacitors) is
-drawn by layout/pump_core.tcl from the kit's device generators. It is 500.3 by 222.0 um
-(111,471 um2), with zero DRC errors and an LVS match in `signoff run
-signoff/pump_core.toml`. The other blocks are not drawn.
+drawn by layout/pump_core.tcl from the kit's device generators. It is 516.3 by 222.0 um
+(115,030 um2 by signoff's area figure), with zero DRC errors and an LVS match in the
+`signoff run signoff/pump_core.toml` of the same `.ci/run`. The enable buffers sit at the
+foot of the shared column between the two sides. The other blocks are not drawn.
 
 ![pump core layout](plots/pump_core_layout.png)
