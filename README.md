@@ -165,24 +165,26 @@ weighed with the figures it moved.
 The specification's crossings beyond CI run by `make box` (box/box.toml, box/run.sh):
 each block's shortest bench (pump_phase, pump_release, thresholds without mismatch,
 sa_decision, warmup_trip, bias_loop, seg_logic, clk_timing) at ff 85 C 1.62 V, ss 85 C
-1.62 V, ss with resistors and capacitors low, and ff with them high, with the pump core
-extracted from its drawn layout. Its last run, `BOX_LANES=3 make box` on the circuit of
-this commit (build/box/box.md), made 32 runs in 28 minutes (70 CPU-minutes, up to five other simulations sharing the machine) with none failed; ten row
-verdicts were misses, listed in the table below.
+1.62 V, ss with resistors and capacitors low, ff with them high, and ff -20 C 1.98 V with
+them low, with the pump core extracted from its drawn layout. Its last run,
+`BOX_LANES=5 make box` on the circuit of commit 05c80d8 (build/box/box.md), made 40 runs
+(95 CPU-minutes of analysis time, with up to ten other simulations sharing the machine)
+with none failed; eleven row verdicts were misses, listed in the table below.
 
 | Crossing | Row | Figure | Limit |
 |---|---|---|---|
-| all four | pump_phase qrev_pc (R2) | 0.22 to 0.46 pC | at most 0.1 pC |
-| ff 85 C 1.62 V; ss 85 C 1.62 V; ss, passives low | pump_phase t_precharge_mv (F2) | 36.1; 84.7; 59.1 mV | at most 30 mV |
+| all five | pump_phase qrev_pc (R2) | 0.22 to 0.46 pC | at most 0.1 pC |
+| ff 85 C 1.62 V; ss 85 C 1.62 V; ss, passives low | pump_phase t_precharge_mv (F2) | 36.4; 85.2; 59.7 mV | at most 30 mV |
 | ss, 85 C, 1.62 V | pump_phase q2_pc (F6 floor) | 2.97 pC | at least 3.2 pC |
-| ss 85 C 1.62 V; ss, passives low | pump_release vh_err_mv | -106.5; -386.8 mV | at least -100 mV |
+| ss 85 C 1.62 V; ss, passives low | pump_release vh_err_mv | -110.2; -389.8 mV | at least -100 mV |
 
 The closest met figures there were the StrongARM decision time, 2.94 ns at ss, 85 C,
-1.62 V (limit 3 ns), the pull-down share of the window, 1.79 % there (limit 2 %), the bias
-loop's phase margin, 71 to 79 degrees, and VH's worst error while pumping, -71 mV (limit
--100 mV). The shifter's turn-off took 3.10 ns at ss, 85 C, 1.62 V, over the plan's 3 ns,
-a figure no row judges (signoff/pending, box_q2_ss_hot). The previous run, on the
-schematic core with MP at W 40, missed only qrev_pc and the F6 floor (3.03 pC).
+1.62 V (limit 3 ns), CK2 to the slowest enable in seg_logic, 1.10 ns at ss with passives
+low (limit 1.5 ns, on the loads the whole IP gives), and VH's worst error while pumping.
+The shifter's turn-off took 3.11 ns at ss, 85 C, 1.62 V, over the plan's 3 ns, a figure
+no row judges (signoff/pending, box_q2_ss_hot). At ff, -20 C, 1.98 V one segment gives
+2.74 pC a phase, over the plan's 2.4 pC ceiling, which the box judges at the hot fast
+crossings only.
 
 The crossings' whole-IP leg runs by `make box-ip` (build/box_ip/box.md): regulate at 10
 and 100 uA at the box's five crossings, the fastest logic of the range (ff, -20 C,
