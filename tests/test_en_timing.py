@@ -8,6 +8,9 @@ from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from steps import square  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import en_timing  # noqa: E402
 
@@ -18,19 +21,6 @@ HEAD = ("time v(vdd) v(xdut.cka) v(xdut.ckb) v(xdut.en1) v(xdut.en2) v(xdut.en3)
 # windows: CKA high 20..40 and 70..90 ns, CKB high 45..65 and 95..115 ns
 CKA = [(20e-9, VDD), (40e-9, 0.0), (70e-9, VDD), (90e-9, 0.0)]
 CKB = [(45e-9, VDD), (65e-9, 0.0), (95e-9, VDD), (115e-9, 0.0)]
-
-
-def square(t, edges, start=0.0):
-    """Level after a list of (time, level) steps with 0.1 ns ramps."""
-    level = start
-    for when, new in edges:
-        if t >= when + 0.1e-9:
-            level = new
-        elif t > when:
-            return level + (new - level) * (t - when) / 0.1e-9
-        else:
-            break
-    return level
 
 
 def write(path, en1=(), en2=(), en3=(), en4=(), hold=(), hold_start=VDD,

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from steps import square  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import stray_flips  # noqa: E402
 
@@ -16,20 +19,6 @@ SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "stray_flips.py"
 NETLIST = Path(__file__).resolve().parent / "cases" / "stray_flips" / "two_flops.spice"
 VDD = 1.8
 HEAD = "time v(vdd) v(xdut.warm) v(xdut.ck2) v(xdut.xseg.hold_q1) v(xdut.en1) v(xdut.xseg.d1)"
-
-
-def square(t, edges, start=0.0):
-    """Level after a list of (time, level) steps with 0.1 ns ramps."""
-    level = start
-    for when, new in edges:
-        if t >= when + 0.1e-9:
-            level = new
-        elif t > when:
-            level += (new - level) * (t - when) / 0.1e-9
-            break
-        else:
-            break
-    return level
 
 
 def write(path, q1=(), en1=(), d1=(), warm=(), vdd=lambda t: VDD, q1_start=0.0, stop=100e-9):
