@@ -50,10 +50,10 @@ Xdut vddp 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBP pump_core
 * --- Replicas of side A's pass switch and pull-down ---------------------------
 * Keep them equal to MP and the pull-down in the pump core.
 Ert  rt  0  xdut.t_a 0 1
-Erg  rg  0  xdut.xsa.mpg 0 1
+Erg  rg  0  xdut.mpg_a 0 1
 Erw  rw  0  xdut.xsa.wl 0 1
 Err  rr  0  RAILP 0 1
-Xrmp rrm rg rt rw sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
+Xrmp rrm rg rt rw sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=36 as=36 pd=121.2 ps=121.2
 * positive: MP_A delivers into RAIL
 Vamp rrm rr 0
 Erb  rb  0  xdut.xsa.bp 0 1
@@ -78,15 +78,17 @@ Vavh rvs  rvh  0
 * --- Derived signals ----------------------------------------------------------
 * reverse current through MP_A, all and after closing
 Brev nrev 0 V = min(i(Vamp), 0)
-Brvc nrvc 0 V = min(i(Vamp), 0) * u(v(xdut.xsa.mpg) - v(RAILP) + 0.3)
+Brvc nrvc 0 V = min(i(Vamp), 0) * u(v(xdut.mpg_a) - v(RAILP) + 0.3)
 * pull-down current while CKA is open
 Bpdw npdw 0 V = i(Vapd) * u(v(CKA) - {vdd/2})
 * VH against the higher supply, at the pump core's pins
 Bvhe nvhe 0 V = v(xdut.vh) - max(v(RAILP), v(vddp))
+* MP_A's gate above VH
+Bmpe nmpe 0 V = v(xdut.mpg_a) - v(xdut.vh)
 * thresholds for timing
 Ermo rmo  0   RAILP 0 1
 Vrm3 rmo  rm3 0.3
-Evh2 vh2  0   xdut.vh 0 0.5
+Bvh2 vh2  0   V = v(xdut.vh) - 0.5 * v(vddp)
 Evdp vdp  0   vddp 0 1
 Vvd2 vdp2 vdp 0.2
 
@@ -136,11 +138,11 @@ Vvd2 vdp2 vdp 0.2
 .meas tran idd1_clk_ua   param='lqc/500n*1e6'
 
 * --- MP off to pull-down firing -----------------------------------------------
-.meas tran tmo1        when v(xdut.xsa.mpg)=v(rm3) rise=1 td=900n
+.meas tran tmo1        when v(xdut.mpg_a)=v(rm3) rise=1 td=900n
 .meas tran tpd1        when v(xdut.xsa.pdg)=0.3 rise=1 td=900n
-.meas tran tmo2        when v(xdut.xsa.mpg)=v(rm3) rise=1 td=1600n
+.meas tran tmo2        when v(xdut.mpg_a)=v(rm3) rise=1 td=1600n
 .meas tran tpd2        when v(xdut.xsa.pdg)=0.3 rise=1 td=1600n
-.meas tran tmo4        when v(xdut.xsa.mpg)=v(rm3) rise=1 td=2300n
+.meas tran tmo4        when v(xdut.mpg_a)=v(rm3) rise=1 td=2300n
 .meas tran tpd4        when v(xdut.xsa.pdg)=0.3 rise=1 td=2300n
 .meas tran mpoff_pd_ns param='min(min(tpd1-tmo1, tpd2-tmo2), tpd4-tmo4)*1e9'
 
@@ -162,6 +164,13 @@ Vvd2 vdp2 vdp 0.2
 .meas tran vh_err_mv  param='vhe_min*1e3'
 .meas tran vh_over_mv param='vhe_max*1e3'
 
+* --- MP's gate against VH and VSS ---------------------------------------------
+* coupled drive: never above VH, never below 0
+.meas tran mpge_max    max v(nmpe) from=100n to=2400n
+.meas tran mpg_min     min v(xdut.mpg_a) from=100n to=2400n
+.meas tran mpg_over_mv param='mpge_max*1e3'
+.meas tran mpg_low_mv  param='mpg_min*1e3'
+
 * --- Supply currents ----------------------------------------------------------
 .meas tran ipump2     avg i(Vmp) from=1200n to=1700n
 .meas tran ibias2     avg i(Vmb) from=1200n to=1700n
@@ -172,11 +181,12 @@ Vvd2 vdp2 vdp 0.2
 .meas tran idd0_ua    param='(ipump0+ibias0)*1e6'
 .meas tran idd_clk_ua param='iclk*1e6'
 
-* --- Level shifter delay ------------------------------------------------------
+* --- MP gate drive delay ------------------------------------------------------
+* CKA to the middle of the gate's swing, VH - VDD/2
 .meas tran tcr          when v(CKA)={vdd/2} rise=1 td=1600n
-.meas tran tgf          when v(xdut.xsa.mpg)=v(vh2) fall=1 td=1600n
+.meas tran tgf          when v(xdut.mpg_a)=v(vh2) fall=1 td=1600n
 .meas tran tcf          when v(CKA)={vdd/2} fall=1 td=1600n
-.meas tran tgr          when v(xdut.xsa.mpg)=v(vh2) rise=1 td=1600n
+.meas tran tgr          when v(xdut.mpg_a)=v(vh2) rise=1 td=1600n
 .meas tran shift_on_ns  param='(tgf-tcr)*1e9'
 .meas tran shift_off_ns param='(tgr-tcf)*1e9'
 

@@ -45,18 +45,19 @@ Xdut vddp 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBP pump_core
 * --- Replica of side A's pass switch ------------------------------------------
 * Keep it equal to MP in the pump core.
 Ert  rt  0  xdut.t_a 0 1
-Erg  rg  0  xdut.xsa.mpg 0 1
+Erg  rg  0  xdut.mpg_a 0 1
 Erw  rw  0  xdut.xsa.wl 0 1
 Err  rr  0  RAILP 0 1
-Xrmp rrm rg rt rw sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
+Xrmp rrm rg rt rw sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=36 as=36 pd=121.2 ps=121.2
 Vamp rrm rr 0
 
 * --- Derived signals ----------------------------------------------------------
-Brvc nrvc 0   V = min(i(Vamp), 0) * u(v(xdut.xsa.mpg) - v(RAILP) + 0.3)
+Brvc nrvc 0   V = min(i(Vamp), 0) * u(v(xdut.mpg_a) - v(RAILP) + 0.3)
 Bvhe nvhe 0   V = v(xdut.vh) - max(v(RAILP), v(vddp))
+Bmpe nmpe 0   V = v(xdut.mpg_a) - v(xdut.vh)
 Ermo rmo  0   RAILP 0 1
 Vrm3 rmo  rm3 0.3
-Evh2 vh2  0   xdut.vh 0 0.5
+Bvh2 vh2  0   V = v(xdut.vh) - 0.5 * v(vddp)
 
 * 100 ps step: against 20 ps at tt, q4_rel_pc moved 0.07 %, vh_err_mv 0.004 mV and
 * the shifter's delays at most 1 %, at a quarter of the CPU time (design notes)
@@ -69,15 +70,16 @@ Evh2 vh2  0   xdut.vh 0 0.5
 .meas tran qrev_close_pc param='-qrvc/10*1e12'
 
 * --- MP off to pull-down firing -----------------------------------------------
-.meas tran tmo         when v(xdut.xsa.mpg)=v(rm3) rise=1 td=2000n
+.meas tran tmo         when v(xdut.mpg_a)=v(rm3) rise=1 td=2000n
 .meas tran tpd         when v(xdut.xsa.pdg)=0.3 rise=1 td=2000n
 .meas tran mpoff_pd_ns param='(tpd-tmo)*1e9'
 
-* --- Level shifter delays at VH = 1.5 V ---------------------------------------
+* --- MP gate drive delays at VH = 1.5 V ---------------------------------------
+* CKA to the middle of the gate's swing, VH - VDD/2
 .meas tran tcr          when v(CKA)=0.75 rise=1 td=2000n
-.meas tran tgf          when v(xdut.xsa.mpg)=v(vh2) fall=1 td=2000n
+.meas tran tgf          when v(xdut.mpg_a)=v(vh2) fall=1 td=2000n
 .meas tran tcf          when v(CKA)=0.75 fall=1 td=2000n
-.meas tran tgr          when v(xdut.xsa.mpg)=v(vh2) rise=1 td=2000n
+.meas tran tgr          when v(xdut.mpg_a)=v(vh2) rise=1 td=2000n
 .meas tran shift_on_ns  param='(tgf-tcr)*1e9'
 .meas tran shift_off_ns param='(tgr-tcf)*1e9'
 
@@ -95,4 +97,10 @@ Evh2 vh2  0   xdut.vh 0 0.5
 .meas tran vh_err_mv   param='vhe_min*1e3'
 .meas tran vh_over_mv  param='vhe_max*1e3'
 .meas tran vh_cross_mv param='vhe_cross*1e3'
+
+* --- MP's gate against VH and VSS, from release -------------------------------
+.meas tran mpge_max    max v(nmpe) from=1000n to=3000n
+.meas tran mpg_min     min v(xdut.mpg_a) from=1000n to=3000n
+.meas tran mpg_over_mv param='mpge_max*1e3'
+.meas tran mpg_low_mv  param='mpg_min*1e3'
 .end

@@ -22,8 +22,9 @@ XED4 en4i en4n VDD VSS pump_core_inv wn=2    wp=4    l=0.15
 
 * --- Sides --------------------------------------------------------------------
 * CKO, the other side's window, times this side's boost
-XSA VDD VSS RAIL vh CKA CKB en1i en2i en3i en4i holdb IBP t_a gn_a pump_core_side
-XSB VDD VSS RAIL vh CKB CKA en1i en2i en3i en4i holdb IBP t_b gn_b pump_core_side
+* MPGO, the other side's MP gate, restores this side's: the two are cross-coupled
+XSA VDD VSS RAIL vh CKA CKB en1i en2i en3i en4i holdb IBP t_a gn_a mpg_a mpg_b pump_core_side
+XSB VDD VSS RAIL vh CKB CKA en1i en2i en3i en4i holdb IBP t_b gn_b mpg_b mpg_a pump_core_side
 
 * --- Boosted gate precharge ---------------------------------------------------
 * cross-coupled; w=2: restores only leakage and coupling loss
@@ -43,17 +44,21 @@ XDR VDD VDD RAIL VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=12 as=12 pd=41.2 ps
 
 
 * === pump_core_side: one side of the doubler ==================================
-.subckt pump_core_side VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IBP T GN
+.subckt pump_core_side VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IBP T GN MPG MPGO
 
 * --- Driven window ------------------------------------------------------------
 * drv = CKW . EN1 . HOLDB
 XG1 drvb CKW EN1 HOLDB VDD VSS pump_core_nand3 wn=3 wp=3
 XG2 drv drvb VDD VSS pump_core_inv wn=2 wp=4 l=0.15
-* shifter taps: the pull-down releases before any charge moves, and the
-* segments stop before VH lifts MP's gate
-XG3 d1b drv VDD VSS pump_core_inv wn=1 wp=2 l=0.15
-XG4 d2  d1b VDD VSS pump_core_inv wn=2 wp=4 l=0.15
-XG5 d3b d2  VDD VSS pump_core_inv wn=2 wp=4 l=0.15
+* MP's gate drive: cpd falls seven gates after drv, two after the segments'
+* switches close, so MP turns on after the segments start and off after they stop
+XG3 d1b drv VDD VSS pump_core_inv wn=1    wp=2    l=0.15
+XG4 d2  d1b VDD VSS pump_core_inv wn=0.65 wp=1.3  l=0.15
+XG5 d3b d2  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
+XG6 d4  d3b VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
+XG7 d5b d4  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
+XG8 d6  d5b VDD VSS pump_core_inv wn=0.84 wp=1.68 l=0.15
+XG9 cpd d6  VDD VSS pump_core_inv wn=3    wp=6    l=0.15
 
 * --- Driver segments ----------------------------------------------------------
 XS1 VDD VSS drv EN1 IBP bp pump_core_seg
@@ -64,30 +69,24 @@ XS4 VDD VSS drv EN4 IBP bp pump_core_seg
 * --- Pump capacitor -----------------------------------------------------------
 XCP T bp VSS pump_core_pumpcap
 
-* --- Level shifter on VH ------------------------------------------------------
-* Natives lift each rising node from VDD first, and the weak loads finish the swing.
-* This keeps the shifter fast at VH = 1.5 V and most of its charge off VH at 2.8 V.
-* pull-downs
-XLN1 lx  d2  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-XLN2 lxb d3b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* loads
-XLP1 lx  lxb VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XLP2 lxb lx  VH VH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
-* lift natives
-XLA1 VDD d3b lx  VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XLA2 VDD d2  lxb VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* MP gate driver
-* XLBA lifts MP's gate from VDD before XLBP turns on, so only the last 1.4 V of its
-* charge comes from VH.
-XLI lxn lx VH VSS pump_core_hvinv wn=1 wp=2 l=0.5
-XLA3 VDD d2  lxn VSS sky130_fd_pr__nfet_05v0_nvt  w=1  l=1   ad=0.6 as=0.6 pd=3.2  ps=3.2
-XLBP mpg lxn VH  VH  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=9.6 as=9.6 pd=33.2 ps=33.2
-XLBN mpg d2  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8  l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
-XLBA VDD d3b mpg VSS sky130_fd_pr__nfet_05v0_nvt  w=20 l=1   ad=12  as=12  pd=41.2 ps=41.2
+* --- MP gate coupling ---------------------------------------------------------
+* MP's gate swings from VH down by about VDD through the coupling MIM, driven from
+* VDD by XG9; VH only restores it. About 1.95 pF, six times the gate node with its
+* wiring (about 0.3 pF extracted), so the swing is about 0.87 VDD.
+XCC1 MPG cpd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCC2 MPG cpd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* restore to VH while the other side's gate is coupled down (cross-coupled pair
+* of the two sides); w=2: it restores only leakage and VH's drift between windows
+XRG MPG MPGO VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* hold to VH outside the window (gate d6 low), also where neither gate is low:
+* HOLD, no segment enabled, and a VDD ramp that lifts MP's gate above VH through the
+* MIM; w=4: it pulls the gate back to a VH of 1.1 V at ss_cold within the hold; in
+* the window (gate at VDD, VSG = VH - VDD) it leaks 1 to 5 uA
+XRH MPG d6 VH VH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
 * --- Pass switch --------------------------------------------------------------
-* w=20: about 300 ohm, less VH draw than W 40
-XMP RAIL mpg T wl sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
+* w=60: its VSG is about 0.87 VDD when on, not RAIL; about 270 ohm at tt
+XMP RAIL MPG T wl sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=36 as=36 pd=121.2 ps=121.2
 * n-well to the higher of T and RAIL
 XMW1 wl RAIL T    wl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMW2 wl T    RAIL wl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2

@@ -55,18 +55,20 @@ pc::row pump_core_seg [concat \
 # One side: window logic, pull-down, boost driver, level shifter, switches
 # ------------------------------------------------------------------------------
 
-set side_ports {VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IBP T GN B BST}
+set side_ports {VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IBP T GN B BST MPG MPGO CPD}
 
 pc::row pump_core_window [concat \
     [pc::nand3 xg1 drvb CKW EN1 HOLDB VDD VSS 3 3] \
     [pc::inv xg2 drv  drvb VDD VSS 2 4 0.15] \
-    [pc::inv xg3 d1b  drv  VDD VSS 1 2 0.15] \
-    [pc::inv xg4 d2   d1b  VDD VSS 2 4 0.15] \
-    [pc::inv xg5 d3b  d2   VDD VSS 2 4 0.15] \
-] {VDD VSS CKW EN1 HOLDB drvb drv d2 d3b}
+    [pc::inv xg3 d1b  drv  VDD VSS 1    2    0.15] \
+    [pc::inv xg4 d2   d1b  VDD VSS 0.65 1.3  0.15] \
+    [pc::inv xg5 d3b  d2   VDD VSS 0.42 0.84 0.15] \
+    [pc::inv xg6 d4   d3b  VDD VSS 0.42 0.84 0.15] \
+    [pc::inv xg7 d5b  d4   VDD VSS 0.42 0.84 0.15] \
+] {VDD VSS CKW EN1 HOLDB drvb drv d5b}
 
 pc::row pump_core_detect [concat \
-    [mos xmd  pfet_g5v0d10v5 4    0.5  1 {mdx mpg VH VH}] \
+    [mos xmd  pfet_g5v0d10v5 4    0.5  1 {mdx MPG VH VH}] \
     [mos xmk  nfet_05v0_nvt  1    1    1 {mdx VDD dd VSS}] \
     [mos xmq1 nfet_01v8      0.42 0.15 1 {dd drvb mq VSS}] \
     [mos xmq2 nfet_01v8      0.42 8    1 {mq VDD VSS VSS}] \
@@ -75,7 +77,7 @@ pc::row pump_core_detect [concat \
     [pc::inv xi3  dnd   dn1   VDD VSS 0.42 0.84 1] \
     [pc::inv xbd1 pdgdb pdg   VDD VSS 0.42 0.84 1] \
     [pc::inv xbd2 pdgd  pdgdb VDD VSS 0.42 0.84 1] \
-] {VDD VSS VH mpg drvb dnd pdg pdgd}
+] {VDD VSS VH MPG drvb dnd pdg pdgd}
 
 pc::row pump_core_pulldown [concat \
     [pc::nand2 xpd1 pdgb drvb dnd VDD VSS 0.84 0.84] \
@@ -83,29 +85,19 @@ pc::row pump_core_pulldown [concat \
     [mos xpd nfet_01v8 14 0.15 2 {B pdg VSS VSS}] \
     [pc::nand2 xbn bstb CKO pdgd VDD VSS 0.84 0.84] \
     [pc::inv xbi BST bstb VDD VSS 4 8 0.15] \
-] {VDD VSS drvb dnd pdg pdgd CKO B BST}
-
-pc::row pump_core_shifter [concat \
-    [mos xln1 nfet_g5v0d10v5 4  0.5 1 {lx d2 VSS VSS}] \
-    [mos xln2 nfet_g5v0d10v5 4  0.5 1 {lxb d3b VSS VSS}] \
-    [mos xla1 nfet_05v0_nvt  2  1   1 {VDD d3b lx VSS}] \
-    [mos xla2 nfet_05v0_nvt  2  1   1 {VDD d2 lxb VSS}] \
-    [mos xla3 nfet_05v0_nvt  1  1   1 {VDD d2 lxn VSS}] \
-    [mos xlbn nfet_g5v0d10v5 8  0.5 2 {mpg d2 VSS VSS}] \
-    [mos xlba nfet_05v0_nvt  20 1   4 {VDD d3b mpg VSS}] \
-    [mos xlp1 pfet_g5v0d10v5 1  1   1 {lx lxb VH VH}] \
-    [mos xlp2 pfet_g5v0d10v5 1  1   1 {lxb lx VH VH}] \
-    [pc::hvinv xli lxn lx VH VSS 1 2 0.5] \
-    [mos xlbp pfet_g5v0d10v5 16 0.5 2 {mpg lxn VH VH}] \
-] {VDD VSS VH d2 d3b mpg}
+    [pc::inv xg8 d6  d5b  VDD VSS 0.84 1.68 0.15] \
+    [pc::inv xg9 CPD d6   VDD VSS 3    6    0.15] \
+] {VDD VSS drvb dnd pdg pdgd CKO B BST d5b d6 CPD}
 
 pc::row pump_core_switch [concat \
-    [mos xmp  pfet_g5v0d10v5 20 0.5 2 {RAIL mpg T wl}] \
+    [mos xmp  pfet_g5v0d10v5 60 0.5 6 {RAIL MPG T wl}] \
     [mos xmw1 pfet_g5v0d10v5 2  0.5 1 {wl RAIL T wl}] \
     [mos xmw2 pfet_g5v0d10v5 2  0.5 1 {wl T RAIL wl}] \
+    [mos xrg  pfet_g5v0d10v5 2  0.5 1 {MPG MPGO VH VH}] \
+    [mos xrh  pfet_g5v0d10v5 4  0.5 1 {MPG d6 VH VH}] \
     [mos xdt  nfet_05v0_nvt  10 1   2 {VDD VDD T VSS}] \
     [dnw [mos xmn nfet_g5v0d10v5 80 0.5 8 {T GN VDD VDD}] VH] \
-] {VDD VSS RAIL VH T GN mpg}
+] {VDD VSS RAIL VH T GN MPG MPGO d6}
 
 # the reservoir unit sits below each side's rows
 set vhc_region 23.4
@@ -113,7 +105,6 @@ set core_height 222.0
 
 pc::column pump_core_side {
     {pump_core_switch   {}}
-    {pump_core_shifter  {}}
     {pump_core_pulldown {}}
     {pump_core_detect   {}}
     {pump_core_window   {}}
@@ -183,6 +174,7 @@ pc::column pump_core_shared {
 pc::capblock pump_core_pumpcap 30 30 4 7
 pc::capblock pump_core_boostcap 22 22 1 2
 pc::capblock pump_core_vhcap 22 22 1 1
+pc::capblock pump_core_mpgcap 22 22 2 1
 
 # ------------------------------------------------------------------------------
 # Floorplan: pump array A | side A | shared | side B (mirrored) | pump array B
@@ -192,10 +184,11 @@ cellname create pump_core
 load pump_core
 
 lassign $pc::col(pump_core_pumpcap) pump_w pump_h pump_x pump_rows pump_ear
-lassign $pc::col(pump_core_side) side_w side_h side_spines
+lassign $pc::col(pump_core_side) side_w side_h side_spines side_bbox side_top
 lassign $pc::col(pump_core_shared) shared_w shared_h shared_spines shared_bbox shared_top
 lassign $pc::col(pump_core_boostcap) boost_w boost_h boost_x boost_rows boost_ear
 lassign $pc::col(pump_core_vhcap) vhc_w vhc_h vhc_x vhc_rows vhc_ear
+lassign $pc::col(pump_core_mpgcap) mpc_w mpc_h mpc_x mpc_rows mpc_ear
 
 set gap 2.0
 set x_pump_a 0.0
@@ -222,6 +215,14 @@ pc::place pump_core_boostcap $x_boost $y_boost_a
 pc::place pump_core_boostcap $x_boost $y_boost_b
 pc::place pump_core_vhcap    $x_vhc_a 0
 pc::place pump_core_vhcap    $x_vhc_b 0 h
+
+# MP gate coupling MIMs above each side's rows, left of its spines
+set y_mpc [expr {$side_top + 1.0}]
+if {$y_mpc + $mpc_h > $core_height} { error "pump_core: the MP gate MIMs overflow the core" }
+set x_mpc_a [expr {$x_side_a + 1.0}]
+set x_mpc_b [expr {$x_side_b - 1.0}]
+pc::place pump_core_mpgcap $x_mpc_a $y_mpc
+pc::place pump_core_mpgcap $x_mpc_b $y_mpc h
 
 # ------------------------------------------------------------------------------
 # Straps (metal5): net, y, width, spines, top plates, bottom-plate ears
@@ -259,6 +260,16 @@ set straps [list \
         [lmap x $pump_x {expr {$x_pump_a + $x}}] {}] \
     [list t_b   [row_centre $pump_rows 2 0] 3.2 [list [spine $side_spines T $b -1]] \
         [lmap x $pump_x {expr {$x_pump_b - $x}}] {}] \
+    [list mpg_a [expr {[row_centre $mpc_rows 0 $y_mpc] + 6.0}] 1.6 \
+        [list [spine $side_spines MPG $a 1] [spine $side_spines MPGO $b -1]] \
+        [lmap x $mpc_x {expr {$x_mpc_a + $x}}] {}] \
+    [list mpg_b [expr {[row_centre $mpc_rows 0 $y_mpc] + 2.5}] 1.6 \
+        [list [spine $side_spines MPG $b -1] [spine $side_spines MPGO $a 1]] \
+        [lmap x $mpc_x {expr {$x_mpc_b - $x}}] {}] \
+    [list cpd_a [expr {[row_centre $mpc_rows 0 $y_mpc] - 1.0}] 1.6 \
+        [list [spine $side_spines CPD $a 1]] {} [list [expr {$x_mpc_a + $mpc_ear}]]] \
+    [list cpd_b [expr {[row_centre $mpc_rows 0 $y_mpc] - 4.5}] 1.6 \
+        [list [spine $side_spines CPD $b -1]] {} [list [expr {$x_mpc_b - $mpc_ear}]]] \
 ]
 
 # the other straps take the lowest free levels
