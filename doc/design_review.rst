@@ -13,8 +13,8 @@ once more on the plan and the specification (case V1), and once on the first who
 circuit (cases R1 to R6); the review of the drawn core (D1 to D5) and of the redesign
 plan (P1 to P5) and after the trusted sign-off (T1 to T3) followed. Each case that held
 and is built is listed below with its severity, the fix or the reason for none, and the
-row, bench or run that covers it; of the last three reviews, P3, P4 and T1 to T3 are
-built so far. Rows named here run in
+row, bench or run that covers it; of the last three reviews, D1, P3, P4 and T1 to T3
+are built so far. Rows named here run in
 ``signoff run signoff/codalift.toml`` at every corner unless the row says otherwise, and
 their figures are in the README's results table.
 
@@ -142,6 +142,17 @@ their figures are in the README's results table.
      - minor
      - This table is the one review document; V1 names the devices of the netlist.
      - reading
+   * - D1
+     - The pass switch's gate driver crowbarred VH to VSS at every window opening (XLBP
+       still on while XLBN pulled: 0.22 pC of VH's 0.74 pC a phase), and every pC from
+       the rail costs about 2 pC at VDD.
+     - major
+     - MP's gate swings from VDD through a coupling MIM (2 x 22 x 22 um) driven by a
+       VDD inverter; a cross-coupled pfet pair between the two sides' gates and a hold
+       device outside the window restore it to VH; the VH level shifter is gone; MP is
+       W 60. VH's draw 0.053 pC a phase at tt (design notes, "MP's gate from VDD").
+     - row review_d1_vh_draw (at most 0.15 pC, tt), bench pump_phase (loss_vh_pc,
+       mpg_over_mv), pump_release (mpg_over_mv)
    * - P3
      - The CI budget could not close with a global tolerance, and an RTL stand-in for
        seg_ctrl would put ideal sources between the comparators and the pump core.

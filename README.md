@@ -24,7 +24,7 @@ synthesisable SystemVerilog built to kit standard cells and simulated as transis
  CLK ─► clkgen ────────────┼────────┘  seg_ctrl (SystemVerilog, kit cells)│
           │ CKA CKB   CK2 ─┼──────────►│ EN1..EN4, HOLD    (WARM resets it)
           ▼                ▼           ▼                                  │
-       pump_core: 2 sides x 4 driver segments, 2 level shifters,          │
+       pump_core: 2 sides x 4 driver segments, 2 MP gate drives,          │
        VH selector, bootstrapped precharge switches, diodes,              │
        pass switches, 2 x 50 pF ──────────────────────────────────────────┴──► RAIL
 ```

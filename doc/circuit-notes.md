@@ -27,7 +27,7 @@ Instance roles: the compensated divider gives each comparator its own reference 
 warm-up detector holds WARM = 1 until VDD passes 1.5 V (100 mV hysteresis); the segment
 bias IBP is a PMOS gate voltage referred to VDD, set by VREF over a resistor; the segment
 control is kit standard cells (build/seg_ctrl.spice, from rtl/seg_ctrl.sv); the pump core
-is two sides x four segments, shifters, switches, 2 x 50 pF.
+is two sides x four segments, MP gate drives, switches, 2 x 50 pF.
 
 Wire loads between blocks are estimates until layout: about 0.2 fF/um, routes of
 50..150 um across the block.
@@ -233,8 +233,10 @@ Two sides, A (window CKA) and B (window CKB), each a pump_core_side:
 - a 50 pF pump capacitor (28 MIM units), top plate T, bottom plate B;
 - four equal driver segments that source an IBP-mirrored current into B while the side's
   driven window is open (window . EN_k . EN1 . not HOLD); no keepers (F10);
-- a level shifter on VH whose input is window . EN1 . not HOLD (F5), driving the pass
-  switch MP (T to RAIL, n-well switched to the higher of T and RAIL);
+- the pass switch MP (T to RAIL, n-well switched to the higher of T and RAIL), whose
+  gate swings down from VH by about 0.9 VDD through a coupling MIM driven by a VDD
+  inverter chain from window . EN1 . not HOLD (F5), and is restored to VH by a pfet
+  that the other side's MP gate turns on (D1);
 - one strong pull-down on B, off in the driven window, fired only once a VDD-domain copy
   of MP's gate shows MP off, after a delay (F1);
 - an nfet_g5v0d10v5 precharge switch MN (VDD to T) whose gate is bootstrapped to about
@@ -247,14 +249,17 @@ gates; a native diode VDD to RAIL; the HOLD inverter (it drives two NAND3 inputs
 
 Stress: every device that can see more than 1.98 V is g5v0d10v5 or the 5 V native. T
 reaches about RAIL + 0.1 V, the boosted gates 2 VDD (3.96 V at 1.98 V), RAIL up to 3.0 V,
-VH = max(RAIL, VDD). B stays below VDD (T - B starts each window at VDD and T stays near
+VH = max(RAIL, VDD). MP's gate swings between VH and VH - 0.9 VDD; only pfet gates,
+p+ drains in n-wells on VH and the MIM's top plate sit on it, so it forward-biases no
+junction as long as it stays under VH + 0.5 V and over VSS - 0.5 V. B stays below VDD (T - B starts each window at VDD and T stays near
 RAIL), so the segments and B's pull-down are 1.8 V devices. Junction areas: 1.8 V devices
 ad = as = 0.29 W, pd = ps = 2 (W + 0.29); 5 V and native devices ad = as = 0.6 W,
 pd = ps = 2 (W + 0.6) (estimates until layout).
 
-Figures from benches/pump_phase.sp on the extracted core (the sign-off run), tt /
-ss_cold / ff_hot, RAIL held at 2.80 V: net charge a phase into RAIL 1.71 / 1.06 / 2.20 pC
-at EN 1000, 5.07 / 3.65 / 5.94 pC at 1100. The loss table of a phase is in the design
+Figures from benches/pump_phase.sp on the extracted core (`signoff sim`, the MP gate
+drive of D1), tt / ss_cold / ff_hot, RAIL held at 2.80 V: net charge a phase into RAIL
+2.33 / 1.68 / 2.82 pC at EN 1000, 5.71 / 4.26 / 6.59 pC at 1100 (1.71 / 1.06 / 2.20 and
+5.07 / 3.65 / 5.94 with the former VH-driven gate). The loss table of a phase is in the design
 notes ("Power at 100 uA").
 
 Sides: CKO is the other side's window, which times this side's boost.
@@ -264,46 +269,64 @@ it turns on the other side's device, which tops that gate up to VDD. W 2 / L 0.5
 nfet_g5v0d10v5: it only restores leakage and the few mV the boost coupling loses. Body
 on VDD: the devices share MN's isolated p-well (deep n-well tied to VH).
 
-VH reservoir: 2 x 22 x 22 um MIM (about 2 pF) supplies the shifters' edges (about 0.4 pC
-a pass-gate edge) between the selector switch's recharges. Bottom plate on VSS.
+VH reservoir: 2 x 22 x 22 um MIM (about 2 pF) supplies the MP gates' restore and the
+MP-off detector (tens of fC a phase since D1; 0.4 pC a pass-gate edge with the former
+shifters) between the selector switch's recharges. Bottom plate on VSS.
 
 Precharge diode VDD to RAIL (warm-up): native nfet_05v0_nvt, gate and drain on VDD: about
 0.4 V of drop at the warm-up load (up to 100 uA); W 20 / L 1. Reverse-biased
 (VGS = VDD - RAIL < 0) once pumping.
 
 pump_core_side, one side of the doubler, has the ports VDD VSS RAIL VH CKW (own window)
-CKO (other window) EN1..EN4 HOLDB IBP T GN. Driven window: drv = CKW . EN1 . HOLDB (F5:
-no EN1, no pumping).
+CKO (other window) EN1..EN4 HOLDB IBP T GN MPG MPGO (its own and the other side's MP
+gate: mpg_a and mpg_b, cross-coupled at the top). Driven window: drv = CKW . EN1 .
+HOLDB (F5: no EN1, no pumping).
 
-Shifter timing: d2 follows drv two gates later, d3b is its complement one gate after. At
-opening the pull-down is released from drvb two gates after it falls, the segments start
-six gates after it, and MP's gate falls from d2 (four gates): the pull-down is off before
-any charge moves. At closing MP's gate is lifted from d3b: first from VDD by a native,
-which leaves MP on (its gate stays under T - 1.1 V), then from VH once lx and lxn have
-switched, by when the segments' switches (five gates from drv) have opened.
+MP gate timing: drv, then d1b, d2, d3b, d4, d5b, d6 and cpd, one inverter each (XG3 to
+XG9). At the opening the pull-down is released two gates after drvb falls and the
+segments' switches close five gates after drv (a NAND2 and four inverters); cpd falls
+seven gates after drv, and its edge on the coupling MIM (1.3 to 2.6 ns from CKA to the
+middle of the gate's swing, extracted) turns MP on after the segments have started. At
+the closing cpd rises seven gates after drv falls, two after the segments' switches
+have opened, and MP is off (gate at RAIL - 0.3 V) 4.9 to 9.7 ns before the pull-down
+fires (detector below).
 
-Level shifter on VH: cross-coupled loads pfet_g5v0d10v5 W 1 / L 1 on VH, pull-downs
-nfet_g5v0d10v5 W 4 / L 0.5 (gates at VDD level; they overpower the loads' 60 uA at VH
-2.9 V, ss_cold). Each rising node is first lifted from VDD by a native nfet_05v0_nvt
-(gate = the VDD-level signal that means "this node rises"), to about VDD - 0.4 V, in a
-fraction of a ns; the weak load only finishes the swing to VH. This keeps the shifter fast
-at VH = 1.5 V (release, loads with about 0.3 V of overdrive) and keeps the crowbar and
-most of the node charge off VH (RAIL) at VH = 2.8 V. With gate at 0 the natives leak tens
-of nA; once their node is above VDD they are off (VGS 0 with 1.8 V of body bias).
+MP gate coupling (D1): XCC, 2 x 22 x 22 um cap_mim_m3_1 (about 1.95 pF), top plate on
+MP's gate, bottom plate on cpd, driven by XG9 (W 3 / 6) from VDD. The gate node carries
+about 0.3 pF besides (MP's gate, the restore devices, XMD and 250 fF of extracted
+wiring, of which 90 fF couples to cpd itself), so the gate swings by about 0.87 VDD:
+from VH down to 1.20 V at tt, 1.35 V at ss_cold, 1.07 V at ff_hot (RAIL 2.8 V). The
+swing's charge comes from VDD: the MIM's plates take nothing from VH. The MIMs sit above
+each side's rows (layout), left of its spines.
 
-MP gate driver: pulled down by XLBN straight from d2 (VDD-level gate), pulled up by XLBP
-from VH. XLBP's gate lxn is the shifter's lx through a small VH inverter (XLI): lx falls
-fast at the opening (XLN1), so XLBP is off before XLBN pulls MP's gate down (no crowbar
-from VH); at the closing lx is lifted fast by XLA1, so XLBP turns on a few hundred ps
-after d3b. In that gap the native XLBA (gate d3b) lifts MP's gate from VDD to about
-VDD - 0.4 V: only the last 1.4 V of MP's gate charge (about 150 fF) comes from VH. XLA3
-lifts lxn from VDD at the opening, so XLBP turns off at VH = 1.5 V too.
+MP gate restore: XRG (W 2 / L 0.5, in each side, source VH) has the other side's MP
+gate as its gate: while one side's gate is coupled down, the other side's device holds
+that side's gate at VH, and tops it up for the charge that VH's drift and leakage took
+(the two gates are a cross-coupled pair; the windows never overlap, so the pair never
+fights a falling gate). XRH (W 4 / L 0.5, gate d6) holds the gate at VH outside its own
+window wherever neither gate is low: HOLD, no segment enabled, and the VDD ramp, where
+cpd wakes up at about 0.95 V and lifts the floating gate through the MIM (up to 1 V over
+a VH still at the rail without it, pump_release at ss_cold). In the window its gate is
+at VDD and VSG = VH - VDD = 0.8..1.2 V, and it leaks 2 to 5 uA into the gate (tens of
+fC a window). The gate thus stays within VH - 0.9 VDD and VH + 0.12 V at every corner;
+the last 0.1 V is a transient of a few ns at the closing and, at 1111, at the opening,
+where T's fast lift couples through MP's gate capacitance into the gate node faster
+than XG9 holds cpd.
 
-Pass switch T to RAIL: MP pfet_g5v0d10v5 W 20 / L 0.5, about 300 ohm at VSG 2.8 V: half
-of W 40 cut VH's draw from 0.43 to 0.26 pC a phase and raised the net charge a phase at
-1000 by 0.17 pC (pump_phase, tt); B's headroom to VDD at ss_cold fell from 292 to 246 mV.
-Body on its own n-well, switched by two small devices (W 2 / L 0.5) so that the well
-follows the higher of T and RAIL.
+The former MP gate driver (pulled down by XLBN from d2, pulled up from VH by XLBP, whose
+gate lxn came from the VH level shifter through XLI) is gone with the shifter. Its note
+claimed that lxn fell before XLBN turned on, so that no current crowbarred from VH; the
+extracted waveform at tt, code 1000, showed the opposite (design review D1, read again
+for this change): 0.88 to 1.40 ns after CKA, d2 at 1.2..1.8 V and lxn still at
+0.05..1.5 V, with more than 100 uA through both XLBP and XLBN, peak 566 uA through XLBP
+at 1.08 ns: 0.22 pC from VH each opening.
+
+Pass switch T to RAIL: MP pfet_g5v0d10v5 W 60 / L 0.5. Its gate now sits at VH - 0.87
+VDD when on, so VSG is about 0.87 VDD + (T - VH), 1.5..1.8 V, not 2.8 V: W 60 (three times
+the former W 20) gives about 270 ohm at tt (T 40 mV over RAIL at one segment's 148 uA)
+and keeps B's headroom at ss_cold (210 mV at 1100, 180 with W 20 and the old driver).
+Its gate's charge comes from VDD through the MIM. Body on its own n-well, switched by
+two small devices (W 2 / L 0.5) so that the well follows the higher of T and RAIL.
 
 Precharge: MN nfet_g5v0d10v5 W 80 / L 0.5, body on VDD (isolated p-well in a deep n-well
 tied to VH): no body effect, so with its gate at about 1.9 VDD it has about 0.45 V of
@@ -321,8 +344,8 @@ not kick dd outside the VDD domain. dn = MP off; two long-channel inverters dela
 that the pull-down fires >= 1 ns after MP's gate has reached RAIL - 0.3 V.
 
 Bottom-plate pull-down: pdg = not drv . MP off: released at once when the window opens
-(two gates from drvb, before the segments, six gates from drvb, and before the shifter
-turns MP on), fired only after the detector's delay when it closes; on whenever no
+(two gates from drvb, before the segments, six gates from drvb, and before cpd turns MP
+on), fired only after the detector's delay when it closes; on whenever no
 segment drives. nfet_01v8 W 14 / L 0.15: about 45 ohm, holds B low against the precharge
 current (with MN, tau about 8 ns on 50 pF); small enough that its gate-drain charge,
 pulled from B as its gate falls at the opening, stays near 1 % of a segment's charge.
@@ -445,8 +468,9 @@ switched 1.5 ns after a CLK rising edge (seg_ctrl settles <= 1.5 ns after CK2):
   1111: 1701.5..2401.5 ns  measured 1900..2400 ns
 Side A's pass switch and bottom-plate pull-down are observed through replicas: bench
 E-sources copy their terminal voltages onto equal devices (same type and size as in
-ip/pump_core.spice: MP pfet_g5v0d10v5 W 20 / L 0.5, pull-down nfet_01v8 W 14 / L 0.15;
-keep them equal) whose currents pass through ammeters. The E-sources draw nothing.
+ip/pump_core.spice: MP pfet_g5v0d10v5 W 60 / L 0.5, pull-down nfet_01v8 W 14 / L 0.15;
+keep them equal) whose currents pass through ammeters. MP_A's gate is the pump core's
+net mpg_a (a port of the side since D1). The E-sources draw nothing.
 Prints: q0_pc q1_pc q2_pc q4_pc (net charge into RAIL a phase), qrev_pc (charge from
 RAIL back through MP_A a phase, all of it, at 1100), qrev_close_pc (the part of it that
 flows after MP_A's gate has risen past RAIL - 0.3 V, F1), mpoff_pd_ns (worst over the
@@ -455,7 +479,9 @@ three codes: pull-down gate at 0.3 V minus MP gate at RAIL - 0.3 V), t_precharge
 charge inside a driven window at 1100, and as % of one segment's net share q2/2),
 vh_err_mv / vh_over_mv (VH - max(RAIL, VDD), lowest and highest after the first 100 ns),
 idd_ua (pump core + bias at 1100), idd0_ua (the same at 0000), idd_clk_ua (clkgen),
-shift_on_ns / shift_off_ns (CKA edge to MP gate at VH/2), bhead_mv (VDD - peak of B_A
+shift_on_ns / shift_off_ns (CKA edge to MP's gate at the middle of its swing,
+VH - VDD/2), mpg_over_mv / mpg_low_mv (MP_A's gate: its highest excursion above VH, and
+its lowest voltage, after the first 100 ns), bhead_mv (VDD - peak of B_A
 at 1100: the segments' headroom), boost_after_b_ns (MN_A's gate boost starts after B_A
 has fallen below 0.1 V: must be > 0) and boost_end_ns (it has ended, GN_A back under
 VDD + 0.2 V, before CKA opens: must be > 0), at 1100.
@@ -483,8 +509,8 @@ the charge that flows back through MP at the opening), the boost driver's charge
 draw from RAIL (both sides, per phase of either side), the pull-down's in-window charge,
 the pump core's whole draw from VDD. MP off (gate >= RAIL - 0.3 V) to pull-down firing
 (its gate at 0.3 V), side A. T_A at CKA's opening, against VDD at the pump's pin.
-Pull-down charge inside side A's driven windows at 1100. Level shifter delay, side A at
-1100: CKA at VDD/2 to MP's gate at VH/2. Segments' headroom: VDD - peak of B_A at 1100.
+Pull-down charge inside side A's driven windows at 1100. MP gate drive's delay, side A
+at 1100: CKA at VDD/2 to MP's gate at VH - VDD/2. Segments' headroom: VDD - peak of B_A at 1100.
 Gate boost timing, side A at 1100: after B_A is low, ended before CKA opens.
 
 ## 16. pump_release (benches/pump_release.sp)
@@ -492,20 +518,21 @@ Gate boost timing, side A at 1100: after B_A is low, ended before CKA opens.
 VDD ramps from 0 to the release level vrel = 1.5 V in 1 us with HOLD = 1 (warm-up:
 nothing pumps); RAIL is 200 pF held at 1.1 V by a source behind 50 ohm, as at the
 release at ss_cold (VDD 1.5 V, RAIL about a diode below). HOLD falls 1.5 ns after the
-CLK edge at 1.5 us with EN = 1111 (seg_ctrl's code for a low rail): the level shifters
-run from VH = VDD = 1.5 V. From 2.3 to 2.8 us the rail source ramps to 2.0 V
+CLK edge at 1.5 us with EN = 1111 (seg_ctrl's code for a low rail): MP's gates are
+restored to VH = VDD = 1.5 V and swing down from it by about 0.9 VDD. From 2.3 to 2.8 us the rail source ramps to 2.0 V
 (1.8 mV/ns, over twice the start-up's slope), so RAIL crosses VDD and VH's selector
 must change over.
 vrel = min(vdd, 1.5): 1.5 V at every corner (the corners' vdd are 1.62..1.98 V).
 Side A's pass switch and pull-down are observed through replicas, as in pump_phase
-(MP pfet_g5v0d10v5 W 20 / L 0.5, pull-down nfet_01v8 W 14 / L 0.15; keep them equal
+(MP pfet_g5v0d10v5 W 60 / L 0.5, pull-down nfet_01v8 W 14 / L 0.15; keep them equal
 to ip/pump_core.spice).
 Prints: q4_rel_pc (net charge a phase into the 1.1 V rail, 1.8..2.3 us), qrev_close_pc
 (reverse charge through MP_A after its gate passed RAIL - 0.3 V, a side-A phase),
-mpoff_pd_ns, shift_on_ns, shift_off_ns (CKA edge to MP gate at VH/2, VH = 1.5 V),
+mpoff_pd_ns, shift_on_ns, shift_off_ns (CKA edge to MP's gate at VH - VDD/2),
 t_precharge_mv (VDD - T_A at CKA's opening), vh_rel_mv (VH - max(RAIL, VDD) at the
 release), vh_err_mv / vh_over_mv (lowest and highest of it from 1.0 to 3.0 us, the
-crossing included), vh_cross_mv (lowest during the crossing, 2.3..3.0 us).
+crossing included), vh_cross_mv (lowest during the crossing, 2.3..3.0 us),
+mpg_over_mv / mpg_low_mv (MP_A's gate: highest above VH and lowest, 1.0 to 3.0 us).
 
 Bench details: the rail is 200 pF and a source at 1.1 V behind 50 ohm, ramped to 2.0 V
 from 2.3 to 2.8 us. HOLD and EN1..EN4 are at VDD level (they follow the supply ramp),

@@ -27,8 +27,8 @@ gives the number of segments for each rail bracket.
 Each segment's output stage is a mirror leg of a VREF-over-resistor bias, so a segment
 moves a limited charge a phase, and the pumping strength follows the load while the
 ripple does not. The doubler is two cross-coupled sides with g5v0d10v5 pass switches
-driven by level shifters from VH (the higher of rail and supply), bootstrapped precharge
-switches and native precharge diodes. A warm-up comparator with 100 mV of hysteresis
+whose gates swing from VDD through coupling capacitors and are restored to VH (the higher
+of rail and supply), bootstrapped precharge switches and native precharge diodes. A warm-up comparator with 100 mV of hysteresis
 holds the pump, with the rail precharged through the diodes, until the supply passes
 1.50 V.
 
@@ -41,7 +41,7 @@ holds the pump, with the rail precharged through the diodes, until the supply pa
  CLK ─► clkgen ────────────┼────────┘  seg_ctrl (SystemVerilog, kit cells)│
           │ CKA CKB   CK2 ─┼──────────►│ EN1..EN4, HOLD    (WARM resets it)
           ▼                ▼           ▼                                  │
-       pump_core: 2 sides x 4 driver segments, 2 level shifters,          │
+       pump_core: 2 sides x 4 driver segments, 2 MP gate drives,          │
        VH selector, bootstrapped precharge switches, diodes,              │
        pass switches, 2 x 50 pF ──────────────────────────────────────────┴──► RAIL
 ```
@@ -302,7 +302,7 @@ commit a89be21, 2026-12-24).
 
 ## 9. Layout
 
-The pump core (switches, driver segments, level shifters and the two pump capacitors) is
+The pump core (switches, driver segments, MP gate drives and the two pump capacitors) is
 drawn by layout/pump_core.tcl from the kit's device generators. It is 516.3 by 222.0 um
 (115,030 um2 by signoff's area figure), with zero DRC errors and an LVS match in the
 `signoff run signoff/pump_core.toml` of the same `.ci/run`. The enable buffers sit at the

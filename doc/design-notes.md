@@ -154,6 +154,94 @@ boost MIMs' driven plate 0.16 pF, so the 1.95 pF boost lifts MN's gate less, and
 ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the layout
 (or a larger boost MIM). The row review_f2_precharge stays pending until then.
 
+## MP's gate from VDD (design review D1)
+
+**VH crowbarred to VSS at every opening, and the circuit notes said it did not.** On the
+drawn core at 05c80d8 (`pump_phase`, tt, code 1000, an ammeter on XLBP and XLBN in a
+scratch copy of the extracted netlist) XLBN's gate d2 rose through 1.2..1.8 V while
+XLBP's gate lxn was still at 0.05..1.5 V: from 0.88 to 1.40 ns after CKA both carried
+more than 100 uA, XLBP 566 uA at 1.08 ns, and 0.22 pC of VH's 0.74 pC a phase went
+straight to VSS. Cause: lxn follows d2 through XLN1 (lx, slowed by the cross-coupled
+load) and XLI, two stages after XLBN's gate, not before it. Fix: the shifter and the driver are gone. MP's gate takes its
+swing from VDD through a coupling MIM (2 x 22 x 22 um, 1.95 pF) driven by a VDD inverter
+(XG9, W 3 / 6, seven gates after drv); a pfet in each side (XRG, W 2 / L 0.5) whose
+gate is the other side's MP gate restores the gate to VH, so the two gates are a
+cross-coupled pair; MP is W 60 (its VSG on is about 0.87 VDD, not RAIL). The row
+review_d1_vh_draw holds VH's draw at tt (at most 0.15 pC a phase).
+
+Attempts, each `signoff sim signoff/codalift.toml pump_phase pump_release` at the three
+corners on the extracted core (charges in pC a phase; "gate over VH" is MP_A's gate's
+highest excursion above VH, mpg_over_mv):
+
+1. The coupling drive, cpd seven gates after drv (XG9 W 2 / 4), the cross-coupled pair
+   alone. VH's draw 0.053 pC at tt, net charge at 1000 up from 1.71 to 2.33 pC. At the
+   release (ss_cold) MP's gate sat 1.0 V above VH through the hold: the operating
+   point at 0 s puts it at VH (RAIL's 1.1 V) with cpd low, and when the inverter chain
+   wakes at VDD of about 0.95 V, cpd's rise lifts the floating gate by 0.87 VDD, and
+   neither restore device conducts while both gates are high.
+2. A hold device XRH (W 0.42 / L 1, gate d4) to VH outside the window, and cpd five
+   gates after drv (so that its fall would cancel the kick of T's lift at the opening,
+   which reaches 0.1 V above VH at 1111). The release excursion fell to 0.50 V; the
+   earlier turn-on raised the back-flow (qrev 0.41 pC at tt) and cut B's headroom at
+   ss_cold from 211 to 127 mV, and the pumping excursion stayed at 0.08..0.11 V.
+3. cpd back at seven gates, XG9 W 3 / 6, XRH W 1 / L 0.5 on d6. 0.19 V over VH at the
+   release: with VH held at the rail's 1.1 V by the selector (D3) the hold device has
+   only VSG 1.3 V at ss_cold and needs microseconds.
+4. XRH W 4 / L 0.5. At most 0.09 V over VH at the release, 0.12 V while pumping (a few
+   ns at the closing and at 1111's opening); VH's draw unchanged, since XRH's leak in
+   the window (VSG = VH - VDD) is 2 to 5 uA. With the selector's D3 fix emulated in a
+   scratch deck (VH switched onto VDD while HOLD is high) attempt 3's hold device
+   already kept the release at 0.03 V over VH, and the VDD ramp's kick at 0.69 us,
+   0.51 V there, before the release.
+
+| Attempt | Corner | loss_vh | loss_rest | loss_core | q1 | q2 | q4 | qrev | mpoff_pd (ns) | vh_err (mV) | gate over VH (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 (05c80d8) | tt | 0.737 | 1.64 | 8.01 | 1.71 | 5.06 | 11.73 | 0.34 | 6.2 | -63.3 | - |
+| 0 (05c80d8) | ss_cold | 0.735 | 1.51 | 6.50 | 1.06 | 3.65 | 6.59 | 0.48 | 10.0 | -50.2 | - |
+| 0 (05c80d8) | ff_hot | 0.737 | 2.13 | 9.59 | 2.20 | 5.94 | 13.46 | 0.20 | 4.8 | -77.3 | - |
+| 1 | tt | 0.053 | 1.68 | 8.02 | 2.33 | 5.71 | 12.53 | 0.33 | 5.9 | -5.7 | 104 |
+| 1 | ss_cold | 0.049 | 1.54 | 6.50 | 1.68 | 4.28 | 7.35 | 0.34 | 9.3 | -3.2 | 91 |
+| 1 | ff_hot | 0.057 | 2.12 | 9.57 | 2.82 | 6.60 | 14.25 | 0.26 | 4.7 | -8.9 | 116 |
+| 2 | tt | 0.051 | 1.69 | 8.01 | 2.31 | 5.68 | 12.48 | 0.41 | 6.0 | -5.4 | 98 |
+| 2 | ss_cold | 0.046 | 1.56 | 6.48 | 1.65 | 4.23 | 7.36 | 0.43 | 9.5 | -3.1 | 83 |
+| 2 | ff_hot | 0.055 | 2.13 | 9.56 | 2.81 | 6.57 | 14.20 | 0.31 | 4.8 | -8.6 | 109 |
+| 3 | tt | 0.053 | 1.78 | 8.11 | 2.33 | 5.71 | 12.53 | 0.34 | 6.1 | -6.7 | 105 |
+| 3 | ss_cold | 0.048 | 1.64 | 6.59 | 1.68 | 4.27 | 7.29 | 0.35 | 9.6 | -4.9 | 90 |
+| 3 | ff_hot | 0.057 | 2.22 | 9.67 | 2.82 | 6.59 | 14.25 | 0.26 | 4.9 | -9.7 | 114 |
+| 4 (final) | tt | 0.053 | 1.82 | 8.16 | 2.33 | 5.71 | 12.52 | 0.34 | 6.1 | -19.0 | 112 |
+| 4 (final) | ss_cold | 0.048 | 1.71 | 6.66 | 1.68 | 4.26 | 7.28 | 0.34 | 9.7 | -19.8 | 96 |
+| 4 (final) | ff_hot | 0.057 | 2.27 | 9.71 | 2.82 | 6.59 | 14.25 | 0.26 | 4.9 | -19.0 | 122 |
+
+| Attempt | pump_release ss_cold: vh_err (mV) | q4_rel (pC) | gate over VH (mV) | gate lowest (mV) | tt: vh_err | q4_rel | gate over VH |
+|---|---|---|---|---|---|---|---|
+| 0 (05c80d8) | -400.7 | 1.55 | - | - | -102.4 | 3.51 | - |
+| 1 | -390.3 | 1.51 | 1009 | 151 | -100.5 | 3.59 | 686 |
+| 2 | -387.7 | 1.47 | 500 | 120 | -100.8 | 3.53 | 101 |
+| 3 | -389.3 | 1.48 | 193 | 110 | -100.7 | 3.54 | 81 |
+| 4 (final) | -390.4 | 1.49 | 90 | 111 | -100.6 | 3.54 | 85 |
+
+The core's draw from VDD a phase is unchanged (8.0 to 8.2 pC at tt): the rest of the
+core (chains, detector, the MIM's bottom plate and the gate's swing) rose from 1.64 to
+1.82 pC, while MP's charge into the rail rose by 0.6 pC a phase, since VH no longer takes
+0.74 pC of it. The pumping excursion above VH (0.12 V at most, for a few ns) is T's
+lift coupling through MP's gate capacitance (about 100 fF) into the gate node while XG9
+holds cpd through its on-resistance; a p+ drain on VH's n-well passes under a pA at
+0.12 V. At the closing XRH turns on one gate before cpd rises and lends the gate some
+charge that it returns to VH a few ns later: VH dips 19 mV (vh_err_mv, attempt 4),
+with no change in VH's draw. The break-before-make repair of the old driver was not
+needed.
+
+The sequence on the extracted core (attempt 4, tt, codes 1000 and 1111, times after CKA's
+edge at VDD/2): the pull-down is released at 0.72 ns, the segments' switches close at
+1.15 ns, cpd is half-way at 1.65 ns and MP conducts (T - gate > 1 V) at 1.74..1.98 ns; at
+the closing the switches open at 1.26 ns, MP is off (gate at RAIL - 0.3 V) at 1.81 ns
+and the pull-down's gate reaches 0.3 V at 7.95 ns. The whole IP with this core
+(`signoff sim signoff/codalift.toml regulate --corner tt --at iload=100u`): 38.9 %
+(IDD 405.4 uA, 34.9 % and 449 uA before), rail 2.794..2.831 V, ripple 36.9 mV, 1.08
+segments a phase on average, stray_flips 0, least enable lead 3.63 ns. The drawn core
+(`signoff run signoff/pump_core.toml`): LVS match, DRC clean, 116,270 um2, core_charge
+3.57 pC at ss_cold (2.95 before), the planted layout fault caught: SIGNOFF PASS.
+
 ## pump_core layout
 
 - **Everything landed at twice its place.** Magic's `box values` read its input in
@@ -169,6 +257,10 @@ ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the
   VH reservoir unit under each side: 500.3 x 222.0 um.
 - **Halving MP's drivers broke LVS** (the shifter row's nets lxb and lxn came apart): the
   row's straps follow its devices' finger positions. MP alone was halved.
+- **The MP gate drive's chain made the window row 63.8 um wide** against the segment
+  rows' 58.2 (D1), widening each side. Fix: its last two inverters sit in the pull-down
+  row, d5b on an inner spine; the coupling MIMs sit above each side's rows, left of the
+  spines, joined by metal5 straps to the MPG, MPGO and CPD spines: 521.9 x 222.0 um.
 
 ## CI time
 
