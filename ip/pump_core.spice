@@ -103,7 +103,7 @@ XDT VDD VDD T VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 XMD  mdx mpg  VH  VH  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  ad=2.4    as=2.4    pd=9.2  ps=9.2
 XMK  mdx VDD  dd  VSS sky130_fd_pr__nfet_05v0_nvt  w=1    l=1    ad=0.6    as=0.6    pd=3.2  ps=3.2
 XMQ1 dd  drvb mq  VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMQ2 mq  VDD  VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQ2 mq  VDD  VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * dn = MP off; long channels delay the pull-down >= 1 ns
 XI1 dn  dd  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
 XI2 dn1 dn  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=1
