@@ -69,7 +69,7 @@ pc::row pump_core_detect [concat \
     [mos xmd  pfet_g5v0d10v5 4    0.5  1 {mdx mpg VH VH}] \
     [mos xmk  nfet_05v0_nvt  1    1    1 {mdx VDD dd VSS}] \
     [mos xmq1 nfet_01v8      0.42 0.15 1 {dd drvb mq VSS}] \
-    [mos xmq2 nfet_01v8      0.42 1    1 {mq VDD VSS VSS}] \
+    [mos xmq2 nfet_01v8      0.42 0.75 1 {mq VDD VSS VSS}] \
     [pc::inv xi1  dn    dd    VDD VSS 0.42 0.84 0.15] \
     [pc::inv xi2  dn1   dn    VDD VSS 0.42 0.84 1] \
     [pc::inv xi3  dnd   dn1   VDD VSS 0.42 0.84 1] \
