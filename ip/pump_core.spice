@@ -99,11 +99,11 @@ XMN T GN VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 ad=48 as=48 pd=161.2 ps
 XDT VDD VDD T VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 
 * --- MP-off detector ----------------------------------------------------------
-* XMD shares MP's gate on VH, so it turns off no later than MP. XMQ2 at L 0.75:
-* the pull-down fires 1.06 ns after MP is off at ff_hot, 5.1 ns at ss_cold.
+* XMD shares MP's gate on VH, so it turns off no later than MP.
 XMD  mdx mpg  VH  VH  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5  ad=2.4    as=2.4    pd=9.2  ps=9.2
 XMK  mdx VDD  dd  VSS sky130_fd_pr__nfet_05v0_nvt  w=1    l=1    ad=0.6    as=0.6    pd=3.2  ps=3.2
 XMQ1 dd  drvb mq  VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* l=0.75: the shortest that keeps 1 ns from MP off to the pull-down at ff_hot
 XMQ2 mq  VDD  VSS VSS sky130_fd_pr__nfet_01v8      w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * dn = MP off; long channels delay the pull-down >= 1 ns
 XI1 dn  dd  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
