@@ -70,7 +70,7 @@ Ebst rbst 0    xdut.xsa.bst 0 1
 Xrbo rbo  rbsb vdr vdr sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vabo rbo  rbst 0
 * VH selector's RAIL switch, positive into VH
-Evhg rvhg 0    xdut.xvh.cmpb 0 1
+Evhg rvhg 0    xdut.rlow 0 1
 Evhn rvh  0    xdut.vh 0 1
 Xrvh rvs  rvhg rr rvh sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=36 as=36 pd=121.2 ps=121.2
 Vavh rvs  rvh  0

@@ -13,7 +13,7 @@ once more on the plan and the specification (case V1), and once on the first who
 circuit (cases R1 to R6); the review of the drawn core (D1 to D5) and of the redesign
 plan (P1 to P5) and after the trusted sign-off (T1 to T3) followed. Each case that held
 and is built is listed below with its severity, the fix or the reason for none, and the
-row, bench or run that covers it; of the last three reviews, D1, P3, P4 and T1 to T3
+row, bench or run that covers it; of the last three reviews, D1, D3, D4, P3, P4 and T1 to T3
 are built so far. Rows named here run in
 ``signoff run signoff/codalift.toml`` at every corner unless the row says otherwise, and
 their figures are in the README's results table.
@@ -41,8 +41,8 @@ their figures are in the README's results table.
      - critical
      - MN's gate is boosted to about 2 VDD by a 1.95 pF MIM, started only once B is held
        low; MN's body is on VDD in an isolated p-well.
-     - row review_f2_precharge (at most 30 mV), bench pump_phase; missed at ss_cold on
-       the extracted core (59.9 mV) and listed in signoff/pending
+     - row review_f2_precharge (at most 30 mV), bench pump_phase; met at every corner
+       on the extracted core once XMQ2 was shortened (D4)
    * - F3
      - Comparator kickback was unbalanced between the taps and the shared reference.
      - major
@@ -112,11 +112,12 @@ their figures are in the README's results table.
      - MP opened while its top plate was still at VDD: 0.78 pC a phase flowed back from
        the rail at code 1100, with a 5 mV dip at every opening.
      - minor
-     - Not built. A delayed turn-on run in a scratch copy cut the reverse charge to
-       0.02 pC and left the net charge a phase within 0.3 %: the segments then pay the
-       same lift that the rail paid, so the repair brings no efficiency (design notes,
-       "Power at 100 uA"). The dip stays inside the ripple rows.
-     - row review_r2_reverse (at most 0.1 pC), missed and listed in signoff/pending
+     - MP's gate falls only once B has risen about 1 V (a dynamic B sense, precharged
+       while the window is closed, so T has reached RAIL), or at once while the rail is
+       under VDD (the VH selector's cmpb). It costs 0.26 pC a phase at code 1000, tt.
+       The net charge a phase is unchanged, as a delayed turn-on run had shown (design
+       notes, "MP opens once T reaches RAIL (R2)").
+     - row review_r2_reverse (at most 0.1 pC), bench pump_phase
    * - R3
      - Idle currents were twice the plan's budget (clkgen 25.7 uA, pump core and bias
        29.9 uA).
@@ -153,6 +154,25 @@ their figures are in the README's results table.
        W 60. VH's draw 0.053 pC a phase at tt (design notes, "MP's gate from VDD").
      - row review_d1_vh_draw (at most 0.15 pC, tt), bench pump_phase (loss_vh_pc,
        mpg_over_mv), pump_release (mpg_over_mv)
+   * - D3
+     - VH stayed at the rail while VDD passed it during the warm-up hold: 401 mV under
+       the higher supply at ss_cold in pump_release.
+     - major
+     - XHS pulls the VH comparator's node low while HOLD is high, so VH is on VDD through
+       the hold; it yields once RAIL leads VDD by 0.12..0.15 V. The four segments' low
+       charge at the release (1.5 pC a phase at ss_cold) is the bias's settling after
+       the VDD ramp: IBP falls about 1 mV/ns from VDD (design notes, "VH through the
+       warm-up hold").
+     - row review_vh_release (at least -100 mV), bench pump_release (vh_err_mv,
+       q4_rel_pc)
+   * - D4
+     - The precharge missed at ss_cold (59.9 mV against 30): the MP-off detector's XMQ2
+       (L 8) delayed the pull-down by 10 ns.
+     - major
+     - XMQ2 L 0.75, the shortest of the lengths tried (8, 1, 0.75, 0.5) that keeps 1 ns
+       from MP off to the pull-down at ff_hot (design notes, "Precharge at ss_cold").
+     - rows review_f2_precharge (at most 30 mV) and review_f1_pulldown_delay (at least
+       1 ns), bench pump_phase
    * - P3
      - The CI budget could not close with a global tolerance, and an RTL stand-in for
        seg_ctrl would put ideal sources between the comparators and the pump core.

@@ -23,8 +23,9 @@ XED4 en4i en4n VDD VSS pump_core_inv wn=2    wp=4    l=0.15
 * --- Sides --------------------------------------------------------------------
 * CKO, the other side's window, times this side's boost
 * MPGO, the other side's MP gate, restores this side's: the two are cross-coupled
-XSA VDD VSS RAIL vh CKA CKB en1i en2i en3i en4i holdb IBP t_a gn_a mpg_a mpg_b pump_core_side
-XSB VDD VSS RAIL vh CKB CKA en1i en2i en3i en4i holdb IBP t_b gn_b mpg_b mpg_a pump_core_side
+* RLOW, RAIL under VDD (VH on VDD), opens MP without waiting for B
+XSA VDD VSS RAIL vh CKA CKB en1i en2i en3i en4i holdb IBP t_a gn_a mpg_a mpg_b rlow pump_core_side
+XSB VDD VSS RAIL vh CKB CKA en1i en2i en3i en4i holdb IBP t_b gn_b mpg_b mpg_a rlow pump_core_side
 
 * --- Boosted gate precharge ---------------------------------------------------
 * cross-coupled; w=2: restores only leakage and coupling loss
@@ -32,8 +33,8 @@ XMGA gn_a gn_b VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5
 XMGB gn_b gn_a VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * --- VH selector --------------------------------------------------------------
-XVH VDD VSS RAIL vh pump_core_vhsel
-* reservoir, about 2 pF: 0.4 pC a pass-gate edge
+XVH VDD VSS RAIL HOLD vh rlow pump_core_vhsel
+* reservoir, about 2 pF: the MP gates' restore and the detector, tens of fC a phase
 XCVH1 vh VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCVH2 vh VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -44,21 +45,33 @@ XDR VDD VDD RAIL VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=12 as=12 pd=41.2 ps
 
 
 * === pump_core_side: one side of the doubler ==================================
-.subckt pump_core_side VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IBP T GN MPG MPGO
+.subckt pump_core_side VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IBP T GN MPG MPGO RLOW
 
 * --- Driven window ------------------------------------------------------------
 * drv = CKW . EN1 . HOLDB
 XG1 drvb CKW EN1 HOLDB VDD VSS pump_core_nand3 wn=3 wp=3
 XG2 drv drvb VDD VSS pump_core_inv wn=2 wp=4 l=0.15
-* MP's gate drive: cpd falls seven gates after drv, two after the segments'
-* switches close, so MP turns on after the segments start and off after they stop
+* MP's gate drive: cpd rises seven gates after drv falls, two after the segments'
+* switches open, so MP turns off after the segments stop
 XG3 d1b drv VDD VSS pump_core_inv wn=1    wp=2    l=0.15
 XG4 d2  d1b VDD VSS pump_core_inv wn=0.65 wp=1.3  l=0.15
 XG5 d3b d2  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
 XG6 d4  d3b VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
 XG7 d5b d4  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
 XG8 d6  d5b VDD VSS pump_core_inv wn=0.84 wp=1.68 l=0.15
-XG9 cpd d6  VDD VSS pump_core_inv wn=3    wp=6    l=0.15
+* cpd falls once B has risen about 1 V as well, so that T has reached RAIL (R2)
+XG9 cpd d6  bhl VDD VSS pump_core_nand2 wn=6 wp=6
+
+* --- B risen: T has reached RAIL ---------------------------------------------
+* bsn is precharged high while d6 is low and falls once B has risen about 1 V, or at
+* once while RAIL is under VDD (RLOW); no static path, so no crowbar as B rises
+XBP  bsp d6   VDD VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBQ  bsn RLOW bsp VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 5 V device: 20 uA at VGS 1.01 / 1.17 / 1.31 V (ff_hot / tt / ss_cold), about
+* where T passes RAIL
+XBS2 bsn bp   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5  ad=0.504  as=0.504  pd=2.88 ps=2.88
+XBS4 bsn RLOW VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBI  bhl bsn  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
 
 * --- Driver segments ----------------------------------------------------------
 XS1 VDD VSS drv EN1 IBP bp pump_core_seg
@@ -178,20 +191,25 @@ XSW B swg csd VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=
 
 
 * === pump_core_vhsel: VH, the higher of RAIL and VDD ==========================
-.subckt pump_core_vhsel VDD VSS RAIL VH
+.subckt pump_core_vhsel VDD VSS RAIL HOLD VH cmpb
 * --- Comparison of RAIL with VDD ----------------------------------------------
 * A plain cross-coupled pair conducts only beyond its 1 V threshold: the switches'
 * gates are driven from this comparison instead.
 XM0 nb nb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
-* about 370 kohm: 2 uA for speed at 2.5 mV/ns
-XR0 nb VSS VSS sky130_fd_pr__res_high_po_0p35 l=400
+* about 300 kohm: 2.2 uA at tt, 2.0 at ss_cold, for speed at 2.5 mV/ns
+XR0 nb VSS VSS sky130_fd_pr__res_high_po_0p35 l=300
 XM2 nr  nb VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
 XN1 nr  nr VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XM1 cmp nb RAIL RAIL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
-XN2 cmp nr VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* w=1.5: three quarters of XN1, so VH takes RAIL as RAIL reaches VDD
+XN2 cmp nr VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.9 as=0.9 pd=4.2 ps=4.2
 * hysteresis while VDD is the higher
-XN3 cmp nr   hys VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   ad=0.252 as=0.252 pd=2.04 ps=2.04
+XN3 cmp nr   hys VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6   ad=0.252 as=0.252 pd=2.04 ps=2.04
 XN4 hys cmpb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.6   as=0.6   pd=3.2  ps=3.2
+
+* --- VDD held through HOLD ----------------------------------------------------
+* l=2: outweighs XM1 near RAIL = VDD, yields once RAIL leads VDD by 0.1..0.15 V
+XHS cmp HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * --- Selector -----------------------------------------------------------------
 * cmpb low selects RAIL, cmpbb low selects VDD

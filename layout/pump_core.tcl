@@ -47,7 +47,7 @@ pc::row pump_core_seg [concat \
     [pc::inv xi2 s2b s1   VDD VSS 0.65 1.3  0.15] \
     [pc::inv xi3 s3  s2b  VDD VSS 1    2    0.15] \
     [pc::inv xi4 swg s3   VDD VSS 1.5  3    0.15] \
-    [mos xcs pfet_01v8 125 1    10 {csd IBP VDD VDD}] \
+    [mos xcs pfet_01v8 125 1    12 {csd IBP VDD VDD}] \
     [mos xsw pfet_01v8 10  0.15 2  {B swg csd VDD}] \
 ] {VDD VSS DRV EN IBP B}
 
@@ -55,7 +55,7 @@ pc::row pump_core_seg [concat \
 # One side: window logic, pull-down, boost driver, level shifter, switches
 # ------------------------------------------------------------------------------
 
-set side_ports {VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IBP T GN B BST MPG MPGO CPD}
+set side_ports {VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IBP T GN B BST MPG MPGO CPD RLOW}
 
 pc::row pump_core_window [concat \
     [pc::nand3 xg1 drvb CKW EN1 HOLDB VDD VSS 3 3] \
@@ -79,6 +79,14 @@ pc::row pump_core_detect [concat \
     [pc::inv xbd2 pdgd  pdgdb VDD VSS 0.42 0.84 1] \
 ] {VDD VSS VH MPG drvb dnd pdg pdgd}
 
+pc::row pump_core_rise [concat \
+    [mos xbp  pfet_01v8      0.84 0.15 1 {bsp d6 VDD VDD}] \
+    [mos xbq  pfet_01v8      0.84 0.15 1 {bsn RLOW bsp VDD}] \
+    [mos xbs2 nfet_g5v0d10v5 0.84 0.5  1 {bsn B VSS VSS}] \
+    [mos xbs4 nfet_01v8      0.42 0.15 1 {bsn RLOW VSS VSS}] \
+    [pc::inv xbi bhl bsn VDD VSS 0.42 0.84 0.15] \
+] {VDD VSS B d6 bhl RLOW}
+
 pc::row pump_core_pulldown [concat \
     [pc::nand2 xpd1 pdgb drvb dnd VDD VSS 0.84 0.84] \
     [pc::inv xpd2 pdg pdgb VDD VSS 3 6 0.15] \
@@ -86,8 +94,8 @@ pc::row pump_core_pulldown [concat \
     [pc::nand2 xbn bstb CKO pdgd VDD VSS 0.84 0.84] \
     [pc::inv xbi BST bstb VDD VSS 4 8 0.15] \
     [pc::inv xg8 d6  d5b  VDD VSS 0.84 1.68 0.15] \
-    [pc::inv xg9 CPD d6   VDD VSS 3    6    0.15] \
-] {VDD VSS drvb dnd pdg pdgd CKO B BST d5b d6 CPD}
+    [pc::nand2 xg9 CPD d6 bhl VDD VSS 6 6] \
+] {VDD VSS drvb dnd pdg pdgd CKO B BST d5b d6 CPD bhl}
 
 pc::row pump_core_switch [concat \
     [mos xmp  pfet_g5v0d10v5 60 0.5 6 {RAIL MPG T wl}] \
@@ -107,6 +115,7 @@ pc::column pump_core_side {
     {pump_core_switch   {}}
     {pump_core_pulldown {}}
     {pump_core_detect   {}}
+    {pump_core_rise     {}}
     {pump_core_window   {}}
     {pump_core_seg {DRV drv EN EN1}}
     {pump_core_seg {DRV drv EN EN2}}
@@ -118,7 +127,7 @@ pc::column pump_core_side {
 # Shared: enable buffers, HOLD inverter, gate precharge, rail diode, VH selector
 # ------------------------------------------------------------------------------
 
-set shared_ports {VDD VSS RAIL VH HOLD HOLDB GNA GNB EN1 EN2 EN3 EN4 EN1I EN2I EN3I EN4I}
+set shared_ports {VDD VSS RAIL VH HOLD HOLDB GNA GNB EN1 EN2 EN3 EN4 EN1I EN2I EN3I EN4I cmpb}
 
 pc::row pump_core_enable [concat \
     [pc::inv xeb1 en1n EN1  VDD VSS 0.42 0.84 0.15] \
@@ -141,23 +150,25 @@ pc::row pump_core_hold [concat \
 pc::row pump_core_reference [concat \
     [mos xm0 pfet_g5v0d10v5 4 1 1 {nb nb VDD VDD}] \
     [mos xm2 pfet_g5v0d10v5 4 1 1 {nr nb VDD VDD}] \
-    [mos xm1 pfet_g5v0d10v5 4 1 1 {cmp nb RAIL RAIL}] \
-    [list [list xr0 res {sky130_fd_pr__res_high_po_0p35 20 20} {nb VSS} {}]] \
-] {VDD VSS RAIL nr cmp}
+    [list [list xr0 res {sky130_fd_pr__res_high_po_0p35 15 20} {nb VSS} {}]] \
+] {VDD VSS nr nb}
 
+# cmp stays inside this row: 41 fF of wiring between rows delayed the crossing
 pc::row pump_core_compare [concat \
     [mos xn1 nfet_g5v0d10v5 2    2   1 {nr nr VSS VSS}] \
-    [mos xn2 nfet_g5v0d10v5 2    2   1 {cmp nr VSS VSS}] \
-    [mos xn3 nfet_g5v0d10v5 0.42 4   1 {cmp nr hys VSS}] \
     [mos xn4 nfet_g5v0d10v5 1    0.5 1 {hys cmpb VSS VSS}] \
-] {VDD VSS nr cmp cmpb}
+    [mos xn3 nfet_g5v0d10v5 0.42 6   1 {cmp nr hys VSS}] \
+    [mos xn2 nfet_g5v0d10v5 1.5  2   1 {cmp nr VSS VSS}] \
+    [mos xhs nfet_g5v0d10v5 0.42 2   1 {cmp HOLD VSS VSS}] \
+    [pc::hvinv xi1 cmpb cmp VH VSS 1 2 0.5] \
+    [mos xm1 pfet_g5v0d10v5 4 1 1 {cmp nb RAIL RAIL}] \
+] {VSS RAIL VH HOLD nr nb cmpb}
 
 pc::row pump_core_select [concat \
-    [pc::hvinv xi1 cmpb  cmp  VH VSS 1 2 0.5] \
     [pc::hvinv xi2 cmpbb cmpb VH VSS 1 2 0.5] \
     [mos xsr pfet_g5v0d10v5 60 0.5 6 {VH cmpb RAIL VH}] \
     [mos xsd pfet_g5v0d10v5 60 0.5 6 {VH cmpbb VDD VH}] \
-] {VDD VSS RAIL VH cmp cmpb}
+] {VDD VSS RAIL VH cmpb}
 
 pc::column pump_core_shared {
     {pump_core_enable    {}}
@@ -303,6 +314,7 @@ foreach {net width sa sb sh ears} [list \
     en3i  1.6 EN3   EN3   EN3I  {} \
     en4i  1.6 EN4   EN4   EN4I  {} \
     IBP   1.6 IBP   IBP   {}    {} \
+    rlow  1.6 RLOW  RLOW  cmpb  {} \
 ] {
     set xs {}
     if {$sa ne ""} { lappend xs [spine $side_spines $sa $a 1] }

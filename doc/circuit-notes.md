@@ -257,10 +257,10 @@ ad = as = 0.29 W, pd = ps = 2 (W + 0.29); 5 V and native devices ad = as = 0.6 W
 pd = ps = 2 (W + 0.6) (estimates until layout).
 
 Figures from benches/pump_phase.sp on the extracted core (`signoff sim`, the MP gate
-drive of D1), tt / ss_cold / ff_hot, RAIL held at 2.80 V: net charge a phase into RAIL
-2.33 / 1.68 / 2.82 pC at EN 1000, 5.71 / 4.26 / 6.59 pC at 1100 (1.71 / 1.06 / 2.20 and
-5.07 / 3.65 / 5.94 with the former VH-driven gate). The loss table of a phase is in the design
-notes ("Power at 100 uA").
+drive of D1, the dynamic B sense of R2), tt / ss_cold / ff_hot, RAIL held at 2.80 V: net
+charge a phase into RAIL 2.31 / 1.66 / 2.80 pC at EN 1000, 5.69 / 4.16 / 6.59 pC at 1100
+(1.71 / 1.06 / 2.20 and 5.07 / 3.65 / 5.94 with the former VH-driven gate). The loss
+table of a phase is in the design notes ("Loss table at code 1000, before and after").
 
 Sides: CKO is the other side's window, which times this side's boost.
 
@@ -282,17 +282,26 @@ CKO (other window) EN1..EN4 HOLDB IBP T GN MPG MPGO (its own and the other side'
 gate: mpg_a and mpg_b, cross-coupled at the top). Driven window: drv = CKW . EN1 .
 HOLDB (F5: no EN1, no pumping).
 
-MP gate timing: drv, then d1b, d2, d3b, d4, d5b, d6 and cpd, one inverter each (XG3 to
-XG9). At the opening the pull-down is released two gates after drvb falls and the
-segments' switches close five gates after drv (a NAND2 and four inverters); cpd falls
-seven gates after drv, and its edge on the coupling MIM (1.3 to 2.6 ns from CKA to the
-middle of the gate's swing, extracted) turns MP on after the segments have started. At
-the closing cpd rises seven gates after drv falls, two after the segments' switches
-have opened, and MP is off (gate at RAIL - 0.3 V) 4.9 to 9.7 ns before the pull-down
-fires (detector below).
+MP gate timing: drv, then d1b, d2, d3b, d4, d5b and d6, one inverter each (XG3 to
+XG8), and cpd = not (d6 . bhl) (XG9, a NAND2 of W 6). At the opening the pull-down is
+released two gates after drvb falls and the segments' switches close five gates after
+drv (a NAND2 and four inverters); cpd falls once d6 is high and bhl has been set, that
+is once T has reached RAIL (R2). The B sense is dynamic: while d6 is low, bsn is
+precharged to VDD through two series pfets (XBP, gate d6; XBQ, gate RLOW; W 0.84); once
+d6 is high it is pulled down by XBS2 (nfet_g5v0d10v5 W 0.84 / L 0.5, gate B), which
+sinks 20 uA at VGS 1.01 / 1.17 / 1.31 V at ff_hot / tt / ss_cold (a DC sweep of the
+device alone at VDS 1.8 V), about where T passes RAIL (B risen 0.82 / 1.0 / 1.18 V at
+VDD 1.98 / 1.8 / 1.62 V), or by XBS4 (W 0.42, gate RLOW); XBI gives bhl = not bsn. With d6 high the
+pull-up path is off, so the sense draws no static current as B rises (a read of the
+circuit). RLOW is the VH
+selector's cmpb, high while the rail is under VDD (start-up, the release), where T is
+above the rail from the start and MP opens at once. At the closing cpd rises seven gates after drv falls, two
+after the segments' switches have opened, whatever bhl, and MP is off (gate at RAIL -
+0.3 V) 1.6 to 4.8 ns before the pull-down fires (detector below; pump_phase on the
+extracted core, ff_hot to ss_cold).
 
 MP gate coupling (D1): XCC, 2 x 22 x 22 um cap_mim_m3_1 (about 1.95 pF), top plate on
-MP's gate, bottom plate on cpd, driven by XG9 (W 3 / 6) from VDD. The gate node carries
+MP's gate, bottom plate on cpd, driven by XG9 (a NAND2, W 6 / 6) from VDD. The gate node carries
 about 0.3 pF besides (MP's gate, the restore devices, XMD and 250 fF of extracted
 wiring, of which 90 fF couples to cpd itself), so the gate swings by about 0.87 VDD:
 from VH down to 1.20 V at tt, 1.35 V at ss_cold, 1.07 V at ff_hot (RAIL 2.8 V). The
@@ -338,8 +347,10 @@ diode VDD to T (warm-up and HOLD) is W 10 / L 1.
 MP-off detector, a VDD-domain copy of MP's state (F1): XMD has MP's gate and sits on VH
 (>= RAIL), so it turns off no later than MP. While MP conducts, XMD (W 4) holds dd high
 through the native cascode XMK (gate VDD keeps dd in the VDD domain); once the window
-closes, the weak XMQ2 (W 0.42 / L 8, a few uA), switched in by the small XMQ1 outside the
-driven window, discharges dd when XMD turns off. XMQ1 is small so that drvb's edges do
+closes, XMQ2 (W 0.42 / L 0.75), switched in by the small XMQ1 outside the driven window,
+discharges dd when XMD turns off; L 0.75 is the shortest that keeps 1 ns between MP off
+and the pull-down at ff_hot, and the pull-down no longer fires late at ss_cold (design
+review D4; it was L 8, 10 ns, and T missed its precharge). XMQ1 is small so that drvb's edges do
 not kick dd outside the VDD domain. dn = MP off; two long-channel inverters delay it so
 that the pull-down fires >= 1 ns after MP's gate has reached RAIL - 0.3 V.
 
@@ -371,7 +382,7 @@ W 10 / L 0.15, about 0.4 kohm: < 60 mV at 130 uA). XCS runs at about 1.25 uA a s
 close to threshold, so it stays saturated down to about 0.25 V of VDS: B reaches about
 1.3 V at ss_cold, where VDD is 1.62 V.
 
-pump_core_vhsel, VH = the higher of RAIL and VDD (ports VDD VSS RAIL VH): two
+pump_core_vhsel, VH = the higher of RAIL and VDD (ports VDD VSS RAIL HOLD VH cmpb): two
 pfet_g5v0d10v5 switches (XSR from RAIL, XSD from VDD) whose gates are driven to VSS or VH
 by a comparison of RAIL with VDD, so the chosen one is fully on whatever the difference (a
 plain cross-coupled pair conducts only beyond its ~1 V threshold). Comparison: XM0, a
@@ -382,10 +393,17 @@ its own, and draws about 3 x 2 uA. XM0..XM2 are W 4 / L 1, near weak inversion, 
 % of current imbalance is a few mV. Hysteresis: XN3 (about 10 % of XN2) adds to the sink
 while VDD is the higher (cmpb high). Trip points with a slow ramp (0.1 mV/ns; a test deck
 of this subcircuit alone, 2 pF and 15 uA on VH): RAIL - VDD = +11..+15 mV rising,
--5..-13 mV falling (ss_cold, tt, ff_hot). At 2 mV/ns the comparator's delay adds about
-35 mV. XR0: 400 um of 0.35 um high-po, about 370 kohm: about 2 uA at tt (the
-comparator's speed at a crossing: RAIL rises up to about 2.5 mV/ns at start-up). The
-VH-domain inverters make cmpb (low selects RAIL) and cmpbb (low selects VDD). Selector
+-5..-13 mV falling (ss_cold, tt, ff_hot), and at 2 mV/ns the comparator's delay adds
+about 35 mV: both measured with the former sizes (XR0 L 400, XN2 W 2, XN3 L 4) and not
+rerun. XR0: 300 um of 0.35 um high-po, about 300 kohm: 2.2 uA at tt, 2.0 at ss_cold (DC
+operating point; the comparator's speed at a crossing: RAIL rises up to about 2.5 mV/ns
+at start-up); XN2 is W 1.5, three quarters of XN1. Through the warm-up hold XHS
+(nfet_g5v0d10v5 W 0.42 / L 2, gate HOLD) pulls cmp low, so VH is on VDD while VDD
+passes a rail held by its diode (design review D3); it yields once RAIL leads VDD by
+0.115..0.145 V (a DC sweep of the selector alone, HOLD high, VDD 1.4 V, tt / ss_cold /
+ff_hot), so a warm-up with the rail still charged leaves VH on RAIL. The VH-domain
+inverters make cmpb (low selects RAIL) and cmpbb (low selects VDD); cmpb leaves the
+selector as RLOW for the sides' B sense. Selector
 switches W 60 / L 0.5 (about 100 ohm from RAIL at 2.8 V): they recharge the VH reservoir
 within a ns after each shifter edge.
 

@@ -144,15 +144,14 @@ turn-on by an RC and a threshold (bench-side only, never in the product) and ran
 `pump_phase` at tt, code 1000: with a 1 ns delay the back-flow was 0.66 pC a phase and the
 net charge 1.465 pC; with 8 ns, 0.02 pC and 1.470 pC; the lift stayed 1.237 pC. With
 current-limited segments the charge that lifts B and T is the same whether the rail or
-the segments pay it first, so the repair was not built. Its row (review_r2_reverse)
-stays pending.
+the segments pay it first, so the repair was not built then. It was built later (section
+"MP opens once T reaches RAIL (R2)"), and the net charge a phase indeed did not change.
 
 **Precharge short of VDD on the extracted core.** T is 27.3 / 59.9 / 19.3 mV under VDD
 at the window's opening at tt / ss_cold / ff_hot (t_precharge_mv in the sign-off run;
-rule 30 mV, 7.7 mV at tt on the schematic). Cause: GN carries 0.21 pF of wiring and the
-boost MIMs' driven plate 0.16 pF, so the 1.95 pF boost lifts MN's gate less, and at
-ss_cold MN has the least overdrive. Fix to make: the boost MIMs beside MN in the layout
-(or a larger boost MIM). The row review_f2_precharge stays pending until then.
+rule 30 mV, 7.7 mV at tt on the schematic). The first reading blamed GN's 0.21 pF of
+wiring; the review of the drawn core traced it to the MP-off detector instead (D4): the
+fix is in section "Precharge at ss_cold (design review D4)".
 
 ## MP's gate from VDD (design review D1)
 
@@ -242,6 +241,148 @@ segments a phase on average, stray_flips 0, least enable lead 3.63 ns. The drawn
 (`signoff run signoff/pump_core.toml`): LVS match, DRC clean, 116,270 um2, core_charge
 3.57 pC at ss_cold (2.95 before), the planted layout fault caught: SIGNOFF PASS.
 
+## Precharge at ss_cold (design review D4)
+
+**The pull-down fired 10 ns after MP turned off at ss_cold.** T was 59.9 mV under VDD at
+the window's opening at ss_cold on the extracted core (rule 30 mV). Cause (design review
+of the drawn core, D4): the MP-off detector's XMQ2 (W 0.42 / L 8) discharges dd with a
+few uA, so the pull-down fired 10.0 ns after MP's gate reached RAIL - 0.3 V
+(mpoff_pd_ns), B fell late, the boost of MN started late, and the precharge window was
+short. Fix: XMQ2 shortened. Each attempt is `signoff sim signoff/codalift.toml
+pump_phase --corner ss_cold` and `--corner ff_hot` on the extracted core; the first four
+on the core of 05c80d8 (old MP driver), the last two on this issue's core:
+
+| XMQ2 | Other change | T under VDD, ss_cold (mV) | MP off to pull-down, ff_hot (ns) |
+|---|---|---|---|
+| L 8 (before) | - | 59.9 | 4.8 |
+| L 1 | - | 30.3 | 1.389 |
+| L 0.5 | - | 27.7 | 0.833 |
+| L 1 | XI2, XI3 at L 0.8 | 26.7 | 0.898 |
+| L 0.75 (kept) | - | 29.3 | 1.061 |
+| L 0.75 | MP gate coupled from VDD (D1), VH held through HOLD (D3) | 26.0 | 1.69 |
+| L 0.75 | and MP opened once T reaches RAIL (R2), final | 27.4 | 1.60 |
+
+L 0.5 met the precharge but broke the 1 ns between MP off and the pull-down at ff_hot
+(F1); L 0.75 is the shortest that keeps both. With the coupled gate drive MP turns off
+earlier after the closing, which gave the extra margin at ff_hot. Final core at tt /
+ss_cold / ff_hot: T 14.6 / 27.4 / 10.8 mV under VDD, the pull-down 2.44 / 4.81 / 1.60 ns
+after MP off (review_f2_precharge, review_f1_pulldown_delay).
+
+## VH through the warm-up hold (design review D3)
+
+**VH stayed at the rail while VDD passed it during the hold.** In pump_release at ss_cold
+VH fell 401 mV under the higher supply (review_vh_release, rule -100 mV; -102 at tt,
+-89 at ff_hot): during the hold, with the rail at 1.1 V and VDD ramping to 1.5 V, the
+selector kept its RAIL switch on. Fix: XHS (nfet
+g5v0d10v5, W 0.42 / L 2, gate HOLD) pulls the comparator's node cmp low while HOLD is
+high, so VH is on VDD through the hold and the comparator takes over at the release.
+With it the comparator's reference leg runs at 2.2 uA at tt (XR0 L 300, about
+300 kohm; 2.0 uA at ss_cold, a DC operating point), XN2 is W 1.5 (three quarters of
+XN1) and the hysteresis device XN3 is L 6; cmp stays inside one row (13.9 fF of
+extracted wiring). XHS must yield when the rail is above
+VDD while HOLD is high (a warm-up after a VDD dip with the rail charged): a DC sweep of
+the selector alone (HOLD high, VDD 1.4 V) moves VH onto RAIL once RAIL leads VDD by 0.125
+/ 0.115 / 0.145 V at tt / ss_cold / ff_hot, with VH at most 0.14 V under RAIL before.
+
+| Core | vh_err_mv tt | ss_cold | ff_hot | q4_rel_pc tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| before (D1 and D4 core) | -100.6 | -390.4 | -87.9 | 3.54 | 1.49 | - |
+| XHS on HOLD (D3) | -55.2 | -67.3 | -41.5 | 3.53 | 1.48 | 6.89 |
+| and R2's dynamic B sense, final | -69.8 | -67.0 | -48.5 | 3.53 | 1.47 | 6.89 |
+
+(`signoff sim signoff/codalift.toml pump_release` on the extracted core, the first line
+from section "MP's gate from VDD" and, at ff_hot, the sign-off run of that core; vh_err_mv
+is VH against the higher of RAIL and VDD, lowest from 1.0 to 3.0 us.)
+
+**Four segments net only 1.5 pC a phase into the 1.1 V rail at the release, traced.** A
+scratch copy of the extracted release deck at tt and ss_cold, with an ammeter on
+segment 1's switch, on the native diode VDD to T and on MP: the segments' common gate
+IBP starts near VDD as VDD ramps, and the bias's output mirror (XN2) sinks a DC current
+of a few uA from the gates of the eight W 125 segment sources, so IBP falls about
+1 mV/ns: its mean is 0.88 V
+at 1.3..1.4 us, 0.45 V over the measured window 1.8..2.3 us and 0.32 V only at 2.9 us
+at tt (DC operating point of the bias at VDD 1.5 V: 0.316 V at tt, 0.237 V at ss_cold).
+In the window a segment carries 26..43 uA at tt and 8..17 uA at ss_cold, against 137 and
+142 uA for one segment source on the DC IBP at VDD 1.5 V (a DC check of bias and one
+source at VSD 0.6 V). The
+charge a phase rises with IBP's settling: per 100 ns, 10.4 pC at tt and 9.0 pC at
+ss_cold by 2.9 us, the figure the schematic gave. The shortfall is the bias's settling
+after the VDD ramp, not the switches; start-up's settling at ss_cold is held by its own
+row in the sign-off run (README). The segment bias is redesigned as a
+current into a mirror diode in each side's column (design review D5), which carries the
+same settling question.
+
+## MP opens once T reaches RAIL (R2)
+
+**0.33 pC a phase flowed back from RAIL at the opening.** MP's gate fell seven gates
+after drv, about 1.7 ns after CKA, while at code 1100 the segments need several ns to lift
+T from VDD to RAIL: back-flow 0.33 / 0.32 / 0.25 pC a phase at tt / ss_cold / ff_hot
+(review_r2_reverse, rule 0.1 pC; pump_phase on the extracted core with D1 and D3). Each
+attempt is a scratch copy of the extracted tt deck (side A changed), then the built core:
+
+1. A bench-side delay of MP's turn-on by an RC and a threshold (section "Power at
+   100 uA"): 0.02 pC at 8 ns, net charge unchanged; not a circuit.
+2. cpd four inverters (L 1) later, about 2 to 3 ns: back-flow 0.041 pC, net charge at
+   1000 2.30 pC (2.31 before), but MP turned off later too and the pull-down fired only
+   0.62 ns after it (F1, rule 1 ns); VH's dip 48 mV, the gate 0.30 V over VH. Dropped.
+3. cpd = not (d6 . bhl), bhl a latch set once B has risen about 1 V (an inverter with a
+   strong pull-up and an L 1 pull-down) and reset while d6 is low: back-flow 0.040 pC,
+   net charge 2.31 / 5.69 / 12.52 pC at 1000 / 1100 / 1111 (unchanged), the closing
+   untouched. Built, it starved the release: at VDD 1.5 V and ss_cold, with the
+   segments weak (D3 above), B rose 1 V only late in the window and q4_rel_pc fell from
+   1.48 to 1.10 pC (MP's gate fell 67 ns after CKA's edge instead of 3.6 ns).
+4. Attempt 3 with RLOW, the VH selector's "RAIL under VDD" (cmpb), as a second input of
+   the B sense (a NOR): with the rail below VDD, T is above it from the start and MP
+   opens at once. Back-flow 0.027 / 0.037 / 0.017 pC a phase at tt / ss_cold / ff_hot,
+   q1 / q2 / q4 2.31 / 5.69 / 12.36 pC at tt, q4_rel_pc back to 1.48 at ss_cold. But the
+   NOR is ratioed (while B rises past its trip, its pfets and its L 1 pull-down conduct
+   together; a read of the circuit, the draw was not split by device): the core drew
+   8.53 pC a phase at code 1000, tt, against 8.19 pC without the B sense, and the
+   efficiency at tt, 100 uA fell from 39.15 % to 37.6 % (`make efficiency`). Dropped.
+5. A dynamic B sense, kept. bsn is precharged high through two series pfets (XBP, gate
+   d6; XBQ, gate RLOW; W 0.84) while d6 is low, and pulled down by XBS2 (nfet_g5v0d10v5
+   W 0.84 / L 0.5, gate B) once B has risen about 1 V, or by XBS4 (W 0.42, gate RLOW)
+   while the rail is under VDD; an inverter (XBI) gives bhl, and cpd = not (d6 . bhl)
+   (XG9, a NAND2). No path conducts from VDD to VSS once d6 is high. pump_phase and
+   pump_release on the extracted core, tt / ss_cold / ff_hot: back-flow 0.032 / 0.038 /
+   0.027 pC a phase (loss_rev_pc 0.038 at tt), q1 2.32 / 1.67 / 2.82 pC, q4_rel_pc
+   3.53 / 1.47 / 6.89 pC, MP's opening at the release (shift_on) 2.72 / 3.56 / 2.21 ns
+   after CKA. The core draws 8.44 pC a phase at 1000, tt: the B sense costs 0.26 pC a
+   phase, and the efficiency at tt, 100 uA is 37.9 % (`JOBS=5 make efficiency`, IDD
+   415.8 uA, stray_flips 0), against 39.15 % without it. It is kept because review row
+   R2 is met with it; the efficiency row is missed either way (signoff/pending).
+
+The B sense was sized at VDD 1.8 V, where T reaches RAIL once B has risen about 1 V; at
+1.62 V T needs 1.18 V and at 1.98 V 0.82 V. The box's pump_phase crossings, which hold
+those supplies, are not rerun on this core (README, section 4), so the back-flow there
+is not measured.
+
+## Loss table at code 1000, before and after
+
+`pump_phase` at tt, code 1000, rail held at 2.80 V, on the extracted core: before is the
+sign-off run of 05c80d8, after the final core of this section's repairs (D1, D3, D4, R2;
+`signoff sim signoff/codalift.toml pump_phase --corner tt`). Charges in pC a side-A phase.
+
+| Device group | Before | After |
+|---|---|---|
+| segment charge into B (loss_seg_pc) | 3.32 | 3.36 |
+| MP's net charge into RAIL (loss_mp_pc) | 2.53 | 2.48 |
+| lift: segment charge that never reaches RAIL (loss_lift_pc) | 0.79 | 0.88 |
+| back-flow through MP at the opening (loss_rev_pc) | 0.53 | 0.038 |
+| VH's draw from RAIL (loss_vh_pc) | 0.74 | 0.082 |
+| MN boost driver (loss_boost_pc) | 0.52 | 0.58 |
+| pull-down (loss_pd_pc) | - | 0.021 |
+| the rest: chains, detector, MP gate coupling, B sense (loss_rest_pc) | 1.62 | 2.03 |
+| pump core's draw from VDD a phase (loss_core_pc) | 7.99 | 8.44 |
+| net charge a phase into RAIL at 1000 (q1_pc) | 1.71 | 2.32 |
+| clkgen (idd1_clk_ua) | 26.6 | 27.3 |
+| bias (idd1_bias_ua) | 10.5 | 10.5 |
+
+The core's draw a phase rose by 0.45 pC and the net charge by 0.61 pC: VH no longer
+takes its 0.74 pC from the rail, the back-flow is gone, and the coupled gate drive and
+the B sense cost 0.4 pC more in the rest of the core. The run is build/scratch/pp_C
+(`signoff sim signoff/codalift.toml pump_phase --corner tt`, core of this section).
+
 ## pump_core layout
 
 - **Everything landed at twice its place.** Magic's `box values` read its input in
@@ -261,6 +402,12 @@ segments a phase on average, stray_flips 0, least enable lead 3.63 ns. The drawn
   rows' 58.2 (D1), widening each side. Fix: its last two inverters sit in the pull-down
   row, d5b on an inner spine; the coupling MIMs sit above each side's rows, left of the
   spines, joined by metal5 straps to the MPG, MPGO and CPD spines: 521.9 x 222.0 um.
+- **The B-rise latch (R2, attempts 3 and 4) widened each side to 105..112 um** in the
+  detector or the pull-down row: 130,310 um2 against the plan's 0.12 mm2. Fix: its own
+  row under the detector, which overflowed the core's height, and the segment sources
+  drawn as 12 fingers of 10.4 um instead of 10 of 12.5 um, each segment row 2.1 um
+  lower. The dynamic B sense of attempt 5 sits in that row (pump_core_rise): 531.4 x
+  222.0 um = 117,980 um2 (build/layout/magic.log of `make layout`).
 
 ## CI time
 
