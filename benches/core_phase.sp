@@ -15,9 +15,10 @@ Vckb CKBS 0   PULSE(0 {vdd} {0.5/fclk+3n} 0.5n 0.5n {0.5/fclk-6.5n} {1/fclk})
 Rckb CKBS CKB 100
 
 * --- Bias ---------------------------------------------------------------------
-* bench diode fed 4.7 uA
+* bench diode fed 7.5 uA: 1/31.25 of a segment's source, about 235 uA as the bias
+* block's diode gives at tt
 Xibp IBP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Iibp IBP 0   4.7u
+Iibp IBP 0   7.5u
 
 * --- Controls -----------------------------------------------------------------
 * HOLD for the first period, then code 1100

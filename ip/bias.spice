@@ -29,9 +29,9 @@ XN1   ng        ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=2
 XN2   IBP       ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=3.5 l=2  ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * --- diode that makes IBP -----------------------------------------------------
-* two in series: 1/62.5 of a segment's source
-XP3A  diode_mid IBP       VDD       VDD       sky130_fd_pr__pfet_01v8        w=4   l=1  ad=1.16  as=1.16  pd=8.58 ps=8.58
-XP3B  IBP       IBP       diode_mid VDD       sky130_fd_pr__pfet_01v8        w=4   l=1  ad=1.16  as=1.16  pd=8.58 ps=8.58
+* two in series: 1/102 of a segment's source
+XP3A  diode_mid IBP       VDD       VDD       sky130_fd_pr__pfet_01v8        w=2.45 l=1 ad=0.71  as=0.71  pd=5.48 ps=5.48
+XP3B  IBP       IBP       diode_mid VDD       sky130_fd_pr__pfet_01v8        w=2.45 l=1 ad=0.71  as=0.71  pd=5.48 ps=5.48
 
 * --- estimated wire loads -----------------------------------------------------
 * IBP, 0.3 mm of met2

@@ -48,7 +48,7 @@ pc::row pump_core_seg [concat \
     [pc::inv xi3 s3  s2b  VDD VSS 1    2    0.15] \
     [pc::inv xi4 swg s3   VDD VSS 1.5  3    0.15] \
     [mos xcs pfet_01v8 125 1    12 {csd IBP VDD VDD}] \
-    [mos xsw pfet_01v8 10  0.15 2  {B swg csd VDD}] \
+    [mos xsw pfet_01v8 20  0.15 2  {B swg csd VDD}] \
 ] {VDD VSS DRV EN IBP B}
 
 # ------------------------------------------------------------------------------

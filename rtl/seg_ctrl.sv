@@ -12,17 +12,26 @@ module seg_ctrl (
 );
 
     logic       hold_q1;
+    logic       pump_q;   // this edge's window may pump above 2.75 V
     logic [3:0] en_next;
 
     // --- Priority decode -----------------------------------------------------
     // en is held at 0000 until the edge at which hold falls, so no segment
-    // drives while hold is 1.
+    // drives while hold is 1. Below 2.75 V every window pumps; above it only
+    // every other one, so one side pumps once a period and each of its codes
+    // comes from a strobe taken after its previous window closed.
     always_comb begin
         if (hold_q1)   en_next = 4'b0000;
         else if (c285) en_next = 4'b0000;
-        else if (c280) en_next = 4'b0001;
-        else if (c275) en_next = 4'b0011;
+        else if (c280) en_next = pump_q ? 4'b0001 : 4'b0000;
+        else if (c275) en_next = pump_q ? 4'b0011 : 4'b0000;
         else           en_next = 4'b1111;
+    end
+
+    // --- Pumping window: every other edge ------------------------------------
+    always_ff @(posedge clk or posedge warm) begin
+        if (warm) pump_q <= 1'b0;
+        else      pump_q <= ~pump_q;
     end
 
     // --- Two-stage hold release ----------------------------------------------

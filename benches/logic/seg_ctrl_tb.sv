@@ -6,10 +6,12 @@
 // --- Priority table and legal codes ------------------------------------------
 package seg_ctrl_table;
 
-    function automatic logic [3:0] decode(input logic [2:0] code);  // {c285, c280, c275}
+    // pump: the edge is a pumping one (every other edge; below 2.75 V, every edge)
+    function automatic logic [3:0] decode(input logic [2:0] code,  // {c285, c280, c275}
+                                          input bit pump);
         if (code[2])      return 4'b0000;
-        else if (code[1]) return 4'b0001;
-        else if (code[0]) return 4'b0011;
+        else if (code[1]) return pump ? 4'b0001 : 4'b0000;
+        else if (code[0]) return pump ? 4'b0011 : 4'b0000;
         else              return 4'b1111;
     endfunction
 
@@ -192,6 +194,13 @@ module seg_ctrl_tb;
         .hold (unit_hold)
     );
 
+    // The table's pumping edge: every other CK2 edge from warm's release
+    bit unit_pump = 1'b0;
+    always @(posedge unit_clk or posedge unit_warm) begin
+        if (unit_warm) unit_pump <= 1'b0;
+        else           unit_pump <= ~unit_pump;
+    end
+
     task automatic expect_outputs(input logic [3:0] en_expected, input logic hold_expected,
                                   input string where);
         if (unit_en !== en_expected || unit_hold !== hold_expected)
@@ -210,26 +219,33 @@ module seg_ctrl_tb;
     // again after the inputs have moved on.
     task automatic registered(input logic [2:0] value, input logic [2:0] next,
                               input string where);
+        bit pump;
         code = value;
+        pump = unit_pump;
         #10 unit_clk = 1'b1;
-        #1 expect_outputs(decode(value), 1'b0,
-                          $sformatf("%s, code %b after its edge", where, value));
+        #1 expect_outputs(decode(value, pump), 1'b0,
+                          $sformatf("%s, code %b after its edge (pump %b)", where, value,
+                                    pump));
         #9 unit_clk = 1'b0;
         #3 code = next;
-        #1 expect_outputs(decode(value), 1'b0,
-                          $sformatf("%s, code %b after the inputs moved", where, value));
+        #1 expect_outputs(decode(value, pump), 1'b0,
+                          $sformatf("%s, code %b after the inputs moved (pump %b)", where,
+                                    value, pump));
         #1;
     endtask
 
     // Warm released mid-cycle: hold through the first edge, released at the second.
     task automatic release_warm(input string where);
+        bit pump;
         unit_warm = 1'b0;
         #0.1 expect_outputs(4'b0000, 1'b1, $sformatf("%s, warm just released", where));
         #2;
         cycle();
         expect_outputs(4'b0000, 1'b1, $sformatf("%s, after the first edge", where));
+        pump = unit_pump;
         cycle();
-        expect_outputs(decode(code), 1'b0, $sformatf("%s, after the second edge", where));
+        expect_outputs(decode(code, pump), 1'b0,
+                       $sformatf("%s, after the second edge", where));
     endtask
 
     // --- Legal enables, none while warm or hold ------------------------------
@@ -318,10 +334,13 @@ module seg_ctrl_tb;
         #0.1 expect_outputs(4'b0000, 1'b1, "warm re-asserted, clk low");
         #1.9 release_warm("release of a short warm pulse");
 
-        // both decisions after a release
+        // both decisions after a release, on a pumping edge and the one after it
         code = 3'b010;
+        if (!unit_pump) cycle();
         cycle();
-        expect_outputs(4'b0001, 1'b0, "code 010 after the last release");
+        expect_outputs(4'b0001, 1'b0, "code 010 after the last release, pumping edge");
+        cycle();
+        expect_outputs(4'b0000, 1'b0, "code 010 after the last release, the next edge");
         monitoring = 1'b0;
 
         // closed-loop cases
