@@ -13,6 +13,7 @@ module seg_ctrl (
 
     logic       hold_q1;
     logic       pump_q;   // this edge's window may pump above 2.75 V
+    logic       pump_d;   // a named net, so that the whole-IP decks can trace it
     logic [3:0] en_next;
 
     // --- Priority decode -----------------------------------------------------
@@ -29,9 +30,11 @@ module seg_ctrl (
     end
 
     // --- Pumping window: every other edge ------------------------------------
+    assign pump_d = ~pump_q;
+
     always_ff @(posedge clk or posedge warm) begin
         if (warm) pump_q <= 1'b0;
-        else      pump_q <= ~pump_q;
+        else      pump_q <= pump_d;
     end
 
     // --- Two-stage hold release ----------------------------------------------

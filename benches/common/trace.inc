@@ -7,12 +7,13 @@
 .save v(RAIL) i(Vsink) v(VDD) v(xdut.WARM) v(xdut.CK2) v(xdut.CKA) v(xdut.CKB)
 +     v(xdut.HOLD) v(xdut.EN1) v(xdut.EN2) v(xdut.EN3) v(xdut.EN4) v(xdut.xseg.hold_q1)
 +     v(xdut.xseg.en_next1) v(xdut.xseg.en_next2) v(xdut.xseg.en_next3)
++     v(xdut.xseg.pump_q) v(xdut.xseg.pump_d)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata trace.txt v(RAIL) i(Vsink) v(VDD) v(xdut.WARM) v(xdut.CK2) v(xdut.CKA) v(xdut.CKB) v(xdut.HOLD) v(xdut.EN1) v(xdut.EN2) v(xdut.EN3) v(xdut.EN4) v(xdut.xseg.hold_q1) v(xdut.xseg.en_next1) v(xdut.xseg.en_next2) v(xdut.xseg.en_next3)
+wrdata trace.txt v(RAIL) i(Vsink) v(VDD) v(xdut.WARM) v(xdut.CK2) v(xdut.CKA) v(xdut.CKB) v(xdut.HOLD) v(xdut.EN1) v(xdut.EN2) v(xdut.EN3) v(xdut.EN4) v(xdut.xseg.hold_q1) v(xdut.xseg.en_next1) v(xdut.xseg.en_next2) v(xdut.xseg.en_next3) v(xdut.xseg.pump_q) v(xdut.xseg.pump_d)
 rusage time
 quit
 .endc
