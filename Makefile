@@ -4,7 +4,7 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim test clean box box-ip layout f6 model logic flow plots efficiency
+.PHONY: all sim test clean box box-ip layout f4 f6 model logic flow plots efficiency
 PYTHON_EXE ?= /opt/eda/bin/python3
 all: build/seg_ctrl.spice build/layout/pump_core.gds build/pump_core_merged.spice
 
@@ -60,6 +60,10 @@ box-ip: all
 # F6 sweep
 f6: all
 	bash scripts/f6_sweep.sh
+
+# F4's case: the 2.85 V trip 20 mV high, ff_hot, 10 uA
+f4: all
+	bash scripts/f4_case.sh
 
 # Rail model against the transistors, typical corner
 model: all

@@ -8,10 +8,10 @@ Vdd VDDS 0   {vdd}
 Rdd VDDS VDD 1
 
 * --- Pump windows -------------------------------------------------------------
-* non-overlapping, 19 ns each
-Vcka CKAS 0   PULSE(0 {vdd} 3n   0.5n 0.5n {0.5/fclk-6.5n} {1/fclk})
+* non-overlapping, as clkgen's at tt: open 5.2 ns after the edge, 20.6 ns each
+Vcka CKAS 0   PULSE(0 {vdd} 5.2n 0.5n 0.5n 20.1n {1/fclk})
 Rcka CKAS CKA 100
-Vckb CKBS 0   PULSE(0 {vdd} {0.5/fclk+3n} 0.5n 0.5n {0.5/fclk-6.5n} {1/fclk})
+Vckb CKBS 0   PULSE(0 {vdd} {0.5/fclk+5.2n} 0.5n 0.5n 20.1n {1/fclk})
 Rckb CKBS CKB 100
 
 * --- Bias ---------------------------------------------------------------------

@@ -130,11 +130,17 @@ XPD2 pdg pdgb VDD VSS pump_core_inv wn=3 wp=6 l=0.15
 XPD bp pdg VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * --- Gate boost for MN --------------------------------------------------------
-* bst = CKO . pdgd. The boost waits for B to fall: a boosted MN with T above VDD
-* would return charge to VDD.
+* bst = CKO . pdgd . pmp. The boost waits for B to fall: a boosted MN with T above
+* VDD would return charge to VDD.
 XBD1 pdgdb pdg   VDD VSS pump_core_inv wn=0.42 wp=0.84 l=1
 XBD2 pdgd  pdgdb VDD VSS pump_core_inv wn=0.42 wp=0.84 l=1
-XBN bstb CKO pdgd VDD VSS pump_core_nand2 wn=0.84 wp=0.84
+XBN bstb CKO pdgd pmp VDD VSS pump_core_nand3 wn=0.84 wp=0.84
+* pmp: this side pumped in its last window, so T needs the precharge. Set by drv,
+* reset by a window of its own that does not pump; above 2.75 V the side that
+* stands idle keeps its boost still.
+XPR pmr  CKW  drvb VDD VSS pump_core_nand2 wn=0.42 wp=0.42
+XPS pmp  drvb pmpb VDD VSS pump_core_nand2 wn=0.42 wp=0.42
+XPB pmpb pmr  pmp  VDD VSS pump_core_nand2 wn=0.42 wp=0.42
 XBI bst bstb VDD VSS pump_core_inv wn=4 wp=8 l=0.15
 * about 1.95 pF, 10x MN's gate and wiring
 XCB1 GN bst sky130_fd_pr__cap_mim_m3_1 w=22 l=22

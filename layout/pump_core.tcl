@@ -85,17 +85,20 @@ pc::row pump_core_rise [concat \
     [mos xbs2 nfet_g5v0d10v5 0.84 0.5  1 {bsn B VSS VSS}] \
     [mos xbs4 nfet_01v8      0.42 0.15 1 {bsn RLOW VSS VSS}] \
     [pc::inv xbi bhl bsn VDD VSS 0.42 0.84 0.15] \
-] {VDD VSS B d6 bhl RLOW}
+    [pc::nand2 xpr pmr  CKW  drvb VDD VSS 0.42 0.42] \
+    [pc::nand2 xps pmp  drvb pmpb VDD VSS 0.42 0.42] \
+    [pc::nand2 xpb pmpb pmr  pmp  VDD VSS 0.42 0.42] \
+    [pc::inv xg8 d6  d5b  VDD VSS 0.84 1.68 0.15] \
+] {VDD VSS B d6 bhl RLOW CKW drvb pmp d5b}
 
 pc::row pump_core_pulldown [concat \
     [pc::nand2 xpd1 pdgb drvb dnd VDD VSS 0.84 0.84] \
     [pc::inv xpd2 pdg pdgb VDD VSS 3 6 0.15] \
     [mos xpd nfet_01v8 14 0.15 2 {B pdg VSS VSS}] \
-    [pc::nand2 xbn bstb CKO pdgd VDD VSS 0.84 0.84] \
+    [pc::nand3 xbn bstb CKO pdgd pmp VDD VSS 0.84 0.84] \
     [pc::inv xbi BST bstb VDD VSS 4 8 0.15] \
-    [pc::inv xg8 d6  d5b  VDD VSS 0.84 1.68 0.15] \
     [pc::nand2 xg9 CPD d6 bhl VDD VSS 6 6] \
-] {VDD VSS drvb dnd pdg pdgd CKO B BST d5b d6 CPD bhl}
+] {VDD VSS drvb dnd pdg pdgd CKO B BST d5b d6 CPD bhl pmp}
 
 pc::row pump_core_switch [concat \
     [mos xmp  pfet_g5v0d10v5 60 0.5 6 {RAIL MPG T wl}] \
