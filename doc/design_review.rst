@@ -13,8 +13,8 @@ once more on the plan and the specification (case V1), and once on the first who
 circuit (cases R1 to R6); the review of the drawn core (D1 to D5) and of the redesign
 plan (P1 to P5) and after the trusted sign-off (T1 to T3) followed. Each case that held
 and is built is listed below with its severity, the fix or the reason for none, and the
-row, bench or run that covers it; of the last three reviews, D1, D3, D4, P3, P4 and T1 to T3
-are built so far. Rows named here run in
+row, bench or run that covers it; of the last three reviews, D1 to D4, P3, P4 and T1 to T3
+are built so far, and D5 in part. Rows named here run in
 ``signoff run signoff/codalift.toml`` at every corner unless the row says otherwise, and
 their figures are in the README's results table.
 
@@ -154,6 +154,17 @@ their figures are in the README's results table.
        W 60. VH's draw 0.053 pC a phase at tt (design notes, "MP's gate from VDD").
      - row review_d1_vh_draw (at most 0.15 pC, tt), bench pump_phase (loss_vh_pc,
        mpg_over_mv), pump_release (mpg_over_mv)
+   * - D2
+     - At 40 million pumping phases a second the efficiency row could not be met: every
+       phase pumped at 100 uA, each paying the fixed loss of a pumping phase.
+     - major
+     - seg_ctrl pumps every other window above 2.75 V (flop pump_q), so one side pumps
+       once a period and each code comes from a strobe taken after its last window
+       closed; below 2.75 V every window pumps. The segment charge is sized for the new
+       rate (bias diode 1/102, segment switch W 20), and MN's boost fires only after a
+       window that pumped (design notes, "Pump rate that follows the rail").
+     - rows efficiency (pending with its figure), ripple, settled_min, settled_max,
+       logic_bench; ``make f6``; ``make f4`` (the 2.85 V trip 20 mV high, ff_hot, 10 uA)
    * - D3
      - VH stayed at the rail while VDD passed it during the warm-up hold: 401 mV under
        the higher supply at ss_cold in pump_release.
@@ -173,6 +184,17 @@ their figures are in the README's results table.
        from MP off to the pull-down at ff_hot (design notes, "Precharge at ss_cold").
      - rows review_f2_precharge (at most 30 mV) and review_f1_pulldown_delay (at least
        1 ns), bench pump_phase
+   * - D5
+     - The segment charge rested on a stacked diode in the bias block that no mismatch
+       run covered; its first mismatch run missed both charge bounds.
+     - major
+     - The bias's copy path sized for matching (a segment source's current sigma 7.5 %
+       to 2.0 % at ss_cold), a 1.6 pF dominant pole for its loop, and a bench of the
+       segments, bias and core under mismatch (design notes, "Segment charge under
+       mismatch"). The unit-finger mirror diode in each side's column and the via arrays
+       at the plate ears are not built (signoff/pending, review_d5_unit_mirror).
+     - rows seg_charge_two (at least 5.9 pC) and seg_charge_one (at most 4.9 pC), bench
+       seg_charge, 30 samples a corner; bias_stability
    * - P3
      - The CI budget could not close with a global tolerance, and an RTL stand-in for
        seg_ctrl would put ideal sources between the comparators and the pump core.

@@ -383,6 +383,78 @@ takes its 0.74 pC from the rail, the back-flow is gone, and the coupled gate dri
 the B sense cost 0.4 pC more in the rest of the core. The run is build/scratch/pp_C
 (`signoff sim signoff/codalift.toml pump_phase --corner tt`, core of this section).
 
+## Pump rate that follows the rail (design review D2)
+
+**Every phase pumped at 100 uA.** The loop needs 2.55 pC net a phase at 40 million
+phases a second, and each pumping phase pays its fixed loss (lift, boost, chains) on
+top: 37.9 % at tt, 100 uA (IDD 415.8 uA, `make efficiency` on commit 70af37b). Fix:
+seg_ctrl pumps every other window above 2.75 V. A flop pump_q toggles at every CK2
+edge from warm's release; above 2.75 V a window pumps only when pump_q was 1 at its
+edge, so one side pumps once a period, 50 ns apart, and each of its codes comes from
+the strobe taken at the CLK edge after its last window closed. Below 2.75 V every
+window pumps with four segments, as before. The decode keeps its priority order (C285
+first), so an inconsistent code still maps to one of the four codes. The pump core needs
+no per-side gating: a window with EN at 0000 holds its plate low (F5), and MN's boost
+is timed by the other window, not by the other plate.
+
+**One segment now had to carry half the load.** At 50 ns a pumping phase the rail needs
+5.4 pC at 100 uA, so the segment charge grew by about 1.6 (architecture, "Charge a
+phase": two segments at least 5.9 pC at ss_cold, one at most 4.9 pC at ff_hot, net of
+the lift). Each step below is `seg_charge` (bias, clkgen and the extracted core, rail
+held at 2.8 V, nominal) at ss_cold and ff_hot; pC a pumping phase.
+
+| Step | q2 ss_cold | q1 ff_hot | q4 ss_cold |
+|---|---|---|---|
+| bias diode 1/96 of a segment source (two W 2.6 L 1), switch XSW W 15 | 5.80 | 4.33 | 8.60 |
+| switch XSW W 20 (headroom at 1.62 V) | 6.04 | 4.34 | 8.92 |
+| bias diode 1/102 (two W 2.45 L 1) | 6.23 | 4.61 | 9.01 |
+
+Four segments give 9.0 pC at ss_cold into 2.8 V, not the plan's 12: with VDD at 1.62 V
+a bottom plate can rise only about 0.45 V above RAIL - VDD before the segment sources
+leave saturation, 50 pF x 0.2 V or so beyond the lift. No row holds it; start-up and
+the load step are held by their own rows, where the rail is lower.
+
+## Segment charge under mismatch (design review D5)
+
+**The first mismatch run missed both bounds.** `seg_charge` with 30 fixed-seed samples
+(signoff's mismatch) on the bias above, at ss_cold: two segments 5.66 to 6.80 pC, one
+segment 2.42 to 3.70 pC (15 samples read; build/scratch/scm_ss). A scratch DC deck (bias
+and one W 125 source at VSD 0.5 V, 40 seeds, ss_cold) put the spread in the bias: the
+source's current had a sigma of 7.5 %. Sizing the copy path for matching, each device
+with the W/L it had, cut it: the master and copy PMOS to W 12 L 3 and two W 6 L 3, the
+NMOS mirror to W 6 / 10.5 L 6, and the diode to two W 9.35 L 3 (sigma 2.18 %); with those
+alone the copy leg at small size left 4.15 % and the NMOS mirror at small size 4.60 %.
+Four natives (two in series, twice, the W/L of the one W 1 L 8, the kit's binned size)
+in place of one: 2.00 %. The larger pg node (XP1 and XP2, about 0.6 pF) brought the
+bias loop's phase margin to 38.6 degrees at tt; XCD from 0.29 to 0.8 pF gave 58.2 / 52.0
+/ 62.6 and to 1.6 pF 70.6 / 64.9 / 74.1 degrees at tt / ss_cold / ff_hot (`bias_loop`);
+with the four natives 71.1 / 65.1 / 74.6. The L 3 diode against the L 1 sources moves
+the ratio with the corner: the source current at ff_hot over ss_cold is 1.029 with the
+four natives against 1.059 with the old bias (the scratch DC deck, nominal), the
+direction that the bounds want.
+
+| Bias | Samples | q2 at ss_cold (pC) | q1 at ff_hot (pC) |
+|---|---|---|---|
+| first, remote two W 2.45 L 1 diode | 15 at ss_cold | 5.66 to 6.80 | |
+| matched copy path, diode two W 9.5 L 3 | 21 a corner | 6.15 to 6.47 (sigma 0.081) | 4.41 to 4.94 (sigma 0.115) |
+| four natives, diode two W 9.35 L 3 | 30 a corner | 5.99 to 6.37 (sigma 0.076) | 4.25 to 4.64 (sigma 0.098) |
+
+The rows seg_charge_two (at least 5.9 pC) and seg_charge_one (at most 4.9 pC) hold the
+bounds at every corner in the sign-off run, 30 samples each; the runs above are
+build/scratch/scm2_* and scm3_* (`signoff sim signoff/codalift.toml seg_charge --corner C
+--samples 30`).
+
+**The bias still crosses the core as a voltage.** The plan moves the segments' mirror
+diode into each side's segment column, one unit finger of the legs at about 1:50. The
+present row placer draws each W 125 source as one row of 12 fingers of W 10.4; 48 unit
+fingers of W 2.6 L 1 need either 16 fingers by 3 rows (a generated cell 22.3 um wide
+against 17.2, so each side column grows 5.2 um and the core to 120,280 um2 against the
+0.12 mm2 limit) or 12 by 4 (16.1 um tall against 12.6, 14 um over the core's 222 um
+height for the four segment rows), from the kit generator's cell sizes; and at 230 uA a
+source, a 1:48 diode would take 4.8 uA a side from the idle budget. The diode stays in
+the bias block, sized for matching above; signoff/pending lists the unit-finger mirror
+(review_d5_unit_mirror) for the floorplan that redraws the core.
+
 ## pump_core layout
 
 - **Everything landed at twice its place.** Magic's `box values` read its input in
