@@ -14,7 +14,7 @@ X1 VDD 0 CLK CKA CKB CK2 CKS clkgen
 * windows: segment gates, shifter and pull-down logic
 CLA CKA 0 60f
 CLB CKB 0 60f
-* six flop clocks
+* seven flop clocks
 CL2  CK2  0    15f
 * three StrongARM tails and resets
 CLS  CKS  0    90f

@@ -11,7 +11,7 @@ Rdd VDDS VDD 1
 Vclk CLKS 0   PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
 Rclk CLKS CLK 200
 Xclk VDD  0   CLK CKA CKB CK2 CKS clkgen
-* six flop clocks, three StrongARM tails and resets
+* seven flop clocks, three StrongARM tails and resets
 CL2 CK2 0 15f
 CLS CKS 0 90f
 

@@ -35,7 +35,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # --- Clock and ports -----------------------------------------------------------
 
-# Clock the six flops straight from CK2: the clock tree's two buffer levels cost 0.5 ns
+# Clock the seven flops straight from CK2: the clock tree's two buffer levels cost 0.5 ns
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/no_clock_tree.tcl
 
 # Buffer the inputs only; each output cell drives its port

@@ -9,8 +9,8 @@ create_clock -name clk -period 25.0 [get_ports clk]
 
 # --- Inputs --------------------------------------------------------------------
 
-# clkgen's CK2 inverter, nfet 1.3 / pfet 2.6 um: inv_2 is nfet 1.3 / pfet 2.0 um
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports clk]
+# clkgen's CK2 inverter, nfet 2.6 / pfet 5.2 um: inv_4 is nfet 2.6 / pfet 4.0 um
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y [get_ports clk]
 
 # The comparator latch NOR gates are weaker than buf_1. nor2_1 in its place took
 # 0.09 ns of the 18.6 ns input slack.

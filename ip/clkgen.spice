@@ -41,8 +41,9 @@ XMX6 xp  ckd     VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 XMX7 x   ck_inv  xp  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMX8 x   ckd_inv xp  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-XC1  ck2_n    x        VDD VSS clkgen_inv wn=0.42 wp=0.84 l=0.15
-XC2  CK2      ck2_n    VDD VSS clkgen_inv wn=1.3  wp=2.6  l=0.15
+* CK2 clocks seven flops (pump_q the seventh)
+XC1  ck2_n    x        VDD VSS clkgen_inv wn=0.65 wp=1.3  l=0.15
+XC2  CK2      ck2_n    VDD VSS clkgen_inv wn=2.6  wp=5.2  l=0.15
 
 * --- CKS: XOR pulse through a slower chain ------------------------------------
 * XS1, XS2: long channels set most of the CK2-to-CKS lag

@@ -14,15 +14,17 @@ Charge Pump with High Precision for USB-OTG Application", KAIST master's thesis,
 section 4.1.4). Three clocked StrongARM comparators watch the rail through a compensated
 res_high_po divider at 2.75, 2.80 and 2.85 V. At every clock edge the segment control
 registers their decisions and enables a number of four equal driver segments, which push
-the bottom plates of two 50 pF MIM pump capacitors in the next half period. The table
-gives the number of segments for each rail bracket.
+the bottom plates of two 50 pF MIM pump capacitors in the next half period. Above 2.75 V
+only every other half period pumps, so one side pumps once a clock period, each time on
+a decision taken after its last pumping half period ended; below 2.75 V every half
+period pumps. The table gives the segments for each rail bracket.
 
-| Rail | Segments driving |
-|---|---|
-| above 2.85 V | none |
-| 2.80 to 2.85 V | one |
-| 2.75 to 2.80 V | two |
-| below 2.75 V | four |
+| Rail | Segments driving | Pumping half periods |
+|---|---|---|
+| above 2.85 V | none | none |
+| 2.80 to 2.85 V | one | every other |
+| 2.75 to 2.80 V | two | every other |
+| below 2.75 V | four | every one |
 
 Each segment's output stage is a mirror leg of a VREF-over-resistor bias, so a segment
 moves a limited charge a phase, and the pumping strength follows the load while the

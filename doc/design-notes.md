@@ -414,6 +414,32 @@ a bottom plate can rise only about 0.45 V above RAIL - VDD before the segment so
 leave saturation, 50 pF x 0.2 V or so beyond the lift. No row holds it; start-up and
 the load step are held by their own rows, where the rail is lower.
 
+**Efficiency with the new rate, three attempts** (`signoff sim signoff/codalift.toml
+regulate --corner tt --at iload=100u`, extracted core, stray_flips 0 in each):
+
+1. **Pump rate and segment charge.** With the first sizing (bias diode 1/96, XSW W 15):
+   41.8 % (IDD 375.1 uA, ripple 38.2 mV, 0.64 segments a window on average); with the
+   matched bias at its first diode (two W 9.2 L 3): 42.0 % (IDD 373.7 uA). Every period
+   still pumps at 100 uA (one or two segments), so the loop runs at 20 million pumping
+   phases a second, not 40.
+2. **MN's boost only after a pumping window.** The boost fired in every window, also for
+   the side that stands idle above 2.75 V (0.58 pC a boost, loss_boost_pc). A NAND latch
+   in each side (pmp) is set by drv and reset by a window of its own that does not pump,
+   and gates the boost (XBN, now a NAND3). The pump core and bias with nothing pumping
+   drew 40.0 uA in `pump_phase` at tt (idd0_ua, first sizing) and draw 15.2 uA with it;
+   42.8 % at 100 uA (IDD 366.3 uA, ripple 41.0 mV) and 14.7 % at 10 uA (IDD 109.7 uA,
+   against 12.0 % and 133.9 uA before the new rate). Kept; LVS and DRC pass
+   (`signoff run signoff/pump_core.toml`), core 119,030 um2.
+3. **Half the MP gate coupling MIM.** One 22 x 22 unit in place of two (a scratch copy,
+   `pump_phase` at tt): the rest of the core's draw fell from 2.078 to 2.033 pC a
+   pumping phase and the net charge at 1000 from 3.965 to 3.961 pC, about 1 uA at
+   100 uA. Not kept.
+
+The efficiency row stays pending with the sign-off run's figure (README). What the
+pumping phase still pays at tt (`pump_phase`, code 1000, every phase pumping): lift
+0.95 pC, boost 0.58 pC, the rest of the core 2.08 pC (chains, the MP gate coupling,
+detector and B sense); and outside the core clkgen draws 28.4 uA and the bias 9.6 uA.
+
 ## Segment charge under mismatch (design review D5)
 
 **The first mismatch run missed both bounds.** `seg_charge` with 30 fixed-seed samples
