@@ -8,10 +8,11 @@ buffer ("Design and Implementation of Regulated Charge Pump with High Precision 
 USB-OTG Application", KAIST master's thesis, 2003, section 4.1.4): three clocked
 StrongARM comparators watch the rail through a compensated divider at 2.75, 2.80 and
 2.85 V and choose how many of four equal driver segments push the bottom plates of the
-two 50 pF pump capacitors each phase: none above 2.85 V, one between 2.80 and 2.85 V,
-two between 2.75 and 2.80 V, all four below. Each segment's last stage is a mirror leg
-of a VREF/R bias, so it moves a limited charge per phase, and the pumping strength
-follows the load while the ripple does not. A warm-up comparator (1.50 V rising,
+two 50 pF pump capacitors: none above 2.85 V, one between 2.80 and 2.85 V, two between
+2.75 and 2.80 V, in every other phase (one side pumps once a clock period), and all four
+in every phase below 2.75 V. Each segment's last stage is a mirror leg of a VREF/R
+bias, so it moves a limited charge per phase, and the pumping strength follows the load
+while the ripple does not. A warm-up comparator (1.50 V rising,
 1.40 V falling) holds the pump until the supply is up; the segment control is
 synthesisable SystemVerilog built to kit standard cells and simulated as transistors.
 
@@ -89,13 +90,15 @@ same runs. The table gives the row that caught each one.
 | logic_decode_slip | seg_ctrl's 2.80 V row decoded as two segments | logic_bench |
 | layout_missing_strap | segment 4's output strap left out of the drawn core | LVS of signoff/pump_core.toml |
 
-The efficiency row is missed after three recorded attempts (doc/design-notes.md,
-"Power at 100 uA"). On the schematic with estimated plate and wire loads it reached
-44.3 % at tt; the drawn core's wiring on its switching nets costs about 1.9 pC a phase
-more than the estimates, and the best extracted figure is 35.7 % (34.9 % in this run,
-whose pump core buffers the enables and whose seg_ctrl runs on its cells' extractions).
-The precharge and VH rows missed at ss_cold come from the detector's delay and the VH
-selector at release (design review of the drawn core, D3 and D4).
+The efficiency row is missed after six recorded attempts (doc/design-notes.md, "Power
+at 100 uA" and "Pump rate that follows the rail"). At tt it is 42.8 % at 100 uA (IDD
+366.3 uA) and 14.6 % at 10 uA (IDD 110.4 uA) in this run, with one side pumping once a
+clock period above 2.75 V; before that rate it was 37.9 % and 12.0 % (commit 70af37b,
+`make efficiency`). For scale, a plain cross-coupled doubler with the same two 50 pF
+MIMs, clock and plate parasitics, followed by an ideal LDO to 2.8 V, reaches 64.5 % at
+100 uA and 24.5 % at 10 uA at tt (architecture, "Budgets"). Each pumping phase still
+pays about 3.9 pC from VDD beyond twice its net charge at code 1000 (`pump_phase` at tt:
+lift, the MN boost, the chains and the MP gate coupling).
 
 The drawn core's own sign-off is `signoff run signoff/pump_core.toml` (kind analog): zero
 DRC errors, an LVS match, the row core_charge (2.95 pC a phase at ss_cold, at least 2.7 pC), the area goal
@@ -118,7 +121,8 @@ Debian packages the scripts use (make, patch, python3-pytest, python3-numpy,
 python3-matplotlib) and runs `make test` with an empty HOME. Other targets are
 `make model` (the model bench at tt), `make logic`, `make flow`, `make layout`,
 `make plots` and `make efficiency` (the datasheet's curves), `make box` (the crossings,
-BOX_LANES runs at a time, two by default) and `make f6` (the review's load sweep).
+BOX_LANES runs at a time, two by default), `make box-ip` (its whole-IP leg), `make f6`
+(the review's load sweep) and `make f4` (the 2.85 V trip 20 mV high, on a copy).
 
 The project needs the sign-off command `signoff` (read `signoff help`). `make test` runs
 `signoff run` on each configuration in signoff/: codalift.toml (kind models, the whole
@@ -188,42 +192,48 @@ crossings only.
 
 The crossings' whole-IP leg runs by `make box-ip` (build/box_ip/box.md): regulate at 10
 and 100 uA at the box's five crossings, the fastest logic of the range (ff, -20 C,
-1.98 V, passives low) among them, on the extracted core with exact copies merged. Its one
-run, on the circuit of commit 14e169f (`BOX_LANES=4 make box-ip`, 10 runs, 84 CPU-minutes
-of analysis time, other simulations sharing the machine), met every row of the leg. The
-table gives its figures.
+1.98 V, passives low) among them, on the extracted core with exact copies merged. Its
+last whole run, on commit 70af37b (`BOX_LANES=5 make box-ip`, 10 runs, other
+simulations sharing the machine), met every row of the leg; the table gives its figures
+(efficiency is that of each crossing's own supply and temperature).
 
-| Crossing | Load | Rail min / max (V) | Ripple (mV) | stray_flips | CK2 to slowest flop (ns) | Least enable lead (ns) |
-|---|---|---|---|---|---|---|
-| ff 85 C 1.62 V | 10 uA | 2.840 / 2.859 | 19.2 | 0 | 0.60 | 3.07 |
-| ff 85 C 1.62 V | 100 uA | 2.783 / 2.820 | 37.0 | 0 | 0.60 | 3.08 |
-| ss 85 C 1.62 V | 10 uA | 2.841 / 2.854 | 13.6 | 0 | 1.05 | 5.14 |
-| ss 85 C 1.62 V | 100 uA | 2.777 / 2.805 | 27.4 | 0 | 1.05 | 5.13 |
-| ss, passives low | 10 uA | 2.840 / 2.861 | 21.2 | 0 | 1.11 | 3.03 |
-| ss, passives low | 100 uA | 2.784 / 2.816 | 31.3 | 0 | 1.11 | 3.02 |
-| ff, passives high | 10 uA | 2.842 / 2.862 | 20.1 | 0 | 0.48 | 4.44 |
-| ff, passives high | 100 uA | 2.785 / 2.819 | 34.6 | 0 | 0.48 | 4.45 |
-| ff -20 C 1.98 V, passives low | 10 uA | 2.842 / 2.873 | 30.9 | 0 | 0.51 | 2.75 |
-| ff -20 C 1.98 V, passives low | 100 uA | 2.817 / 2.850 | 33.0 | 0 | 0.51 | 2.65 |
+| Crossing | Load | Rail min / max (V) | Ripple (mV) | stray_flips | CK2 to slowest flop (ns) | Least enable lead (ns) | Efficiency (%) |
+|---|---|---|---|---|---|---|---|
+| ff 85 C 1.62 V | 10 uA | 2.844 / 2.870 | 25.9 | 0 | 0.60 | 3.14 | 12.9 |
+| ff 85 C 1.62 V | 100 uA | 2.794 / 2.821 | 27.1 | 0 | 0.60 | 3.13 | 39.7 |
+| ss 85 C 1.62 V | 10 uA | 2.846 / 2.857 | 11.5 | 0 | 1.05 | 5.15 | 13.3 |
+| ss 85 C 1.62 V | 100 uA | 2.785 / 2.813 | 27.2 | 0 | 1.05 | 5.10 | 41.8 |
+| ss, passives low | 10 uA | 2.845 / 2.865 | 19.7 | 0 | 1.11 | 3.05 | 14.5 |
+| ss, passives low | 100 uA | 2.793 / 2.823 | 29.3 | 0 | 1.11 | 3.05 | 42.6 |
+| ff, passives high | 10 uA | 2.846 / 2.866 | 20.0 | 0 | 0.49 | 4.55 | 9.4 |
+| ff, passives high | 100 uA | 2.794 / 2.827 | 32.7 | 0 | 0.49 | 4.62 | 32.3 |
+| ff -20 C 1.98 V, passives low | 10 uA | 2.846 / 2.877 | 31.1 | 0 | 0.52 | 2.75 | 10.1 |
+| ff -20 C 1.98 V, passives low | 100 uA | 2.828 / 2.856 | 28.6 | 0 | 0.52 | 2.62 | 35.7 |
 
-At ff, -20 C, 1.98 V and 10 uA the former numerics (the kit's bare cell netlists,
-chgtol 1e-16) flipped all four enable flops at once and the rail reached 2.9215 V; the
-design notes ("CI time") give the trace and the cure. The leg is recorded, not run in CI.
+On the circuit of this commit (the pump rate of design review D2, the matched bias, the
+boost after a pumping window, the CK2 driver for seven flops) the leg ran two of its ten
+runs before it was stopped to give CI the machine: regulate at 10 uA at ff 85 C 1.62 V
+(rail 2.843 / 2.860 V, ripple 17.6 mV, stray_flips 0, least enable lead 3.21 ns) and at
+ss 85 C 1.62 V (2.845 / 2.856 V, 11.6 mV, stray_flips 0, 5.28 ns). The other eight are
+not run; signoff/pending lists them (box_ip_rate). The leg is recorded, not run in CI.
 
 The review's F6 sweep runs by `make f6` (regulate at 90, 100 and 110 uA at ss_cold and
-ff_hot, on the extracted core). Its one run, on the circuit of this commit, gave the
-figures below. At ff_hot the rail sits in the one-segment bracket. At ss_cold it reaches
-the 2.75 V trip from 100 uA up, and the ripple doubles; signoff/pending
-lists the case (review_f6_ss_cold).
+ff_hot, on the extracted core). On commit 27c48cd (the pump rate and the matched bias,
+before the CK2 driver was enlarged) its ss_cold half gave the figures below: the rail
+stays above the 2.75 V trip with the thresholds' measured spread (at most +7.0 mV), the
+ripple is 30 to 33 mV (75 and 78 mV at 100 and 110 uA before the new rate). Its ff_hot
+half was stopped to give CI the machine, and is not run (signoff/pending,
+review_f6_ss_cold).
 
-| Corner | Load | Mean rail | Lowest | Ripple | Segments (mean) |
+| Corner | Load | Mean rail | Lowest | Ripple | Segments a window (mean) |
 |---|---|---|---|---|---|
-| ss_cold | 90 uA | 2.798 V | 2.781 V | 34.8 mV | 1.44 |
-| ss_cold | 100 uA | 2.794 V | 2.754 V | 75.3 mV | 1.58 |
-| ss_cold | 110 uA | 2.792 V | 2.743 V | 78.3 mV | 1.65 |
-| ff_hot | 90 uA | 2.814 V | 2.793 V | 45.3 mV | 1.03 |
-| ff_hot | 100 uA | 2.812 V | 2.792 V | 42.5 mV | 1.09 |
-| ff_hot | 110 uA | 2.809 V | 2.789 V | 41.2 mV | 1.16 |
+| ss_cold | 90 uA | 2.795 V | 2.780 V | 30.2 mV | 0.72 |
+| ss_cold | 100 uA | 2.792 V | 2.776 V | 32.2 mV | 0.79 |
+| ss_cold | 110 uA | 2.789 V | 2.772 V | 33.2 mV | 0.85 |
+
+F4's case runs by `make f4`: the divider's 2.85 V tap moved on a copy so that its
+comparator trips at 2.869 V, regulate at ff_hot and 10 uA. On commit 27c48cd the rail's
+highest value was 2.8868 V (limit 2.90 V), ripple 22.9 mV, stray_flips 0.
 
 ## 5. Files
 
@@ -239,8 +249,8 @@ The project's files are laid out as follows.
 | flow/ | seg_ctrl through the stock OpenROAD flow: config.mk, seg_ctrl.sdc, run.sh and its Tcl |
 | signoff/ | codalift.toml, pump_core.toml, the locked limits' copy, and pending |
 | box/ | the crossings' configuration and runner (`make box`) |
-| scripts/ | the main job, the model and logic bench commands, the stray-flip count, the CPU table, the plots and sweeps, the layout picture |
-| tests/ | tests of the project's scripts; tests/cases/ their inputs; tests/faults/ the planted faults |
+| scripts/ | the main job, the model and logic bench commands, the stray-flip count, the CPU table, the plots and sweeps, F4's case, the layout picture |
+| tests/ | tests of the project's scripts; tests/cases/ their inputs and F4's case patch; tests/faults/ the planted faults |
 | doc/ | datasheet.md, design_review.rst (the review's cases), design-notes.md (failures met, with cause and fix), circuit-notes.md (the reasoning behind each block and bench), plots/ |
 
 ## 6. Open items

@@ -78,8 +78,8 @@ The figures of this datasheet hold within the conditions below.
 ## 4. Electrical characteristics
 
 Every figure in this section comes from the sign-off run inside `.ci/run` in a fresh
-clone on this machine (`signoff run signoff/codalift.toml`, 2026-12-24, verdict SIGNOFF
-OPEN), whose whole-IP decks run the trapezoidal rule at a charge tolerance of 1e-16 C
+clone of commit b2bb549 on this machine (`signoff run signoff/codalift.toml`, 2026-12-25,
+verdict SIGNOFF OPEN), whose whole-IP decks run the trapezoidal rule at a charge tolerance of 1e-16 C
 (README, section 3). Every
 block is transistors. The pump core is its drawn layout's C extraction with exact
 parallel copies merged ("extracted"), seg_ctrl its kit cells' layout extractions, the
@@ -91,22 +91,24 @@ figure by corner.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Mean rail | 100 uA | 2.70 to 2.90 V | 2.802 | 2.795 | 2.812 | extracted core |
-| Lowest rail, settled | 10 uA | at least 2.70 V | 2.841 | 2.841 | 2.842 | extracted core |
-| Lowest rail, settled | 100 uA | at least 2.70 V | 2.786 | 2.777 | 2.791 | extracted core |
-| Highest rail, settled | 10 uA | at most 2.90 V | 2.863 | 2.856 | 2.867 | extracted core |
-| Highest rail, settled | 100 uA | at most 2.90 V | 2.819 | 2.812 | 2.834 | extracted core |
-| Ripple, peak to peak (mV) | 10 uA | at most 80 (40 stretch) | 21.3 | 15.2 | 25.2 | extracted core |
-| Ripple, peak to peak (mV) | 100 uA | at most 80 | 33.2 | 35.1 | 42.1 | extracted core |
-| Start-up (us) | 10 us VDD ramp, 100 uA, from VDD = 1.62 V | at most 6 | 0.361 | 0.499 | 0.287 | extracted core |
-| Lowest rail, load step | 10 to 100 uA in 10 ns, 100 mV 1 MHz on VDD | at least 2.65 V | 2.784 | 2.777 | 2.791 | extracted core |
-| Highest rail, load step | the same | at most 2.95 V | 2.863 | 2.859 | 2.868 | extracted core |
-| Supply current, no load (uA) | 0 uA | at most 170 | 97.5 | | | extracted core |
-| Supply current (uA) | 100 uA | | 449.3 | 438.2 | 481.6 | extracted core |
-| Efficiency (%) | 100 uA | at least 45 (55 stretch) | 34.9 | 39.7 | 29.7 | extracted core |
-| Segments enabled, mean | 100 uA | | 1.25 | 1.56 | 1.10 | extracted core |
-| Bias loop phase margin (deg) | | at least 60 | 76.0 | 71.4 | 79.2 | schematic |
-| Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | +2.8 | +0.8 | +1.6 | model, extracted core |
+| Mean rail | 100 uA | 2.70 to 2.90 V | 2.802 | 2.792 | 2.805 | extracted core |
+| Lowest rail, settled | 10 uA | at least 2.70 V | 2.845 | 2.845 | 2.845 | extracted core |
+| Lowest rail, settled | 100 uA | at least 2.70 V | 2.782 | 2.776 | 2.784 | extracted core |
+| Highest rail, settled | 10 uA | at most 2.90 V | 2.864 | 2.860 | 2.868 | extracted core |
+| Highest rail, settled | 100 uA | at most 2.90 V | 2.821 | 2.808 | 2.826 | extracted core |
+| Ripple, peak to peak (mV) | 10 uA | at most 80 (40 stretch) | 18.9 | 14.6 | 23.3 | extracted core |
+| Ripple, peak to peak (mV) | 100 uA | at most 80 | 39.0 | 31.8 | 42.0 | extracted core |
+| Start-up (us) | 10 us VDD ramp, 100 uA, from VDD = 1.62 V | at most 6 | 0.267 | 0.563 | 0.106 | extracted core |
+| Lowest rail, load step | 10 to 100 uA in 10 ns, 100 mV 1 MHz on VDD | at least 2.65 V | 2.781 | 2.775 | 2.785 | extracted core |
+| Highest rail, load step | the same | at most 2.95 V | 2.865 | 2.862 | 2.868 | extracted core |
+| Supply current, no load (uA) | 0 uA | at most 170 | 78.1 |  |  | extracted core |
+| Supply current (uA) | 10 uA |  | 110.4 | 102.9 | 133.4 | extracted core |
+| Supply current (uA) | 100 uA |  | 366.3 | 353.8 | 395.9 | extracted core |
+| Efficiency (%) | 10 uA |  | 14.6 | 17.4 | 11.0 | extracted core |
+| Efficiency (%) | 100 uA | at least 45 (55 stretch) | 42.8 | 49.1 | 36.1 | extracted core |
+| Segments enabled a window, mean | 100 uA |  | 0.60 | 0.79 | 0.55 | extracted core |
+| Bias loop phase margin (deg) |  | at least 60 | 71.1 | 65.1 | 74.6 | schematic |
+| Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | -3.5 | -1.4 | -1.5 | model, extracted core |
 
 The supply current, efficiency and segment mean at ss_cold and ff_hot come from the
 regulate runs at 100 uA that the function row makes at every corner in the same sign-off
@@ -123,45 +125,54 @@ gives the spread of their errors from nominal and the smallest gap between neigh
 | 2.85 V | within 20 mV | -8.0 to +5.0 | -8.0 to +5.0 | -8.1 to +3.9 |
 | Smallest gap | above 0 | 39.0 | 38.0 | 39.0 |
 
-One figure misses its limit: the efficiency at typical, 34.9 % against 45 % (section 5).
+One figure misses its limit: the efficiency at typical, 42.8 % against 45 % (section 5).
 In every whole-IP run of this sign-off run no seg_ctrl flop changed state away from its
-clock edge, and every enable and HOLD change came 2.74 ns or more before the next pump
+clock edge, and every enable and HOLD change came 2.84 ns or more before the next pump
 window opened (rows stray_flips_* and en_lead_*).
 
 ## 5. Power
 
-At typical and 100 uA the block draws 449 uA from VDD, and its efficiency is 34.9 %,
-short of the 45 % required. `pump_phase` prints a loss table at the one-segment code, the
-100 uA operating point, with the rail held at 2.80 V, on the extracted core at tt, in the
-same sign-off run. Each figure is a charge a phase.
+At typical the block draws 366.3 uA from VDD at 100 uA, an efficiency of 42.8 %, short of
+the 45 % required, and 110.4 uA at 10 uA (14.6 %). For scale, a plain cross-coupled
+doubler with the same two 50 pF MIMs, clock and plate parasitics behind an ideal LDO to
+2.8 V reaches 64.5 % at 100 uA and 24.5 % at 10 uA (architecture, "Budgets"). Above
+2.75 V one side pumps once a clock period, so at 100 uA the loop runs 20 million pumping
+phases a second of one or two segments. `pump_phase` prints a loss table at the
+one-segment code with every phase pumping, the rail held at 2.80 V, on the extracted core
+at tt, in the same sign-off run. Each figure is a charge a pumping phase.
 
 | Figure | Charge a phase (pC) |
 |---|---|
-| segment charge into the bottom plate | 3.32 |
-| pass switch's net charge into the rail | 2.53 |
-| lift: segment charge that never reaches the rail | 0.79 |
-| back-flow through the pass switch at the opening | 0.53 |
-| VH's draw from the rail | 0.74 |
-| precharge switch boost driver | 0.52 |
-| the rest of the core: chains, shifters, detector | 1.62 |
-| pump core's draw from VDD | 7.99 |
-| net charge into the rail | 1.71 |
+| segment charge into the bottom plate | 5.08 |
+| pass switch's net charge into the rail | 4.14 |
+| lift: segment charge that never reaches the rail | 0.95 |
+| back-flow through the pass switch at the opening | 0.034 |
+| VH's draw from the rail | 0.077 |
+| precharge switch boost driver | 0.58 |
+| the rest of the core: chains, MP gate coupling, detector, B sense | 2.08 |
+| pump core's draw from VDD | 11.88 |
+| net charge into the rail | 3.96 |
 
-The charge a phase is not a multiple of one segment's. The rail model's characterisation
-at tt (section 6) gives the figures below for each code, with the rail at 2.80 V.
+With nothing pumping the pump core and bias draw 15.2 uA, and the clock generator
+draws 29.1 uA while the core pumps (same run). The rail model's characterisation at tt
+(section 6) gives the figures below for each code, with the rail at 2.80 V.
 
 | Code | Segments | Into the rail (pC) | From VDD, pump core (pC) |
 |---|---|---|---|
-| 0000 | 0 | -0.04 | 0.66 |
-| 1000 | 1 | 1.68 | 7.86 |
-| 1100 | 2 | 5.12 | 15.07 |
-| 1111 | 4 | 12.35 | 29.83 |
+| 0000 | 0 | -0.04 | 0.14 |
+| 1000 | 1 | 3.94 | 11.59 |
+| 1100 | 2 | 9.17 | 22.63 |
+| 1111 | 4 | 18.74 | 42.27 |
 
-A segment adds about 3.4 pC a phase to the rail, less a fixed 1.7 pC that the lift, the
-back-flow and VH's draw take in every pumping phase. At 100 uA the loop alternates
-between one and two segments, so most phases pay that fixed part for a small net charge.
-The other blocks draw 50.5 uA together at tt (bias, clock generator, comparators,
-warm-up detector and the segment control's cells).
+The segment charge under mismatch is held by its own bench (`seg_charge`: the bias,
+the clock generator and the extracted core, 30 fixed-seed samples a corner). The table
+gives the range of each code's net charge a pumping phase.
+
+| Code | Limit | tt (pC) | ss_cold (pC) | ff_hot (pC) |
+|---|---|---|---|---|
+| 1000 | at most 4.9 | 3.67 to 4.10 | SC1_ss | SC1_ff |
+| 1100 | at least 5.9 | 8.81 to 9.57 | SC2_ss | SC2_ff |
+| 1111 | | 18.21 to 19.05 | SC4_ss | SC4_ff |
 
 ## 6. Rail model
 
@@ -193,18 +204,19 @@ extracted core, from the same warm start and window (1.5 to 2.5 us).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Mean rail, model (V) | 2.8052 | 2.7957 | 2.8133 |
-| Mean rail, transistors (V) | 2.8023 | 2.7949 | 2.8117 |
-| Difference (mV), limit 20 | +2.8 | +0.8 | +1.6 |
-| Ripple, model (mV) | 31.6 | 27.5 | 37.3 |
-| Ripple, transistors (mV) | 33.1 | 32.4 | 41.8 |
-| Supply current, model (uA) | 442.5 | 427.7 | 488.5 |
-| Supply current, transistors (uA) | 449.3 | 437.8 | 481.6 |
-| Segments enabled, mean, model | 1.25 | 1.58 | 1.13 |
-| Segments enabled, mean, transistors | 1.25 | 1.57 | 1.10 |
+| Mean rail, model (V) | 2.7992 | 2.7901 | 2.8032 |
+| Mean rail, transistors (V) | 2.8026 | 2.7915 | 2.8047 |
+| Difference (mV), limit 20 | -3.5 | -1.4 | -1.5 |
+| Ripple, model (mV) | 40.5 | 31.4 | 40.2 |
+| Ripple, transistors (mV) | 37.3 | 31.4 | 42.0 |
+| Supply current, model (uA) | 342.4 | 287.5 | 389.0 |
+| Supply current, transistors (uA) | 369.4 | 351.8 | 396.0 |
+| Segments enabled a window, mean, model | 0.60 | 0.82 | 0.57 |
+| Segments enabled a window, mean, transistors | 0.60 | 0.78 | 0.55 |
 
-The model follows the mean rail, the supply current, the segment mix and the ripple to
-within 7 mV.
+The model follows the mean rail within 3.5 mV, the ripple within 3.2 mV and the segment
+mix within 0.04 a window. Its supply current is 7 to 64 uA low (most at ss_cold); the
+cause is not traced, and the model's only row, the mean rail, does not judge it.
 
 The model integrates the rail's charge balance every 0.25 ns. The pump charge of the
 segment count enabled at the window's opening flows while the window is open, and the
@@ -217,16 +229,18 @@ are not characterised. The model is not held to any figure but the settled mean 
 
 rtl/seg_ctrl.sv registers the three decisions at every CK2 edge and decodes them by
 priority, so every code, an inconsistent one too, gives one of the four legal enable
-codes. WARM resets it asynchronously, and HOLD falls at the second CK2 edge after WARM
-falls. The project simulates it as the kit cells that Yosys maps it to (flops of drive
-4), each from its layout extraction, inside the whole IP. There CK2 to the slowest
-clocked flop change took 0.52 to 1.24 ns over the three corners, within the plan's
-1.5 ns, and every enable and HOLD change came 2.74 ns or more before the next pump window
-opened.
+codes. Above 2.75 V it gives a nonzero code only at every other edge (flop pump_q,
+which toggles at each edge from WARM's release), so one side pumps once a clock period;
+below 2.75 V it gives four segments at every edge. WARM resets it asynchronously, and
+HOLD falls at the second CK2 edge after WARM falls. The project simulates it as the kit
+cells that Yosys maps it to (seven flops of drive 4), each from its layout extraction,
+inside the whole IP. There CK2 to the slowest clocked flop change took 0.51 to 1.21 ns over the
+three corners, within the plan's 1.5 ns, and every enable and HOLD change came 2.84 ns
+or more before the next pump window opened.
 
 The logic has a self-checking testbench around the rail model (benches/logic/seg_ctrl_tb.sv:
-every comparator code from every code, the priority on inconsistent codes, warm-up entry
-and release, and the closed loop at 1.62, 1.80 and 1.98 V, at 10 and 100 uA and through a
+every comparator code from every code at both pumping edges, the priority on
+inconsistent codes, warm-up entry and release, and the closed loop at 1.62, 1.80 and 1.98 V, at 10 and 100 uA and through a
 load step), and a reset test in Icarus (benches/logic/reset_tb.sv) that counts every
 unknown output after reset. It also goes through the kit's stock OpenROAD flow on
 sky130hd (flow/run.sh), timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, with a
@@ -239,15 +253,17 @@ sign-off run.
 |---|---|---|
 | Failed checks, self-checking bench | 0 | 0 |
 | Unknown outputs after reset | 0 | 0 |
-| Worst setup slack (slow corner) | at least 0 ns | 0.014 ns |
-| Worst hold slack (fast corner) | at least 0 ns | 0.249 ns |
+| Worst setup slack (slow corner) | at least 0 ns | 0.072 ns |
+| Worst hold slack (fast corner) | at least 0 ns | 0.230 ns |
 | Routing violations and unrouted nets | 0 | 0 |
 
 ## 8. Typical curves
 
 Each curve below names the run that made it. The scripts that draw them are
 scripts/datasheet_runs.sh, scripts/efficiency_sweep.sh, scripts/plot_datasheet.py and
-scripts/plot_thresholds.py (`make plots`, `make efficiency`).
+scripts/plot_thresholds.py (`make plots`, `make efficiency`). The curves of 8.1 to 8.3 and
+8.5 are of circuits before the pump rate of design review D2 (every phase pumping) and
+are not drawn again for it; section 4 gives the present circuit's figures.
 
 ### 8.1 Rail at 10 and 100 uA
 
@@ -290,24 +306,28 @@ since).
 The efficiency rises with the load, since the other blocks' current and each pumping
 phase's fixed loss are spread over more delivered charge. The table gives the sweep's
 figures (regulate at tt, extracted core, window 1.5 to 3.5 us; `make efficiency` on
-commit a89be21, 2026-12-24).
+commit 70af37b, 2026-12-24), before the pump rate of design review D2: with it the
+efficiency at tt is 14.6 % at 10 uA and 42.8 % at 100 uA (section 4); the sweep is not
+run again. The plot is the earlier sweep of commit a89be21.
 
 | Load (uA) | Efficiency (%) | Supply current (uA) | Mean rail (V) | Ripple (mV) |
 |---|---|---|---|---|
-| 10 | 11.6 | 138.2 | 2.854 | 20.4 |
-| 25 | 19.5 | 205.7 | 2.849 | 22.2 |
-| 50 | 25.5 | 313.5 | 2.843 | 21.6 |
-| 75 | 30.1 | 392.3 | 2.810 | 39.6 |
-| 100 | 35.4 | 443.2 | 2.803 | 33.3 |
+| 10 | 12.0 | 133.9 | 2.857 | 20.5 |
+| 25 | 21.9 | 183.3 | 2.852 | 19.3 |
+| 50 | 30.3 | 263.2 | 2.845 | 21.0 |
+| 75 | 34.1 | 350.3 | 2.841 | 22.9 |
+| 100 | 37.9 | 415.8 | 2.812 | 36.1 |
 
 ![efficiency against load](plots/efficiency_tt.png)
 
 ## 9. Layout
 
 The pump core (switches, driver segments, MP gate drives and the two pump capacitors) is
-drawn by layout/pump_core.tcl from the kit's device generators. It is 516.3 by 222.0 um
-(115,030 um2 by signoff's area figure), with zero DRC errors and an LVS match in the
+drawn by layout/pump_core.tcl from the kit's device generators. It is 534.3 by 222.0 um
+(AREA um2 by signoff's area figure), with zero DRC errors and an LVS match in the
 `signoff run signoff/pump_core.toml` of the same `.ci/run`. The enable buffers sit at the
-foot of the shared column between the two sides. The other blocks are not drawn.
+foot of the shared column between the two sides; each side's boost latch (pmp) sits in
+its B-sense row. The other blocks are not drawn; the segments' bias diode is in the bias
+block, not in the segment columns (signoff/pending, review_d5_unit_mirror).
 
 ![pump core layout](plots/pump_core_layout.png)

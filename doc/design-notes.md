@@ -414,6 +414,14 @@ a bottom plate can rise only about 0.45 V above RAIL - VDD before the segment so
 leave saturation, 50 pF x 0.2 V or so beyond the lift. No row holds it; start-up and
 the load step are held by their own rows, where the rail is lower.
 
+**Overshoot in F4's case.** `make f4` (scripts/f4_case.sh) applies
+tests/cases/f4_trip_high.patch to a copy, which moves the divider's 2.85 V tap so that
+its comparator trips at 2.869 V (thresholds at tt on the copy: +19.0 mV, the other two
+taps within 0.04 mV), and runs regulate at ff_hot, 10 uA: the rail's highest value is
+2.8868 V (limit 2.90 V), ripple 22.9 mV, stray_flips 0 (commit 27c48cd, before clkgen's CK2
+driver was enlarged, section "seg_ctrl flow"). One segment at ff_hot moves at most 4.64 pC in the mismatch
+run, 23 mV on 200 pF, and each pumping phase follows a strobe taken after the last one.
+
 **Efficiency with the new rate, three attempts** (`signoff sim signoff/codalift.toml
 regulate --corner tt --at iload=100u`, extracted core, stray_flips 0 in each):
 
@@ -788,11 +796,16 @@ setup slack at the slow corner.
 | outputs loaded as measured in the whole IP (192, 146 and 86 fF), dfrtp_1 and _2 don't-use | -0.205 | no |
 | pump core buffers its enables: loads 68 to 89 fF, dfrtp_1 and _2 don't-use | -0.093 | no |
 | the same loads, the flow's own sizes (dfrtp_2 on en, dfrtp_1 and buf_12 on hold) | +0.014 | yes |
+| pump_q, the seventh flop on CK2 (design review D2) | -0.030 | |
+| dfrtp_1 and _2 don't-use with seven flops (hold through a clkinv_8) | -0.163 | no |
+| clkgen's CK2 inverter from W 1.3 / 2.6 to 2.6 / 5.2 um (its first stage 0.65 / 1.3), the SDC's driving cell inv_4 | +0.072 | yes |
 
 The last three rows follow the measured loads (bench en_load, section "CI time"). At
 drive 4 a reset flop takes 1.2 ns to Q at ss_n40C_1v60 even lightly loaded, so the hold
 path through the set flop's inverter missed; the flow's resizer, left its own choice,
-meets the 1.5 ns budget with 14 ps to spare. The transistor netlist keeps drive 4,
+meets the 1.5 ns budget with 14 ps to spare; with pump_q the clk port carries one more
+flop and the hold path missed by 30 ps, which a CK2 inverter of twice the width mends
+(72 ps to spare). The transistor netlist keeps drive 4,
 which is faster at the analog corners (CK2 to EN at most 1.24 ns, section "CI time").
 
 The stock flow has no setting that skips the clock tree; the hook flow/no_clock_tree.tcl
