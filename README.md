@@ -36,48 +36,54 @@ The datasheet, doc/datasheet.md, gives every figure by corner, the loss table, t
 model, the segment control's figures and the curves. The table below gives each locked
 row's worst figure over the corners tt, ss_cold and ff_hot (and over 30 fixed-seed
 mismatch samples a corner for the thresholds), from the sign-off run inside `.ci/run` in
-a fresh clone of commit 5497136 on this machine on 2026-12-24 (`signoff run
-signoff/codalift.toml`, verdict SIGNOFF OPEN). Every block is transistors; the pump core
-is its drawn layout's C extraction with exact parallel copies merged ("extracted"),
-seg_ctrl its kit cells' layout extractions, every other block its schematic.
+a fresh clone of commit b2bb549 on this machine on 2026-12-25 (`signoff run
+signoff/codalift.toml`). Every block is transistors; the pump core is its drawn layout's
+C extraction with exact parallel copies merged ("extracted"), seg_ctrl its kit cells'
+layout extractions, every other block its schematic.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, function: mean rail at 100 uA | 2.70 to 2.90 V | 2.795 to 2.812 V | ss_cold, ff_hot | extracted core | met |
-| settled_min at 10 and 100 uA | at least 2.70 V | 2.777 V | ss_cold, 100 uA | extracted core | met |
-| settled_max at 10 and 100 uA | at most 2.90 V | 2.867 V | ff_hot, 10 uA | extracted core | met |
-| ripple at 10 and 100 uA | at most 80 mV | 42.1 mV | ff_hot, 100 uA | extracted core | met |
-| ripple_light_stretch at 10 uA | at most 40 mV | 25.2 mV | ff_hot | extracted core | met (stretch) |
-| startup_time | at most 6 us | 0.499 us | ss_cold | extracted core | met |
-| loadstep_min, loadstep_max | 2.65 to 2.95 V | 2.777 to 2.868 V | ss_cold, ff_hot | extracted core | met |
-| threshold_275, _280, _285: error | within 20 mV | -9.0 to +7.0 mV | ss_cold | schematic | met |
-| threshold_order: smallest gap | above 0 | 38.0 mV | ss_cold | schematic | met |
-| noload_current | at most 170 uA | 97.5 uA | tt | extracted core | met |
-| efficiency at 100 uA | at least 45 % | 34.9 % (IDD 449 uA) | tt | extracted core | missed: pending |
-| efficiency_stretch | at least 55 % | 34.9 % | tt | extracted core | missed (stretch) |
-| bias_stability: phase margin | at least 60 deg | 71.4 deg | ss_cold | schematic | met |
-| model_agreement: model minus transistors | within 20 mV | +2.8 mV | tt | model against extracted core | met |
+| function_tt, function: mean rail at 100 uA | 2.70 to 2.90 V | 2.792 to 2.805 V | ss_cold, ff_hot | extracted core | met |
+| settled_min at 10 and 100 uA | at least 2.70 V | 2.776 V | ss_cold, 100 uA | extracted core | met |
+| settled_max at 10 and 100 uA | at most 2.90 V | 2.868 V | ff_hot, 10 uA | extracted core | met |
+| ripple at 10 and 100 uA | at most 80 mV | 42.0 mV | ff_hot, 100 uA | extracted core | met |
+| ripple_light_stretch at 10 uA | at most 40 mV | 23.3 mV | ff_hot | extracted core | met (stretch) |
+| startup_time | at most 6 us | 0.563 us | ss_cold | extracted core | met |
+| loadstep_min, loadstep_max | 2.65 to 2.95 V | 2.775 to 2.868 V | ss_cold, ff_hot | extracted core | met |
+| threshold_275, _280, _285: error | within 20 mV | -9.0 to +7.0 mV | tt and ss_cold, ss_cold | schematic | met |
+| threshold_order: smallest gap | above 0 | 38.0 mV | tt, ss_cold | schematic | met |
+| noload_current | at most 170 uA | 78.1 uA | tt | extracted core | met |
+| efficiency at 100 uA | at least 45 % | 42.8 % (IDD 366.3 uA) | tt | extracted core | missed: pending |
+| efficiency_stretch | at least 55 % | 42.8 % | tt | extracted core | missed (stretch) |
+| bias_stability: phase margin | at least 60 deg | 65.1 deg | ss_cold | schematic | met |
+| model_agreement: model minus transistors | within 20 mV | -3.5 mV | tt | model against extracted core | met |
 | logic_bench: failed checks | 0 | 0 | | RTL (Icarus) | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
-| flow_setup_slack | at least 0 ns | 0.014 ns | ss_n40C_1v60 | routed (OpenROAD) | met |
-| flow_hold_slack | at least 0 ns | 0.249 ns | ff_n40C_1v95 | routed (OpenROAD) | met |
+| flow_setup_slack | at least 0 ns | 0.072 ns | ss_n40C_1v60 | routed (OpenROAD) | met |
+| flow_hold_slack | at least 0 ns | 0.230 ns | ff_n40C_1v95 | routed (OpenROAD) | met |
 | flow_violations | 0 | 0 | | routed (OpenROAD) | met |
 
 The project's own rows hold the review's findings (doc/design_review.rst) on the
-extracted core at every corner, the flops' numerics and the enables' timing in every
-whole-IP run, and the comparators' decisions in the whole IP, in the same run.
+extracted core at every corner, the segment charge under mismatch, the flops' numerics
+and the enables' timing in every whole-IP run, and the comparators' decisions in the
+whole IP, in the same run. The segment-charge rows ran 30 samples at tt only in that
+run; they now name all three corners, and the 30-sample runs at ss_cold and ff_hot on
+this circuit's bias and core are in the design notes ("Segment charge under mismatch").
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| review_f1_reverse_close | at most 0.1 pC | 0.0067 pC | ss_cold | met |
-| review_f1_pulldown_delay | at least 1 ns | 4.78 ns | ff_hot | met |
-| review_f2_precharge | at most 30 mV | 60.4 mV (tt 27.5, ff_hot 19.4) | ss_cold | missed: pending |
-| review_f10_pulldown | at most 2 % | 1.39 % | ss_cold | met |
-| review_r2_reverse | at most 0.1 pC | 0.48 pC (tt 0.34, ff_hot 0.20) | ss_cold | missed: pending |
-| review_vh_release | at least -100 mV | -401 mV (tt -102, ff_hot -89) | ss_cold | missed: pending |
-| review_vh_pumping | at least -100 mV | -77 mV | ff_hot | met |
-| stray_flips_regulate, _noload, _startup, _loadstep, _model, _top_sensing: seg_ctrl flop changes away from a CK2 edge | at most 0 | 0 in each of the 19 whole-IP runs | every run | met |
-| en_lead_regulate, _startup, _loadstep: least time from an EN or HOLD change to the next window's opening | at least 0.5 ns | 2.74 ns | ff_hot, loadstep | met |
+| review_f1_reverse_close | at most 0.1 pC | 0.026 pC | ss_cold | met |
+| review_f1_pulldown_delay | at least 1 ns | 1.69 ns | ff_hot | met |
+| review_f2_precharge | at most 30 mV | 32.4 mV (tt 21.0, ff_hot 15.5) | ss_cold | missed: pending |
+| review_f10_pulldown | at most 2 % | 0.88 % | ss_cold | met |
+| review_r2_reverse | at most 0.1 pC | 0.038 pC | ss_cold | met |
+| review_vh_release | at least -100 mV | -69.3 mV | ss_cold | met |
+| review_vh_pumping | at least -100 mV | -24.1 mV | ff_hot | met |
+| review_d1_vh_draw | at most 0.15 pC | 0.077 pC | tt | met |
+| seg_charge_two: code 1100, 30 samples | at least 5.9 pC | 8.81 pC | tt | met |
+| seg_charge_one: code 1000, 30 samples | at most 4.9 pC | 4.10 pC | tt | met |
+| stray_flips_regulate, _noload, _startup, _loadstep, _model, _top_sensing: seg_ctrl flop changes away from a CK2 edge | at most 0 | 0 in each whole-IP run | every run | met |
+| en_lead_regulate, _startup, _loadstep: least time from an EN or HOLD change to the next window's opening | at least 0.5 ns | 2.84 ns | ff_hot, loadstep | met |
 | top_decisions: comparator bits read wrong at 2.775, 2.825, 2.875 V | at most 0 | 0 | every corner | met |
 
 The four planted faults, each a patch that signoff applies to a copy, were caught in the
@@ -101,10 +107,11 @@ pays about 3.9 pC from VDD beyond twice its net charge at code 1000 (`pump_phase
 lift, the MN boost, the chains and the MP gate coupling).
 
 The drawn core's own sign-off is `signoff run signoff/pump_core.toml` (kind analog): zero
-DRC errors, an LVS match, the row core_charge (2.95 pC a phase at ss_cold, at least 2.7 pC), the area goal
-(115,030 um2, at most 120,000) and the planted layout fault (segment 4's output strap left
-out, caught by LVS), all from the same `.ci/run`: SIGNOFF PASS. The datasheet's section 9
-shows the layout.
+DRC errors, an LVS match, the row core_charge (net charge a pumping phase at code 1100,
+the core alone with clkgen's window widths, at least 5.9 pC: 6.27 pC at ss_cold), the area goal
+(119,030 um2, at most 120,000) and the planted layout fault (segment 4's output strap left
+out, caught by LVS), from the same `.ci/run`: SIGNOFF PASS. The datasheet's section 9 shows
+the layout.
 
 ## 2. Set-up
 
@@ -134,35 +141,44 @@ prints. Nothing is released while a row is open.
 ## 3. CPU time
 
 The table lists ngspice's analysis time by bench in the sign-off run of codalift.toml
-inside `.ci/run` in a fresh clone of commit 5497136 on 2026-12-24 (8 cores, eight runs at
-a time; scripts/cpu_table.py made the table from that run's logs). The commits after it
-change documents, plots, box/ and signoff/pending's prose only. A run's analysis time
-counts the time it waits when runs outnumber cores.
+inside `.ci/run` in a fresh clone of commit b2bb549 on 2026-12-25 (8 cores, eight runs at
+a time; scripts/cpu_table.py made the table from that run's logs). For its first hour up
+to six other simulations (the box's whole-IP leg and the F6 sweep) shared the machine,
+and a run's analysis time counts the time it waits when runs outnumber cores, so every
+figure here is longer than on a quiet machine (regulate took 470 to 905 s a run in the
+quiet run of commit 5497136, 1,145 to 2,109 s here).
 
 | Bench | Runs | Seconds a run | CPU-minutes |
 |---|---|---|---|
-| regulate | 7 | 470 to 905 | 76.6 |
-| startup | 3 | 1,162 to 1,275 | 60.3 |
-| model (block runs and the whole IP to 2.5 us) | 3 | 1,054 to 1,143 | 55.0 |
-| thresholds | 90 | 23 to 46 | 44.1 |
-| loadstep | 3 | 716 to 865 | 40.5 |
-| pump_phase | 3 | 522 to 588 | 28.0 |
-| pump_release | 3 | 182 to 190 | 9.3 |
-| top_sensing | 3 | 122 to 234 | 8.7 |
-| fault divider_tap_slip (top_sensing) | 3 | 121 to 159 | 7.2 |
-| bias_loop, logic, flow and their faults | 9 | no analysis time printed | |
-| all | 127 | | 329.7 |
+| regulate | 7 | 1,145 to 2,109 | 179.4 |
+| startup | 3 | 3,354 to 3,504 | 171.3 |
+| model | 3 | 2,213 to 2,333 | 114.0 |
+| loadstep | 3 | 2,064 to 2,410 | 113.0 |
+| thresholds | 90 | 31 to 93 | 71.6 |
+| pump_phase | 3 | 1,143 to 1,179 | 58.0 |
+| seg_charge | 30 | 25 to 45 | 17.7 |
+| top_sensing | 3 | 316 to 387 | 17.5 |
+| pump_release | 3 | 286 to 296 | 14.6 |
+| fault bias_comp_wrong_node (bias_loop) | 3 | no analysis time printed | |
+| fault divider_tap_slip (top_sensing) | 2 | no analysis time printed | |
+| fault logic_decode_slip (logic) | 1 | no analysis time printed | |
+| bias_loop | 3 | no analysis time printed | |
+| flow | 1 | no analysis time printed | |
+| logic | 1 | no analysis time printed | |
+| all | 156 | | 757.3 |
 
-The whole `.ci/run` took 47.1 minutes and 319.3 CPU-minutes (user 318.0, system 1.4, of
-the process tree), the rows 2,325 s of wall time and the faults 294 s; the longest run,
-startup at ss_cold, took 21.3 minutes. The plan's budget is 40 minutes and 180
-CPU-minutes, the longest run at most 30 minutes: CI is over it, and signoff/pending lists
-it (ci_cpu_budget). Against the run of commit a89be21 (54.9 minutes, 375.6 CPU-minutes,
-analysis time 385.9 CPU-minutes), the merge of the pump core's exact parallel copies paid
-for the cure of the flops' numerics (seg_ctrl's cells from their layout extraction, at a
-charge tolerance of 1e-16 C), which cost about 1.4 times the former decks in the design
-notes' comparison. The design notes ("CI time") hold the settings tried and each lever
-weighed with the figures it moved.
+The whole `.ci/run` took 111.6 minutes and 616.0 CPU-minutes (user 614.4, system 1.6, of the
+process tree), and exited 2: codalift SIGNOFF FAIL on review_f2_precharge alone, which the
+signoff/pending now lists; pump_core SIGNOFF PASS. The quiet run of commit 5497136 took 47.1 minutes and 319.3 CPU-minutes
+(analysis time 329.7 CPU-minutes); the run of commit 70af37b, on a machine shared the
+same way, took 130.0 minutes and 549.5 CPU-minutes (user 548.0, system 1.5). The plan's
+budget is 40 minutes and 180 CPU-minutes, the longest run at most 30 minutes: CI is over
+it, and signoff/pending lists it (ci_cpu_budget). The segment-charge bench adds 30
+samples at tt in this run (17.7 CPU-minutes at 25 to 45 s a run); with its rows now at
+every corner it makes 90 runs, 38 to 68 CPU-minutes at those times, against the design
+notes' plan of 30 to 60. The design
+notes ("CI time") hold the settings tried and each lever weighed with the figures it
+moved.
 
 ## 4. Crossings
 

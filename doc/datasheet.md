@@ -120,10 +120,10 @@ gives the spread of their errors from nominal and the smallest gap between neigh
 
 | Threshold | Limit | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|---|
-| 2.75 V | within 20 mV | -6.0 to +6.0 | -6.9 to +7.0 | -6.1 to +5.9 |
-| 2.80 V | within 20 mV | -8.0 to +5.0 | -9.0 to +5.0 | -8.1 to +5.0 |
+| 2.75 V | within 20 mV | -6.0 to +6.0 | -7.0 to +7.0 | -6.1 to +5.0 |
+| 2.80 V | within 20 mV | -9.0 to +5.0 | -9.0 to +5.0 | -8.1 to +5.0 |
 | 2.85 V | within 20 mV | -8.0 to +5.0 | -8.0 to +5.0 | -8.1 to +3.9 |
-| Smallest gap | above 0 | 39.0 | 38.0 | 39.0 |
+| Smallest gap | above 0 | 38.0 | 38.0 | 39.0 |
 
 One figure misses its limit: the efficiency at typical, 42.8 % against 45 % (section 5).
 In every whole-IP run of this sign-off run no seg_ctrl flop changed state away from its
@@ -166,13 +166,16 @@ draws 29.1 uA while the core pumps (same run). The rail model's characterisation
 
 The segment charge under mismatch is held by its own bench (`seg_charge`: the bias,
 the clock generator and the extracted core, 30 fixed-seed samples a corner). The table
-gives the range of each code's net charge a pumping phase.
+gives the range of each code's net charge a pumping phase: tt from the sign-off run,
+ss_cold and ff_hot from `signoff sim signoff/codalift.toml seg_charge --samples 30` on
+commit c3cb93c, whose bias and core differ from this one only by the boost latch and the
+CK2 driver (every window of this bench pumps, so the latch never withholds a boost).
 
 | Code | Limit | tt (pC) | ss_cold (pC) | ff_hot (pC) |
 |---|---|---|---|---|
-| 1000 | at most 4.9 | 3.67 to 4.10 | SC1_ss | SC1_ff |
-| 1100 | at least 5.9 | 8.81 to 9.57 | SC2_ss | SC2_ff |
-| 1111 | | 18.21 to 19.05 | SC4_ss | SC4_ff |
+| 1000 | at most 4.9 | 3.67 to 4.10 | 2.76 to 3.14 | 4.25 to 4.64 |
+| 1100 | at least 5.9 | 8.81 to 9.57 | 5.99 to 6.37 | 9.99 to 10.64 |
+| 1111 | | 18.21 to 19.05 | 8.80 to 9.15 | 22.01 to 23.41 |
 
 ## 6. Rail model
 
@@ -324,7 +327,7 @@ run again. The plot is the earlier sweep of commit a89be21.
 
 The pump core (switches, driver segments, MP gate drives and the two pump capacitors) is
 drawn by layout/pump_core.tcl from the kit's device generators. It is 534.3 by 222.0 um
-(AREA um2 by signoff's area figure), with zero DRC errors and an LVS match in the
+(119,030 um2 by signoff's area figure), with zero DRC errors and an LVS match in the
 `signoff run signoff/pump_core.toml` of the same `.ci/run`. The enable buffers sit at the
 foot of the shared column between the two sides; each side's boost latch (pmp) sits in
 its B-sense row. The other blocks are not drawn; the segments' bias diode is in the bias
