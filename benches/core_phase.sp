@@ -15,8 +15,8 @@ Vckb CKBS 0   PULSE(0 {vdd} {0.5/fclk+5.2n} 0.5n 0.5n 20.1n {1/fclk})
 Rckb CKBS CKB 100
 
 * --- Bias ---------------------------------------------------------------------
-* bench diode fed 7.5 uA: 1/31.25 of a segment's source, about 235 uA as the bias
-* block's diode gives at tt
+* bench diode fed 7.5 uA, 1/31.25 of a segment's source by W/L; the bias block
+* gives a source 226 uA at tt (bias_loop)
 Xibp IBP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Iibp IBP 0   7.5u
 

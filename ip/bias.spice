@@ -21,7 +21,7 @@ XP1   d1        pg        VDD       VDD       sky130_fd_pr__pfet_01v8        w=1
 XF    VDD       d1        pg        VSS       sky130_fd_pr__nfet_01v8        w=4   l=1  ad=1.16  as=1.16  pd=8.58 ps=8.58
 * about 560 kohm: 0.6..1.6 uA
 XRF   pg        VSS       VSS                 sky130_fd_pr__res_high_po_0p35       l=600
-* 1.6 pF, the loop's dominant pole (XP1 and XP2 load pg with about 0.6 pF)
+* 1.6 pF, the loop's dominant pole: XP1 and XP2 put 72 um2 of gate on pg
 XCD   d1        VDD                           sky130_fd_pr__cap_mim_m3_1     w=28  l=28
 
 * --- copy leg -----------------------------------------------------------------
@@ -33,7 +33,7 @@ XN1   ng        ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=6
 XN2   IBP       ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=10.5 l=6   ad=3.045  as=3.045  pd=21.58 ps=21.58
 
 * --- diode that makes IBP -----------------------------------------------------
-* two in series, L 3 for matching: about 1/100 of a segment's source
+* two in series, L 3 for matching; a W 125 segment source then takes 226 uA at tt
 XP3A  diode_mid IBP       VDD       VDD       sky130_fd_pr__pfet_01v8        w=9.35 l=3   ad=2.7115 as=2.7115 pd=19.28 ps=19.28
 XP3B  IBP       IBP       diode_mid VDD       sky130_fd_pr__pfet_01v8        w=9.35 l=3   ad=2.7115 as=2.7115 pd=19.28 ps=19.28
 

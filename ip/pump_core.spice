@@ -189,9 +189,9 @@ XI1 s1  selb VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
 XI2 s2b s1   VDD VSS pump_core_inv wn=0.65 wp=1.3  l=0.15
 XI3 s3  s2b  VDD VSS pump_core_inv wn=1    wp=2    l=0.15
 XI4 swg s3   VDD VSS pump_core_inv wn=1.5  wp=3    l=0.15
-* w=125: 102 x the bias diode, about 235 uA at tt
+* w=125: 226 uA at tt on the bias block's diode, drain 0.5 V under VDD (bias_loop)
 XCS csd IBP VDD VDD sky130_fd_pr__pfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
-* w=20: about 40 mV at 220 uA, headroom at ss_cold
+* w=20: headroom at ss_cold; two segments 5.80 to 6.04 pC from w=15 (seg_charge)
 XSW B swg csd VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends pump_core_seg
 
