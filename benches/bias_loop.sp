@@ -15,19 +15,21 @@ Rref    VREFS  VREF   5k
 * --- bias block ---------------------------------------------------------------
 * ammeter
 Vbias   VDD    vddb   0
-Xbias   vddb   0      VREF   IBP   bias
+Xbias   vddb   0      VREF   IBA    IBB   bias
 
-* --- eight segment current sources --------------------------------------------
+* --- two sides: a unit-finger diode and four legs each --------------------------
 * drains 0.5 V under VDD, as while pumping
 Vseg    VDD    SEGD   0.5
-XS1     SEGD   IBP    VDD    VDD   sky130_fd_pr__pfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
-XS2     SEGD   IBP    VDD    VDD   sky130_fd_pr__pfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
-XS3     SEGD   IBP    VDD    VDD   sky130_fd_pr__pfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
-XS4     SEGD   IBP    VDD    VDD   sky130_fd_pr__pfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
-XS5     SEGD   IBP    VDD    VDD   sky130_fd_pr__pfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
-XS6     SEGD   IBP    VDD    VDD   sky130_fd_pr__pfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
-XS7     SEGD   IBP    VDD    VDD   sky130_fd_pr__pfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
-XS8     SEGD   IBP    VDD    VDD   sky130_fd_pr__pfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
+XDA     IBA    IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.754 as=0.754 pd=5.78   ps=5.78
+XDB     IBB    IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.754 as=0.754 pd=5.78   ps=5.78
+XS1     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
+XS2     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
+XS3     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
+XS4     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
+XS5     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
+XS6     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
+XS7     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
+XS8     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
 
 * --- loop probe at the gate of XF (Tian) --------------------------------------
 * D1 side plus, gate side minus
@@ -42,8 +44,8 @@ let bias_ua = i(vbias)*1e6
 let leg_ua = -i(vseg)/8*1e6
 let d1_v = v(xbias.d1)
 let pg_v = v(xbias.pg)
-let ibp_v = v(ibp)
-print bias_ua leg_ua d1_v pg_v ibp_v
+let iba_v = v(iba)
+print bias_ua leg_ua d1_v pg_v iba_v
 
 * --- voltage injection --------------------------------------------------------
 alter @vprobe[acmag] = 1

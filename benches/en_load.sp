@@ -14,8 +14,8 @@ Vcka  CKA  0   0
 Vckb  CKB  0   0
 
 * --- Core and its bias --------------------------------------------------------
-Xbias VDD 0 VREF IBP bias
-Xdut  VDD 0 RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBP pump_core
+Xbias VDD 0 VREF IBA IBB bias
+Xdut  VDD 0 RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB pump_core
 
 * --- Drivers ------------------------------------------------------------------
 * one input rises at a time, 100 ps edges, 20 ns apart; the ammeters give its charge

@@ -22,7 +22,7 @@ CLS CKS 0 90f
 * --- Bias ---------------------------------------------------------------------
 Vref  VREFS 0    {vref}
 Rref  VREFS VREF 5k
-Xbias vddb  0    VREF IBP bias
+Xbias vddb  0    VREF IBA IBB bias
 
 * --- Rail ---------------------------------------------------------------------
 * 200 pF, a stiff 2.8 V behind 50 ohm
@@ -45,7 +45,7 @@ Ve4 EN4S  0    PWL(0 0 1701.5n 0 1701.7n {vdd})
 Re4 EN4S  EN4  1k
 
 * --- Pump core ----------------------------------------------------------------
-Xdut vddp 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBP pump_core
+Xdut vddp 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB pump_core
 
 * --- Replicas of side A's pass switch and pull-down ---------------------------
 * Keep them equal to MP and the pull-down in the pump core.

@@ -20,7 +20,7 @@ CLS  CKS  0   90f
 * --- Bias ---------------------------------------------------------------------
 Vref  VREFS 0    {vref}
 Rref  VREFS VREF 5k
-Xbias VDD   0    VREF IBP bias
+Xbias VDD   0    VREF IBA IBB bias
 
 * --- Rail ---------------------------------------------------------------------
 * 1.1 V behind 50 ohm, ramped to 2.0 V from 2.3 to 2.8 us: RAIL crosses VDD
@@ -40,7 +40,7 @@ Re3 ENS   EN3  1k
 Re4 ENS   EN4  1k
 
 * --- Pump core ----------------------------------------------------------------
-Xdut vddp 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBP pump_core
+Xdut vddp 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB pump_core
 
 * --- Replica of side A's pass switch ------------------------------------------
 * Keep it equal to MP in the pump core.

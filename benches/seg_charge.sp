@@ -18,7 +18,7 @@ CLS CKS 0 90f
 * --- Bias ---------------------------------------------------------------------
 Vref  VREFS 0    {vref}
 Rref  VREFS VREF 5k
-Xbias VDD   0    VREF IBP bias
+Xbias VDD   0    VREF IBA IBB bias
 
 * --- Rail ---------------------------------------------------------------------
 * 200 pF, a stiff 2.8 V behind 50 ohm, ammeter at the pin
@@ -42,7 +42,7 @@ Ve4 EN4S  0    PWL(0 0 251.5n 0 251.7n {vdd})
 Re4 EN4S  EN4  1k
 
 * --- Pump core ----------------------------------------------------------------
-Xdut VDD 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBP pump_core
+Xdut VDD 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB pump_core
 
 .tran 100p 350n
 
@@ -56,5 +56,6 @@ Xdut VDD 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBP pump_core
 .meas tran q4_pc param='qi4/2*1e12'
 
 * --- Bias ---------------------------------------------------------------------
-.meas tran ibp_v avg v(IBP) from=300n to=350n
+.meas tran iba_v avg v(IBA) from=300n to=350n
+.meas tran ibb_v avg v(IBB) from=300n to=350n
 .end

@@ -1,8 +1,8 @@
 * ==============================================================================
-* bias: gate bias of the segment current sources
+* bias: currents for the segments' mirror diodes
 * ==============================================================================
 
-.subckt bias VDD VSS VREF IBP
+.subckt bias VDD VSS VREF IBA IBB
 
 * --- current set by VREF over a resistor --------------------------------------
 * native, W 1 L 8 its binned size: two in series, two such in parallel (the W/L of
@@ -28,16 +28,14 @@ XCD   d1        VDD                           sky130_fd_pr__cap_mim_m3_1     w=2
 * two in series: a quarter of XP1
 XP2A  copy_mid  pg        VDD       VDD       sky130_fd_pr__pfet_01v8        w=6    l=3   ad=1.74   as=1.74   pd=12.58 ps=12.58
 XP2B  ng        pg        copy_mid  VDD       sky130_fd_pr__pfet_01v8        w=6    l=3   ad=1.74   as=1.74   pd=12.58 ps=12.58
-* mirror 1 : 1.75, L 6 for output resistance and matching
+* L 6 for output resistance and matching; each output 4.42 times XN1, 5.9 uA at tt
+* into a side's unit-finger diode: legs 220 uA at VSD 0.5 V, the charge of before
 XN1   ng        ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=6    l=6   ad=1.74   as=1.74   pd=12.58 ps=12.58
-XN2   IBP       ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=10.5 l=6   ad=3.045  as=3.045  pd=21.58 ps=21.58
-
-* --- diode that makes IBP -----------------------------------------------------
-* two in series, L 3 for matching; a W 125 segment source then takes 226 uA at tt
-XP3A  diode_mid IBP       VDD       VDD       sky130_fd_pr__pfet_01v8        w=9.35 l=3   ad=2.7115 as=2.7115 pd=19.28 ps=19.28
-XP3B  IBP       IBP       diode_mid VDD       sky130_fd_pr__pfet_01v8        w=9.35 l=3   ad=2.7115 as=2.7115 pd=19.28 ps=19.28
+XN2A  IBA       ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=26.5 l=6   ad=7.685  as=7.685  pd=53.58 ps=53.58
+XN2B  IBB       ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=26.5 l=6   ad=7.685  as=7.685  pd=53.58 ps=53.58
 
 * --- estimated wire loads -----------------------------------------------------
-* IBP, 0.3 mm of met2
-CWIBP IBP       VSS                           60f
+* IBA and IBB, 0.3 mm of met2 each
+CWIBA IBA       VSS                           60f
+CWIBB IBB       VSS                           60f
 .ends bias

@@ -19,13 +19,13 @@ Xc285  VDD  VSS  CKS  T285 R285 C285 strongarm
 * --- Warm-up, bias and segment control ----------------------------------------
 * WARM = 1 until VDD passes 1.5 V
 Xwarm  VDD  VSS  VREF WARM warmup
-* IBP: PMOS gate voltage referred to VDD
-Xbias  VDD  VSS  VREF IBP  bias
+* IBA, IBB: currents into the sides' mirror diodes
+Xbias  VDD  VSS  VREF IBA IBB  bias
 * kit standard cells, build/seg_ctrl.spice
 Xseg   VDD  VSS  CK2  WARM C275 C280 C285 EN1 EN2 EN3 EN4 HOLD seg_ctrl
 
 * --- Pump core ----------------------------------------------------------------
-Xpump  VDD  VSS  RAIL CKA  CKB  EN1  EN2  EN3  EN4  HOLD IBP pump_core
+Xpump  VDD  VSS  RAIL CKA  CKB  EN1  EN2  EN3  EN4  HOLD IBA IBB pump_core
 
 * --- Estimated wire loads -----------------------------------------------------
 * about 0.2 fF/um over routes of 50..150 um
@@ -38,5 +38,6 @@ CwC275 C275 VSS  10f
 CwC280 C280 VSS  10f
 CwC285 C285 VSS  10f
 CwWARM WARM VSS  10f
-CwIBP  IBP  VSS  20f
+CwIBA  IBA  VSS  20f
+CwIBB  IBB  VSS  20f
 .ends codalift

@@ -2,7 +2,7 @@
 * pump_core: charge-pump core, segment drivers and doubler
 * ==============================================================================
 
-.subckt pump_core VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBP
+.subckt pump_core VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB
 
 * --- Shared -------------------------------------------------------------------
 * HOLD inverter
@@ -24,8 +24,8 @@ XED4 en4i en4n VDD VSS pump_core_inv wn=2    wp=4    l=0.15
 * CKO, the other side's window, times this side's boost
 * MPGO, the other side's MP gate, restores this side's: the two are cross-coupled
 * RLOW, RAIL under VDD (VH on VDD), opens MP without waiting for B
-XSA VDD VSS RAIL vh CKA CKB en1i en2i en3i en4i holdb IBP t_a gn_a mpg_a mpg_b rlow pump_core_side
-XSB VDD VSS RAIL vh CKB CKA en1i en2i en3i en4i holdb IBP t_b gn_b mpg_b mpg_a rlow pump_core_side
+XSA VDD VSS RAIL vh CKA CKB en1i en2i en3i en4i holdb IBA t_a gn_a mpg_a mpg_b rlow pump_core_side
+XSB VDD VSS RAIL vh CKB CKA en1i en2i en3i en4i holdb IBB t_b gn_b mpg_b mpg_a rlow pump_core_side
 
 * --- Boosted gate precharge ---------------------------------------------------
 * cross-coupled; w=2: restores only leakage and coupling loss
@@ -78,6 +78,9 @@ XS1 VDD VSS drv EN1 IBP bp pump_core_seg
 XS2 VDD VSS drv EN2 IBP bp pump_core_seg
 XS3 VDD VSS drv EN3 IBP bp pump_core_seg
 XS4 VDD VSS drv EN4 IBP bp pump_core_seg
+* mirror diode of the legs, fed by the bias; W 2.6: a quarter of a leg's W 10.4
+* finger, 1 : 48 of a leg
+XCD IBP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * --- Pump capacitor -----------------------------------------------------------
 XCP T bp VSS pump_core_pumpcap
@@ -131,9 +134,10 @@ XPD bp pdg VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 
 
 * --- Gate boost for MN --------------------------------------------------------
 * bst = CKO . pdgd . pmp. The boost waits for B to fall: a boosted MN with T above
-* VDD would return charge to VDD.
-XBD1 pdgdb pdg   VDD VSS pump_core_inv wn=0.42 wp=0.84 l=1
-XBD2 pdgd  pdgdb VDD VSS pump_core_inv wn=0.42 wp=0.84 l=1
+* VDD would return charge to VDD. l=0.5: B is down within 1 ns of pdg; l=1 spent
+* 3.5 ns of the precharge at ss_cold
+XBD1 pdgdb pdg   VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.5
+XBD2 pdgd  pdgdb VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.5
 XBN bstb CKO pdgd pmp VDD VSS pump_core_nand3 wn=0.84 wp=0.84
 * pmp: this side pumped in its last window, so T needs the precharge. Set by drv,
 * reset by a window of its own that does not pump; above 2.75 V the side that
@@ -141,7 +145,7 @@ XBN bstb CKO pdgd pmp VDD VSS pump_core_nand3 wn=0.84 wp=0.84
 XPR pmr  CKW  drvb VDD VSS pump_core_nand2 wn=0.42 wp=0.42
 XPS pmp  drvb pmpb VDD VSS pump_core_nand2 wn=0.42 wp=0.42
 XPB pmpb pmr  pmp  VDD VSS pump_core_nand2 wn=0.42 wp=0.42
-XBI bst bstb VDD VSS pump_core_inv wn=4 wp=8 l=0.15
+XBO bst bstb VDD VSS pump_core_inv wn=4 wp=8 l=0.15
 * about 1.95 pF, 10x MN's gate and wiring
 XCB1 GN bst sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCB2 GN bst sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -189,8 +193,9 @@ XI1 s1  selb VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
 XI2 s2b s1   VDD VSS pump_core_inv wn=0.65 wp=1.3  l=0.15
 XI3 s3  s2b  VDD VSS pump_core_inv wn=1    wp=2    l=0.15
 XI4 swg s3   VDD VSS pump_core_inv wn=1.5  wp=3    l=0.15
-* w=125: 226 uA at tt on the bias block's diode, drain 0.5 V under VDD (bias_loop)
-XCS csd IBP VDD VDD sky130_fd_pr__pfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
+* w=124.8, 12 fingers: about 220 uA at tt from a 5.9 uA diode current, drain
+* 0.5 V under VDD (bias_loop)
+XCS csd IBP VDD VDD sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
 * w=20: headroom at ss_cold; two segments 5.80 to 6.04 pC from w=15 (seg_charge)
 XSW B swg csd VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends pump_core_seg

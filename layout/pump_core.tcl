@@ -65,7 +65,8 @@ pc::row pump_core_window [concat \
     [pc::inv xg5 d3b  d2   VDD VSS 0.42 0.84 0.15] \
     [pc::inv xg6 d4   d3b  VDD VSS 0.42 0.84 0.15] \
     [pc::inv xg7 d5b  d4   VDD VSS 0.42 0.84 0.15] \
-] {VDD VSS CKW EN1 HOLDB drvb drv d5b}
+    [mos xcd pfet_01v8 2.6 1 1 {IBP IBP VDD VDD}] \
+] {VDD VSS CKW EN1 HOLDB drvb drv d5b IBP}
 
 pc::row pump_core_detect [concat \
     [mos xmd  pfet_g5v0d10v5 4    0.5  1 {mdx MPG VH VH}] \
@@ -75,8 +76,8 @@ pc::row pump_core_detect [concat \
     [pc::inv xi1  dn    dd    VDD VSS 0.42 0.84 0.15] \
     [pc::inv xi2  dn1   dn    VDD VSS 0.42 0.84 1] \
     [pc::inv xi3  dnd   dn1   VDD VSS 0.42 0.84 1] \
-    [pc::inv xbd1 pdgdb pdg   VDD VSS 0.42 0.84 1] \
-    [pc::inv xbd2 pdgd  pdgdb VDD VSS 0.42 0.84 1] \
+    [pc::inv xbd1 pdgdb pdg   VDD VSS 0.42 0.84 0.5] \
+    [pc::inv xbd2 pdgd  pdgdb VDD VSS 0.42 0.84 0.5] \
 ] {VDD VSS VH MPG drvb dnd pdg pdgd}
 
 pc::row pump_core_rise [concat \
@@ -316,7 +317,8 @@ foreach {net width sa sb sh ears} [list \
     en2i  1.6 EN2   EN2   EN2I  {} \
     en3i  1.6 EN3   EN3   EN3I  {} \
     en4i  1.6 EN4   EN4   EN4I  {} \
-    IBP   1.6 IBP   IBP   {}    {} \
+    IBA   1.6 IBP   {}    {}    {} \
+    IBB   1.6 {}    IBP   {}    {} \
     rlow  1.6 RLOW  RLOW  cmpb  {} \
 ] {
     set xs {}
@@ -327,7 +329,7 @@ foreach {net width sa sb sh ears} [list \
 }
 
 # ports that the level above reaches: label each on its strap
-set port_order {VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBP}
+set port_order {VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB}
 
 foreach strap $straps {
     lassign $strap net y width spines plates ears

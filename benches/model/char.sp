@@ -23,8 +23,8 @@ Vmg  VDD vdd_logic 0
 
 * --- Blocks --------------------------------------------------------------------
 Xclk  vdd_clk   0 CLK CKA CKB CK2 CKS clkgen
-Xbias vdd_bias  0 VREF IBP bias
-Xpump vdd_pump  0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBP pump_core
+Xbias vdd_bias  0 VREF IBA IBB bias
+Xpump vdd_pump  0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB pump_core
 Xdiv  RAILD VREF 0 T275 T280 T285 R275 R280 R285 divider
 Xc275 vdd_sa    0 CKS T275 R275 C275 strongarm
 Xc280 vdd_sa    0 CKS T280 R280 C280 strongarm

@@ -19,7 +19,7 @@ synthesisable SystemVerilog built to kit standard cells and simulated as transis
 ```
  VREF ─┬───────────┬────────────────┬────────────────────────┐   VREF feeds gates only
        ▼           ▼                ▼                        ▼
- VDD ─► warmup   bias ─IBP─┐    strongarm x3 ◄─T275,T280,T285─ divider ◄──┐
+ VDD ─► warmup   bias IBA/B┐    strongarm x3 ◄─T275,T280,T285─ divider ◄──┐
           │ WARM           │        ▲  │ C275 C280 C285                   │
           ▼                │   CKS  │  ▼                                  │
  CLK ─► clkgen ────────────┼────────┘  seg_ctrl (SystemVerilog, kit cells)│

@@ -25,7 +25,8 @@ comparators anew; the next pump window (CKA or CKB) drives the enabled segments.
 
 Instance roles: the compensated divider gives each comparator its own reference node; the
 warm-up detector holds WARM = 1 until VDD passes 1.5 V (100 mV hysteresis); the segment
-bias IBP is a PMOS gate voltage referred to VDD, set by VREF over a resistor; the segment
+bias sinks two currents, IBA and IBB, set by VREF over a resistor, one into each side's
+mirror diode in the pump core; the segment
 control is kit standard cells (build/seg_ctrl.spice, from rtl/seg_ctrl.sv); the pump core
 is two sides x four segments, MP gate drives, switches, 2 x 50 pF.
 
@@ -220,18 +221,19 @@ each, 10 fF (estimates until layout), equal on both inputs.
 ## 7. pump_core (ip/pump_core.spice)
 
 The Codalift charge-pump core holds the automatic driving buffer and the doubler. Its
-ports are VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBP. CKA and CKB are the
+ports are VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB. CKA and CKB are the
 non-overlapping pump windows from clkgen (active high, VDD domain). EN1..EN4 are the
 segment enables from seg_ctrl, priority codes 0000, 1000, 1100, 1111; each enters
 through a buffer of two inverters in the shared column, whose second stage drives the
 straps to both sides, so that seg_ctrl sees about 50 fF (bench en_load). HOLD is 1 in
-warm-up: nothing pumps, both bottom plates are held low. IBP is the gate voltage of
-bias's diode, two pfet_01v8 W 4 / L 1 in series, at VDD.
+warm-up: nothing pumps, both bottom plates are held low. IBA and IBB are the currents
+from the bias block (5.9 uA each at tt) into each side's mirror diode XCD, pfet_01v8
+W 2.6 / L 1 at VDD; the diode's gate, IBP inside the side, biases that side's legs.
 
 Two sides, A (window CKA) and B (window CKB), each a pump_core_side:
 
 - a 50 pF pump capacitor (28 MIM units), top plate T, bottom plate B;
-- four equal driver segments that source an IBP-mirrored current into B while the side's
+- four equal driver segments that source a current mirrored from the side's diode into B while the side's
   driven window is open (window . EN_k . EN1 . not HOLD); no keepers (F10);
 - the pass switch MP (T to RAIL, n-well switched to the higher of T and RAIL), whose
   gate swings down from VH by about 0.9 VDD through a coupling MIM driven by a VDD
@@ -376,9 +378,9 @@ pump_core_pumpcap: 50 pF pump capacitor, 28 equal MIM units of 30 x 30 um (about
 pump_core_seg, one driver segment (ports VDD VSS DRV EN IBP B): sel = DRV . EN, through
 a tapered chain (NAND2 0.84, four inverters 0.42/0.84 up to 1.5/3; its length sets the
 segments' start after the pull-down's release) to the gate of a series switch. Last
-stage: current source XCS, a mirror leg of IBP (pfet_01v8 W 125 / L 1, the bias diode's
-L, ratio 62.5 to the series diode, about 148 uA at tt), and the switch XSW (pfet_01v8
-W 10 / L 0.15, about 0.4 kohm: < 60 mV at 130 uA). XCS runs at about 1.25 uA a square,
+stage: current source XCS, a mirror leg of the side's diode (pfet_01v8 W 124.8 / L 1, 48
+times the diode's W 2.6 / L 1, about 220 uA at tt with its drain 0.5 V under VDD, where
+the diode sits at VSD = VSG), and the switch XSW (pfet_01v8 W 20 / L 0.15). XCS runs at about 1.25 uA a square,
 close to threshold, so it stays saturated down to about 0.25 V of VDS: B reaches about
 1.3 V at ss_cold, where VDD is 1.62 V.
 
@@ -424,8 +426,9 @@ CKS (about 90 fF). The bench prints the window gap and widths in ns.
 
 ## 10. core_phase (benches/core_phase.sp)
 
-Pump windows: non-overlapping, 19 ns each, 0.5 ns edges behind 100 ohm. IBP comes from a
-bench diode pfet_01v8 W 4 / L 1 at VDD, fed 4.7 uA. HOLD holds for the first period, then
+Pump windows: non-overlapping, 20.6 ns each and open 5.2 ns after the edge, as clkgen's
+at tt, 0.5 ns edges behind 100 ohm. IBA and IBB are ideal 5.9 uA sinks, the bias
+block's output at tt, into the core's own diodes. HOLD holds for the first period, then
 the code is 1100, each control behind 1 kohm. The rail is 200 pF and a stiff 2.8 V behind
 50 ohm, with an ammeter at the pin. The net charge a phase into RAIL is taken over
 10 periods (20 phases).
