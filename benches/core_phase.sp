@@ -15,10 +15,9 @@ Vckb CKBS 0   PULSE(0 {vdd} {0.5/fclk+5.2n} 0.5n 0.5n 20.1n {1/fclk})
 Rckb CKBS CKB 100
 
 * --- Bias ---------------------------------------------------------------------
-* bench diode fed 7.5 uA, 1/31.25 of a segment's source by W/L; the bias block
-* gives a source 226 uA at tt (bias_loop)
-Xibp IBP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Iibp IBP 0   7.5u
+* each side's diode sunk 4.71 uA, 1/48 of a leg's 226 uA at tt (bias_loop)
+Iiba IBA 0 4.71u
+Iibb IBB 0 4.71u
 
 * --- Controls -----------------------------------------------------------------
 * HOLD for the first period, then code 1100
@@ -41,7 +40,7 @@ Rrs RAIL  RSRC 50
 Vrl RSRC  0    2.8
 
 * --- Pump core ----------------------------------------------------------------
-Xdut VDD 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBP pump_core
+Xdut VDD 0 RAILP CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB pump_core
 
 .tran 20p 800n
 

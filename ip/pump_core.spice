@@ -2,7 +2,7 @@
 * pump_core: charge-pump core, segment drivers and doubler
 * ==============================================================================
 
-.subckt pump_core VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBP
+.subckt pump_core VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB
 
 * --- Shared -------------------------------------------------------------------
 * HOLD inverter
@@ -24,8 +24,8 @@ XED4 en4i en4n VDD VSS pump_core_inv wn=2    wp=4    l=0.15
 * CKO, the other side's window, times this side's boost
 * MPGO, the other side's MP gate, restores this side's: the two are cross-coupled
 * RLOW, RAIL under VDD (VH on VDD), opens MP without waiting for B
-XSA VDD VSS RAIL vh CKA CKB en1i en2i en3i en4i holdb IBP t_a gn_a mpg_a mpg_b rlow pump_core_side
-XSB VDD VSS RAIL vh CKB CKA en1i en2i en3i en4i holdb IBP t_b gn_b mpg_b mpg_a rlow pump_core_side
+XSA VDD VSS RAIL vh CKA CKB en1i en2i en3i en4i holdb IBA t_a gn_a mpg_a mpg_b rlow pump_core_side
+XSB VDD VSS RAIL vh CKB CKA en1i en2i en3i en4i holdb IBB t_b gn_b mpg_b mpg_a rlow pump_core_side
 
 * --- Boosted gate precharge ---------------------------------------------------
 * cross-coupled; w=2: restores only leakage and coupling loss
@@ -45,7 +45,7 @@ XDR VDD VDD RAIL VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=12 as=12 pd=41.2 ps
 
 
 * === pump_core_side: one side of the doubler ==================================
-.subckt pump_core_side VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IBP T GN MPG MPGO RLOW
+.subckt pump_core_side VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IB T GN MPG MPGO RLOW
 
 * --- Driven window ------------------------------------------------------------
 * drv = CKW . EN1 . HOLDB
@@ -74,10 +74,12 @@ XBS4 bsn RLOW VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1
 XBI  bhl bsn  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
 
 * --- Driver segments ----------------------------------------------------------
-XS1 VDD VSS drv EN1 IBP bp pump_core_seg
-XS2 VDD VSS drv EN2 IBP bp pump_core_seg
-XS3 VDD VSS drv EN3 IBP bp pump_core_seg
-XS4 VDD VSS drv EN4 IBP bp pump_core_seg
+* mirror diode: one unit finger of the legs, 1:48
+XCD IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XS1 VDD VSS drv EN1 IB bp pump_core_seg
+XS2 VDD VSS drv EN2 IB bp pump_core_seg
+XS3 VDD VSS drv EN3 IB bp pump_core_seg
+XS4 VDD VSS drv EN4 IB bp pump_core_seg
 
 * --- Pump capacitor -----------------------------------------------------------
 XCP T bp VSS pump_core_pumpcap
@@ -182,15 +184,15 @@ XU28 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 
 * === pump_core_seg: one driver segment ========================================
-.subckt pump_core_seg VDD VSS DRV EN IBP B
+.subckt pump_core_seg VDD VSS DRV EN IB B
 * tapered chain: its length sets the start after the pull-down's release
 XN selb DRV EN VDD VSS pump_core_nand2 wn=0.84 wp=0.84
 XI1 s1  selb VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
 XI2 s2b s1   VDD VSS pump_core_inv wn=0.65 wp=1.3  l=0.15
 XI3 s3  s2b  VDD VSS pump_core_inv wn=1    wp=2    l=0.15
 XI4 swg s3   VDD VSS pump_core_inv wn=1.5  wp=3    l=0.15
-* w=125: 226 uA at tt on the bias block's diode, drain 0.5 V under VDD (bias_loop)
-XCS csd IBP VDD VDD sky130_fd_pr__pfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58
+* 48 unit fingers of the side's diode (W 2.6 L 1)
+XCS csd IB VDD VDD sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
 * w=20: headroom at ss_cold; two segments 5.80 to 6.04 pC from w=15 (seg_charge)
 XSW B swg csd VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends pump_core_seg
