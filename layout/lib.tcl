@@ -1,29 +1,18 @@
 # ==============================================================================
-# lib: device rows, columns and straps for the pump core
+# lib: paint, vias and kit devices for the pump core
 # ==============================================================================
 
 namespace eval pc {
     variable dev      ;# device key -> {cell geometry}
-    variable row      ;# row cell -> {width bottom top port-tracks bbox}
-    variable col      ;# column cell -> {width height spines bbox rows-top}
+    variable cap      ;# MIM block -> {width height top-plate columns rows ear-x}
     variable count 0
     array set dev {}
-    array set row {}
-    array set col {}
+    array set cap {}
 }
 
 # ------------------------------------------------------------------------------
-# Grid and paint
+# Paint
 # ------------------------------------------------------------------------------
-
-# wiring pitches (um)
-set pc::track_pitch  0.66
-set pc::track_width  0.34
-set pc::stub_width   0.26
-set pc::link_pitch   0.80
-set pc::link_width   0.40
-set pc::port_pitch   1.20
-set pc::strap_width  1.60
 
 # set the box in um
 proc pc::setbox {x1 y1 x2 y2} {
@@ -203,185 +192,8 @@ proc pc::res_extras {geo ox oy} {
 }
 
 # ------------------------------------------------------------------------------
-# Rows: devices side by side, drains and sources up, gates down, packed tracks
+# Deep n-well
 # ------------------------------------------------------------------------------
-
-# item: {name kind params nets options}
-#   kind mos: params {type w l nf}, nets {D G S B}
-#   kind res: params {type l nx}, nets {A B}
-#   options: dnw NET (deep n-well ring on NET)
-proc pc::row {cell items ports {gap 0.6}} {
-    variable row
-    set placed {}
-    set x 0.6
-    set top 0.0
-    foreach item $items {
-        lassign $item name kind params nets options
-        set margin 0.0
-        if {[dict exists $options dnw]} { set margin 2.4 }
-        # well spacing: n-wells 1.27 um apart, 2 um next to a 5 V well
-        # deep n-well 4.5 um from any other n-well, 6.3 um from another deep n-well
-        set well [string match *pfet* [lindex $params 0]]
-        set hv   [regexp {g5v0|05v0} [lindex $params 0]]
-        set deep [dict exists $options dnw]
-        if {[info exists prev]} {
-            lassign $prev pwell phv pdeep
-            if {$well && $pwell}  { set x [expr {$x + (($hv || $phv) ? 2.0 : 0.7)}] }
-            if {$hv != $phv}      { set x [expr {$x + 0.6}] }
-            if {$deep || $pdeep}  { set x [expr {$x + 3.5}] }
-            if {$deep && $pdeep}  { set x [expr {$x + 1.0}] }
-        }
-        set prev [list $well $hv $deep]
-        switch $kind {
-            mos {
-                lassign $params type w l nf
-                set args [list w $w l $l nf $nf topc 0 botc 1 viagt 100]
-                set terms_proc pc::mos_terminals
-            }
-            res {
-                lassign $params type l nx
-                set args [list l $l nx $nx snake 1]
-                set terms_proc pc::res_terminals
-            }
-        }
-        set devcell [pc::device $type {*}$args]
-        set geo [pc::geometry $type {*}$args]
-        lassign [lindex [dict get $geo FIXED_BBOX] 0] bx1 by1 bx2 by2
-        set ox [expr {$x + 0.6 + $margin - $bx1}]
-        set oy [expr {$margin - $by1}]
-        lappend placed [list $name $kind $devcell $geo $ox $oy $nets $options $terms_proc]
-        set x [expr {$ox + $bx2 + $margin + $gap}]
-        set top [expr {max($top, $oy + $by2 + $margin)}]
-    }
-    set devices_end $x
-
-    cellname create $cell
-    load $cell
-    set terminals {}
-    foreach p $placed {
-        lassign $p name kind devcell geo ox oy nets options terms_proc
-        pc::place $devcell $ox $oy
-        if {$kind eq "mos"} { pc::mos_extras $geo $ox $oy } else { pc::res_extras $geo $ox $oy }
-        set roles [expr {$kind eq "mos" ? {D G S B} : {A B}}]
-        foreach t [$terms_proc $geo] {
-            lassign $t role tx ty side
-            set net [lindex $nets [lsearch $roles $role]]
-            lappend terminals [list $net [expr {$ox + $tx}] [expr {$oy + $ty}] $side]
-        }
-        if {[dict exists $options dnw]} {
-            lassign [lindex [dict get $geo FIXED_BBOX] 0] bx1 by1 bx2 by2
-            set m 2.4
-            set d [list [expr {$ox + $bx1 - $m + 0.6}] [expr {$oy + $by1 - $m + 0.6}] \
-                        [expr {$ox + $bx2 + $m - 0.6}] [expr {$oy + $by2 + $m - 0.6}]]
-            pc::dnw $d
-            lassign $d dx1 dy1 dx2 dy2
-            set tx [expr {$dx1 + 0.9}]
-            set ty [expr {$dy2 + 0.03}]
-            lappend terminals [list [dict get $options dnw] $tx $ty top]
-        }
-    }
-
-    # spans: each net's terminals in each channel
-    set width [expr {$devices_end + 0.6}]
-    set span [dict create]
-    foreach t $terminals {
-        lassign $t net tx ty side
-        set key [list $side $net]
-        if {[dict exists $span $key]} {
-            lassign [dict get $span $key] x1 x2
-            dict set span $key [list [expr {min($x1, $tx)}] [expr {max($x2, $tx)}]]
-        } else {
-            dict set span $key [list $tx $tx]
-        }
-    }
-
-    # links between the channels for nets inside the row, near their terminals
-    set links [dict create]
-    set taken {}
-    dict for {key xs} $span {
-        lassign $key side net
-        if {$side ne "top" || [lsearch $ports $net] >= 0} { continue }
-        if {![dict exists $span [list bottom $net]]} { continue }
-        lassign $xs a1 a2
-        lassign [dict get $span [list bottom $net]] b1 b2
-        set lx [expr {(min($a1, $b1) + max($a2, $b2)) / 2.0}]
-        set moved 1
-        while {$moved} {
-            set moved 0
-            foreach other $taken {
-                if {abs($other - $lx) < $pc::link_pitch} { set lx [expr {$other + $pc::link_pitch}]; set moved 1 }
-            }
-        }
-        lappend taken $lx
-        dict set links $net $lx
-        foreach side {top bottom} {
-            lassign [dict get $span [list $side $net]] x1 x2
-            dict set span [list $side $net] [list [expr {min($x1, $lx)}] [expr {max($x2, $lx)}]]
-        }
-    }
-    if {[llength $taken]} { set width [expr {max($width, [tcl::mathfunc::max {*}$taken] + 0.6)}] }
-
-    # tracks: left-edge packing, one level holds nets whose spans do not meet
-    set tracks {}
-    set level_end(top) {}
-    set level_end(bottom) {}
-    set order {}
-    dict for {key xs} $span {
-        lassign $xs x1 x2
-        lassign $key side net
-        if {[lsearch $ports $net] >= 0} { set x2 [expr {$width + 1.0}] }
-        lappend order [list [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] $side $net]
-    }
-    foreach item [lsort -real -index 0 $order] {
-        lassign $item x1 x2 side net
-        set ends $level_end($side)
-        set level [llength $ends]
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.4 < $x1} { set level $i; break }
-        }
-        if {$level == [llength $ends]} { lappend ends $x2 } else { lset ends $level $x2 }
-        set level_end($side) $ends
-        if {$side eq "top"} {
-            set ty [expr {$top + 0.8 + $level * $pc::track_pitch}]
-        } else {
-            set ty [expr {-1.3 - $level * $pc::track_pitch}]
-        }
-        dict set ytrack [list $side $net] $ty
-        pc::hwire m3 $ty $x1 [expr {min($x2, $width)}] $pc::track_width
-        lappend tracks [list $net $ty]
-    }
-    set ymax [expr {$top + 0.8 + [llength $level_end(top)] * $pc::track_pitch}]
-    set ymin [expr {-1.3 - [llength $level_end(bottom)] * $pc::track_pitch}]
-
-    # stubs
-    foreach t $terminals {
-        lassign $t net tx ty side
-        set yt [dict get $ytrack [list $side $net]]
-        if {$side eq "top"} {
-            pc::vwire m2 $tx $ty [expr {$yt + 0.19}] $pc::stub_width
-        } else {
-            pc::vwire m2 $tx [expr {$yt - 0.19}] $ty $pc::stub_width
-        }
-        pc::via via2 $tx $yt
-    }
-
-    dict for {net lx} $links {
-        set y1 [dict get $ytrack [list bottom $net]]
-        set y2 [dict get $ytrack [list top $net]]
-        pc::vwire m4 $lx [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] $pc::link_width
-        pc::via via3 $lx $y1
-        pc::via via3 $lx $y2
-    }
-
-    set exported {}
-    foreach t $tracks {
-        if {[lsearch $ports [lindex $t 0]] >= 0} { lappend exported $t }
-    }
-    set bbox [list 0.0 [expr {$ymin - 0.4}] $width $ymax]
-
-    set row($cell) [list $width [expr {$ymin - 0.4}] [expr {$ymax}] $exported $bbox]
-    return $cell
-}
 
 # deep n-well with its n-well ring and tap (the kit's own drawing procedure)
 proc pc::dnw {d} {
@@ -393,86 +205,6 @@ proc pc::dnw {d} {
     pc::rect mcon [expr {$x1 + 0.5}] [expr {$y - 0.085}] [expr {$x1 + 1.3}] [expr {$y + 0.085}]
     pc::rect m1 [expr {$x1 + 0.44}] [expr {$y - 0.115}] [expr {$x1 + 1.36}] [expr {$y + 0.115}]
     pc::via via1 [expr {$x1 + 0.9}] $y
-}
-
-# ------------------------------------------------------------------------------
-# Columns: rows stacked, a spine of metal4 verticals joins each net's tracks
-# ------------------------------------------------------------------------------
-
-# rows: list of {rowcell netmap}; netmap maps the row's port nets to column nets
-proc pc::column {cell rows ports {y0 0.0} {hmin 0.0}} {
-    variable row
-    variable col
-    set y $y0
-    set wmax 0.0
-    set placed {}
-    foreach r $rows {
-        lassign $r rc map
-        lassign $row($rc) w ymin ymax tracks
-        set oy [expr {$y - $ymin}]
-        lappend placed [list $rc $map 0.0 $oy]
-        set y [expr {$oy + $ymax + 0.3}]
-        set wmax [expr {max($wmax, $w)}]
-    }
-    set height [expr {max($y, $hmin)}]
-
-    # spine nets: ports first seen order, then nets on two or more tracks
-    set seen [dict create]
-    foreach p $placed {
-        lassign $p rc map ox oy
-        foreach t [lindex $row($rc) 3] {
-            set net [lindex $t 0]
-            if {[dict exists $map $net]} { set net [dict get $map $net] }
-            dict incr seen $net
-        }
-    }
-    set inner {}
-    dict for {net n} $seen {
-        if {[lsearch $ports $net] < 0 && $n > 1} { lappend inner $net }
-    }
-    set x [expr {$wmax + 1.0}]
-    foreach net $inner {
-        dict set spine $net $x
-        set x [expr {$x + $pc::link_pitch}]
-    }
-    set x [expr {$x + 0.8}]
-    foreach net $ports {
-        dict set spine $net $x
-        set x [expr {$x + $pc::port_pitch}]
-    }
-    set width [expr {$x}]
-
-    cellname create $cell
-    load $cell
-    set ext [dict create]
-    foreach p $placed {
-        lassign $p rc map ox oy
-        pc::place $rc $ox $oy
-        set w [lindex $row($rc) 0]
-        foreach t [lindex $row($rc) 3] {
-            lassign $t net ty
-            if {[dict exists $map $net]} { set net [dict get $map $net] }
-            if {![dict exists $spine $net]} { continue }
-            set sx [dict get $spine $net]
-            set ya [expr {$oy + $ty}]
-            pc::hwire m3 $ya [expr {$ox + $w - 0.4}] [expr {$sx + 0.3}] $pc::track_width
-            pc::via via3 $sx $ya
-            dict lappend ext $net $ya
-        }
-    }
-    dict for {net sx} $spine {
-        set ys [dict get $ext $net]
-        set y1 [tcl::mathfunc::min {*}$ys]
-        set y2 [tcl::mathfunc::max {*}$ys]
-        if {[lsearch $ports $net] >= 0} { set y1 0.0; set y2 $height }
-        pc::vwire m4 $sx [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] $pc::link_width
-    }
-    set spines {}
-    foreach net $ports { lappend spines $net [dict get $spine $net] }
-    set bbox [list 0.0 0.0 $width $height]
-
-    set col($cell) [list $width $height $spines $bbox $y]
-    return $cell
 }
 
 # ------------------------------------------------------------------------------
@@ -515,7 +247,7 @@ proc pc::nand3 {name y a b c vdd vss wn wp} {
 # ------------------------------------------------------------------------------
 
 proc pc::capblock {cell w l nx ny} {
-    variable col
+    variable cap
     set array [pc::device sky130_fd_pr__cap_mim_m3_1 w $w l $l nx $nx ny $ny]
     set geo [pc::geometry sky130_fd_pr__cap_mim_m3_1 w $w l $l nx $nx ny $ny]
     set units [dict get $geo mimcapcontact]
@@ -552,6 +284,6 @@ proc pc::capblock {cell w l nx ny} {
     set bbox [list 0.0 0.0 [expr {$width + 3.0}] $height]
 
     # {width height unit-column centres unit rows ear-x}
-    set col($cell) [list [expr {$width + 3.0}] $height [lsort -real $centres] $rows [expr {$width + 1.8}]]
+    set cap($cell) [list [expr {$width + 3.0}] $height [lsort -real $centres] $rows [expr {$width + 1.8}]]
     return $cell
 }
