@@ -486,42 +486,39 @@ legs pump_core_legs
 
 set core_height 222.0
 
-proc height {cell} {
-    global strips
-    lassign [dict get $strips $cell] w lo hi
-    return [expr {$hi - $lo}]
+# place a strip's cell at its origin; strips of one column must not meet
+proc put_strips {plan} {
+    global at strips
+    set top 0.0
+    set width 0.0
+    foreach {name cell y} $plan {
+        lassign [dict get $strips $cell] w lo hi
+        if {$y + $lo < $top} { error "pump_core: strip $name meets the one below it" }
+        set at($name) [list $cell 0.0 $y]
+        set top [expr {$y + $hi + 0.3}]
+        set width [expr {max($width, $w)}]
+    }
+    return [list $width $top]
 }
 
-# strips bottom to top: name, origin y
-set y 0.6
-set side_strips {}
-foreach {name cell} {
-    sw pump_core_switch
-    pd pump_core_pulldown
-    dt pump_core_detect
-    rs pump_core_rise
-    wn pump_core_window
-    s1 pump_core_seg
-    s2 pump_core_seg
-    s3 pump_core_seg
-    s4 pump_core_seg
-    lg pump_core_legs
-} {
-    lassign [dict get $strips $cell] w lo hi
-    set at($name) [list $cell 0.0 [expr {$y - $lo}]]
-    set y [expr {$y - $lo + $hi + 0.4}]
-    set side_width($name) $w
+# strips, bottom to top: name, cell, origin y (um)
+set side_plan {
+    sw pump_core_switch      6.45
+    pd pump_core_pulldown   40.40
+    dt pump_core_detect     64.70
+    rs pump_core_rise       83.25
+    wn pump_core_window     97.30
+    s1 pump_core_seg       112.20
+    s2 pump_core_seg       127.40
+    s3 pump_core_seg       142.65
+    s4 pump_core_seg       157.85
+    lg pump_core_legs      170.25
 }
-set side_top $y
+lassign [put_strips $side_plan] strip_right side_top
 
 cellname create pump_core_side
 load pump_core_side
-foreach name [array names at] {
-    lassign $at($name) cell ox oy
-    pc::place $cell $ox $oy
-}
-set strip_right 0
-foreach name [array names side_width] { set strip_right [expr {max($strip_right, $side_width($name))}] }
+foreach {name cell y} $side_plan { pc::place $cell 0.0 $y }
 
 proc on {name {local ""}} {
     global at
@@ -531,8 +528,11 @@ proc on {name {local ""}} {
 # risers, left to right: nets inside the side, then the side's ports (full height)
 set rx [expr {$strip_right + 1.0}]
 proc next_riser {w} {
-    global rx
-    # a via4's metal4 pad is 1.2 um wide: 1.2 um pitch at the least
+    global rx rw
+    # a via4's metal4 pad is 1.2 um wide: 1.2 um pitch at the least, and 0.4 um
+    # more after a wide riser
+    if {[info exists rw] && $rw > $w} { set rx [expr {$rx + 0.4}] }
+    set rw $w
     set step [expr {max($w + 0.4, 1.2)}]
     set x [expr {$rx + $step / 2.0}]
     set rx [expr {$rx + $step}]
@@ -654,29 +654,18 @@ strip pump_core_select [concat \
   {{cmpb} {cmpbb}} \
   {VSS VH RAIL VDD cmpb}
 
-set y 0.0
-foreach {name cell} {
-    en pump_core_enable
-    ho pump_core_hold
-    rf pump_core_reference
-    cp pump_core_compare
-    se pump_core_select
-} {
-    lassign [dict get $strips $cell] w lo hi
-    set at($name) [list $cell 0.0 [expr {$y - $lo}]]
-    set y [expr {$y - $lo + $hi + 0.4}]
-    set shared_width($name) $w
+set shared_plan {
+    en pump_core_enable      4.55
+    ho pump_core_hold       19.40
+    rf pump_core_reference  36.10
+    cp pump_core_compare    59.85
+    se pump_core_select     73.75
 }
-set shared_top $y
+lassign [put_strips $shared_plan] strip_right shared_top
 
 cellname create pump_core_shared
 load pump_core_shared
-foreach name {en ho rf cp se} {
-    lassign $at($name) cell ox oy
-    pc::place $cell $ox $oy
-}
-set strip_right 0
-foreach name [array names shared_width] { set strip_right [expr {max($strip_right, $shared_width($name))}] }
+foreach {name cell y} $shared_plan { pc::place $cell 0.0 $y }
 set rx [expr {$strip_right + 1.0}]
 set inner {
     nr {rf cp}
@@ -699,8 +688,10 @@ set shared_spine [dict create]
 foreach {net list} $inner {
     set places {}
     foreach name $list { lappend places [on $name] }
-    riser $net [next_riser $riser_w] $places
+    riser $net [expr {$rx + 0.4}] $places
+    set rx [expr {$rx + 0.8}]
 }
+unset rw
 foreach {net list} $ports {
     set places {}
     foreach name $list { lappend places [on $name] }
@@ -733,7 +724,7 @@ lassign $pc::cap(pump_core_vhcap) vhc_w vhc_h vhc_x vhc_rows vhc_ear
 lassign $pc::cap(pump_core_mpgcap) mpc_w mpc_h mpc_x mpc_rows mpc_ear
 
 # the MIMs above the shared strips span its risers, which stop below them
-set shared_w [expr {max($shared_w, 2.0 + $boost_w + 1.0 + $mpc_w + 1.0)}]
+set shared_w [expr {max($shared_w, 2.0 + $boost_w + 2.0 + $mpc_w + 1.0)}]
 
 set gap 1.0
 set x_pump_a 0.0
@@ -751,7 +742,8 @@ pc::place pump_core_pumpcap $x_pump_b 0 h
 
 # boost and MP gate MIMs above the shared strips: side A's below, side B's above
 set x_boost [expr {$x_shared + 1.0}]
-set x_mpc   [expr {$x_boost + $boost_w + 1.0}]
+# 1.34 um from a MIM to another's metal3 (capm.11)
+set x_mpc   [expr {$x_boost + $boost_w + 2.0}]
 # the kit MIM's metal4 reaches 0.6 um below its sheet; the risers end 0.6 um above
 set y_cap_a [expr {$shared_top + 2.0}]
 set y_cap_b [expr {$y_cap_a + $boost_h + 2.0}]
@@ -818,67 +810,72 @@ set straps [list \
         {} [list [expr {$x_vhc_b - $vhc_ear}]]] \
 ]
 
-# the others from the bottom up, those that reach the shared risers first
-proc free_level {straps y width} {
-    while 1 {
-        set clear 1
-        foreach strap $straps {
-            lassign $strap net ys ws
-            if {abs($ys - $y) < ($ws + $width) / 2.0 + 1.7} { set clear 0; break }
-        }
-        if {$clear} { return $y }
-        set y [expr {$y + 0.5}]
-    }
-}
-
+# the others: net, y, width, risers on side A, side B and shared, top plates, ears;
+# those that reach the shared risers stay under the shared strips' top
 set t_plates_a [lmap x $pump_x {expr {$x_pump_a + $x}}]
 set t_plates_b [lmap x $pump_x {expr {$x_pump_b - $x}}]
-foreach {net width sa sb sh plates ears} [list \
-    VDD   $wide_s VDD   VDD   VDD   {}    {} \
-    VSS   $wide_s VSS   VSS   VSS   {}    {} \
-    RAIL  $wide_s RAIL  RAIL  RAIL  {}    {} \
-    vh    1.6     VH    VH    VH    {}    {} \
-    gn_a2 1.6     GN    {}    GNA   {}    {} \
-    gn_b2 1.6     {}    GN    GNB   {}    {} \
-    HOLD  1.6     {}    {}    HOLD  {}    {} \
-    holdb 1.6     HOLDB HOLDB HOLDB {}    {} \
-    EN1   1.6     {}    {}    EN1   {}    {} \
-    EN2   1.6     {}    {}    EN2   {}    {} \
-    EN3   1.6     {}    {}    EN3   {}    {} \
-    EN4   1.6     {}    {}    EN4   {}    {} \
-    en1i  1.6     EN1   EN1   EN1I  {}    {} \
-    en2i  1.6     EN2   EN2   EN2I  {}    {} \
-    en3i  1.6     EN3   EN3   EN3I  {}    {} \
-    en4i  1.6     EN4   EN4   EN4I  {}    {} \
-    rlow  1.6     RLOW  RLOW  cmpb  {}    {} \
-    t_a   $wide_s T     {}    {}    $t_plates_a {} \
-    t_b   $wide_s {}    T     {}    $t_plates_b {} \
-    bp_a  $wide_s B     {}    {}    {}    [list [expr {$x_pump_a + $pump_ear}]] \
-    bp_b  $wide_s {}    B     {}    {}    [list [expr {$x_pump_b - $pump_ear}]] \
-    CKA   1.6     CKW   CKO   {}    {}    {} \
-    CKB   1.6     CKO   CKW   {}    {}    {} \
-    IBA   1.6     IB    {}    {}    {}    {} \
-    IBB   1.6     {}    IB    {}    {}    {} \
+set ear_a [list [expr {$x_pump_a + $pump_ear}]]
+set ear_b [list [expr {$x_pump_b - $pump_ear}]]
+foreach {net y width sa sb sh plates ears} [list \
+    VDD    3.0 $wide_s VDD   VDD   VDD   {}          {} \
+    VSS    9.5 $wide_s VSS   VSS   VSS   {}          {} \
+    RAIL  16.0 $wide_s RAIL  RAIL  RAIL  {}          {} \
+    vh    21.0 1.6     VH    VH    VH    {}          {} \
+    gn_a2 24.5 1.6     GN    {}    GNA   {}          {} \
+    gn_b2 28.0 1.6     {}    GN    GNB   {}          {} \
+    HOLD  31.5 1.6     {}    {}    HOLD  {}          {} \
+    holdb 35.0 1.6     HOLDB HOLDB HOLDB {}          {} \
+    EN1   38.5 1.6     {}    {}    EN1   {}          {} \
+    EN2   42.0 1.6     {}    {}    EN2   {}          {} \
+    EN3   45.5 1.6     {}    {}    EN3   {}          {} \
+    EN4   49.0 1.6     {}    {}    EN4   {}          {} \
+    en1i  52.5 1.6     EN1   EN1   EN1I  {}          {} \
+    en2i  56.0 1.6     EN2   EN2   EN2I  {}          {} \
+    en3i  59.5 1.6     EN3   EN3   EN3I  {}          {} \
+    en4i  63.0 1.6     EN4   EN4   EN4I  {}          {} \
+    rlow  66.5 1.6     RLOW  RLOW  cmpb  {}          {} \
+    t_a   71.5 $wide_s T     {}    {}    $t_plates_a {} \
+    t_b   71.5 $wide_s {}    T     {}    $t_plates_b {} \
+    bp_a  78.0 $wide_s B     {}    {}    {}          $ear_a \
+    bp_b  78.0 $wide_s {}    B     {}    {}          $ear_b \
+    CKA   83.0 1.6     CKW   CKO   {}    {}          {} \
+    CKB   86.5 1.6     CKO   CKW   {}    {}          {} \
+    IBA   90.0 1.6     IB    {}    {}    {}          {} \
+    IBB   90.0 1.6     {}    IB    {}    {}          {} \
 ] {
     set xs {}
     if {$sa ne ""} { lappend xs [spine $side_spine $sa $a 1] }
     if {$sb ne ""} { lappend xs [spine $side_spine $sb $b -1] }
     if {$sh ne ""} { lappend xs [spine $shared_spine $sh $s 1] }
-    set y [free_level $straps 3.0 $width]
     if {$sh ne "" && $y + $width / 2.0 > $shared_top - 0.5} { error "pump_core: strap $net above the shared risers" }
     lappend straps [list $net $y $width $xs $plates $ears]
 }
 
-# ports that the level above reaches: label each on its strap
-set port_order {VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB}
 set wide_straps {VSS VDD RAIL t_a t_b bp_a bp_b}
 
+# ports that the level above reaches: label each on its strap
+set port_order {VDD VSS RAIL CKA CKB EN1 EN2 EN3 EN4 HOLD IBA IBB}
+
+# metal5 straps 1.6 um apart where they overlap along x
+set extents {}
 foreach strap $straps {
     lassign $strap net y width spines plates ears
     set xs [concat $spines $plates $ears]
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 1.6}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 1.6}]
     if {[lsearch $port_order $net] >= 0} { set x2 [expr {max($x2, $x1 + 12.0)}] }
+    foreach e $extents {
+        lassign $e n2 y2 w2 u1 u2
+        if {$x1 < $u2 + 1.6 && $u1 < $x2 + 1.6 && abs($y - $y2) < ($width + $w2) / 2.0 + 1.6} {
+            error "pump_core: straps $net and $n2 meet"
+        }
+    }
+    lappend extents [list $net $y $width $x1 $x2]
+}
+
+foreach strap $straps e $extents {
+    lassign $strap net y width spines plates ears
+    lassign $e - - - x1 x2
     pc::hwire m5 $y $x1 $x2 $width
     set wide [expr {[lsearch $wide_straps $net] >= 0}]
     foreach x $spines {
