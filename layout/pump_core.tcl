@@ -57,7 +57,15 @@ proc mos {name type W L nf nets} {
 # isolated p-well: the items inside a deep n-well ring tied to net
 proc dnw {items net} {
     set out {}
-    foreach item $items { lappend out [lreplace $item 4 4 [list dnw $net]] }
+    foreach item $items { lappend out [lreplace $item 4 4 [dict merge [lindex $item 4] [list dnw $net]]] }
+    return $out
+}
+
+# a switch that carries plate current: a via1 column along each drain and source,
+# a wide metal2 stub and a via2 array on its track
+proc strong {items {stub 0.50}} {
+    set out {}
+    foreach item $items { lappend out [lreplace $item 4 4 [dict merge [lindex $item 4] [list strong $stub]]] }
     return $out
 }
 
@@ -115,10 +123,30 @@ proc strip {cell items top bottom leave {wide {}}} {
             set roles {A B}
             set tl [pc::res_terminals $geo]
         }
+        set ylo {}
+        if {[dict exists $options strong]} {
+            set stripes {}
+            foreach l {ndiffc pdiffc mvndiffc mvpdiffc} {
+                if {[dict exists $geo $l]} { lappend stripes {*}[dict get $geo $l] }
+            }
+            foreach s [lsort -real -index 0 $stripes] {
+                lassign $s x1 y1 x2 y2
+                set xc [expr {$ox + ($x1 + $x2) / 2.0}]
+                pc::rect m1 [expr {$xc - 0.13}] [expr {$oy + $y1 + 0.07}] [expr {$xc + 0.13}] [expr {$oy + $y2}]
+                pc::rect via1 [expr {$xc - 0.13}] [expr {$oy + $y1 + 0.10}] [expr {$xc + 0.13}] [expr {$oy + $y2 - 0.03}]
+                lappend ylo [expr {$oy + $y1 + 0.07}]
+            }
+        }
+        set i 0
         foreach t $tl {
             lassign $t role tx ty side
+            set lo ""
+            if {($role eq "D" || $role eq "S") && [llength $ylo]} {
+                set lo [list [lindex $ylo $i] [dict get $options strong]]
+                incr i
+            }
             lappend terms [list [lindex $nets [lsearch $roles $role]] \
-                [expr {$ox + $tx}] [expr {$oy + $ty}] $side]
+                [expr {$ox + $tx}] [expr {$oy + $ty}] $side $lo]
         }
         if {[dict exists $options dnw]} {
             lassign [lindex [dict get $geo FIXED_BBOX] 0] bx1 by1 bx2 by2
@@ -220,14 +248,20 @@ proc strip {cell items top bottom leave {wide {}}} {
 
     # stubs from the terminals, links across
     foreach t $terms {
-        lassign $t net tx ty side
-        lassign [dict get $ytrack [list $side $net]] yt
-        if {$side eq "top"} {
+        lassign $t net tx ty side lo
+        lassign [dict get $ytrack [list $side $net]] yt tw
+        if {$lo ne ""} {
+            lassign $lo ylo ws
+            pc::vwire m2 $tx $ylo [expr {$yt + $tw / 2.0}] $ws
+            via_array via2 [expr {$tx - $ws / 2.0}] [expr {$yt - $tw / 2.0}] \
+                [expr {$tx + $ws / 2.0}] [expr {$yt + $tw / 2.0}]
+        } elseif {$side eq "top"} {
             pc::vwire m2 $tx $ty [expr {$yt + 0.19}] $stub_w
+            pc::via via2 $tx $yt
         } else {
             pc::vwire m2 $tx [expr {$yt - 0.19}] $ty $stub_w
+            pc::via via2 $tx $yt
         }
-        pc::via via2 $tx $yt
     }
     dict for {net lx} $links {
         set y1 [lindex [dict get $ytrack [list bottom $net]] 0]
@@ -405,13 +439,13 @@ proc legs {cell} {
 # ------------------------------------------------------------------------------
 
 strip pump_core_switch [concat \
-    [mos xmp  pfet_g5v0d10v5 60 0.5 6 {RAIL MPG T wl}] \
+    [strong [mos xmp  pfet_g5v0d10v5 60 0.5 6 {RAIL MPG T wl}]] \
     [mos xmw1 pfet_g5v0d10v5 2  0.5 1 {wl RAIL T wl}] \
     [mos xmw2 pfet_g5v0d10v5 2  0.5 1 {wl T RAIL wl}] \
     [mos xrg  pfet_g5v0d10v5 2  0.5 1 {MPG MPGO VH VH}] \
     [mos xrh  pfet_g5v0d10v5 4  0.5 1 {MPG d6 VH VH}] \
     [mos xdt  nfet_05v0_nvt  10 1   2 {VDD VDD T VSS}] \
-    [dnw [mos xmn nfet_g5v0d10v5 80 0.5 8 {T GN VDD VDD}] VH] \
+    [strong [dnw [mos xmn nfet_g5v0d10v5 80 0.5 8 {T GN VDD VDD}] VH]] \
 ] {{T} {RAIL} {VDD} {wl} {MPG} {VH} {VSS}} \
   {{MPG} {GN} {d6} {MPGO} {RAIL} {T} {VDD}} \
   {T RAIL VDD MPG VH VSS GN d6 MPGO} {T RAIL VDD}
@@ -419,7 +453,7 @@ strip pump_core_switch [concat \
 strip pump_core_pulldown [concat \
     [pc::nand2 xpd1 pdgb drvb dnd VDD VSS 0.84 0.84] \
     [pc::inv xpd2 pdg pdgb VDD VSS 3 6 0.15] \
-    [mos xpd nfet_01v8 14 0.15 2 {B pdg VSS VSS}] \
+    [strong [mos xpd nfet_01v8 14 0.15 2 {B pdg VSS VSS}] 0.30] \
     [pc::nand3 xbn bstb CKO pdgd pmp VDD VSS 0.84 0.84] \
     [pc::inv xbi BST bstb VDD VSS 4 8 0.15] \
     [pc::nand2 xg9 CPD d6 bhl VDD VSS 6 6] \
