@@ -20,7 +20,7 @@ set stub_w   0.26
 set link_w   0.40
 set link_p   0.80
 set riser_w  0.40
-set wide_w   2.20   ;# metal3 of a net that carries plate or switch current
+set wide_w   2.60   ;# metal3 of a net that carries plate or switch current (6 via2 rows)
 set wide_r   1.60   ;# its metal4 riser
 set wide_s   4.80   ;# its metal5 strap
 set space_m3 0.32
@@ -538,15 +538,15 @@ proc put_strips {plan} {
 # strips, bottom to top: name, cell, origin y (um)
 set side_plan {
     sw pump_core_switch      6.45
-    pd pump_core_pulldown   40.40
-    dt pump_core_detect     64.70
-    rs pump_core_rise       83.25
-    wn pump_core_window     97.30
-    s1 pump_core_seg       112.20
-    s2 pump_core_seg       127.40
-    s3 pump_core_seg       142.65
-    s4 pump_core_seg       157.85
-    lg pump_core_legs      170.25
+    pd pump_core_pulldown   41.40
+    dt pump_core_detect     66.35
+    rs pump_core_rise       84.90
+    wn pump_core_window     98.95
+    s1 pump_core_seg       113.85
+    s2 pump_core_seg       129.10
+    s3 pump_core_seg       144.35
+    s4 pump_core_seg       159.60
+    lg pump_core_legs      172.00
 }
 lassign [put_strips $side_plan] strip_right side_top
 
