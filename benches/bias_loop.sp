@@ -17,19 +17,19 @@ Rref    VREFS  VREF   5k
 Vbias   VDD    vddb   0
 Xbias   vddb   0      VREF   IBA    IBB   bias
 
-* --- two sides: a unit-finger diode and four legs each --------------------------
+* --- two sides: a unit-finger diode and four legs of 48 fingers each ----------
 * drains 0.5 V under VDD, as while pumping
 Vseg    VDD    SEGD   0.5
 XDA     IBA    IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.754 as=0.754 pd=5.78   ps=5.78
 XDB     IBB    IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.754 as=0.754 pd=5.78   ps=5.78
-XS1     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
-XS2     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
-XS3     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
-XS4     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
-XS5     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
-XS6     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
-XS7     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
-XS8     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
+XS1     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.377 as=0.377 pd=2.89   ps=2.89   m=48
+XS2     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.377 as=0.377 pd=2.89   ps=2.89   m=48
+XS3     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.377 as=0.377 pd=2.89   ps=2.89   m=48
+XS4     SEGD   IBA    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.377 as=0.377 pd=2.89   ps=2.89   m=48
+XS5     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.377 as=0.377 pd=2.89   ps=2.89   m=48
+XS6     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.377 as=0.377 pd=2.89   ps=2.89   m=48
+XS7     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.377 as=0.377 pd=2.89   ps=2.89   m=48
+XS8     SEGD   IBB    VDD    VDD   sky130_fd_pr__pfet_01v8 w=2.6   l=1 ad=0.377 as=0.377 pd=2.89   ps=2.89   m=48
 
 * --- loop probe at the gate of XF (Tian) --------------------------------------
 * D1 side plus, gate side minus

@@ -15,9 +15,9 @@ Vckb CKBS 0   PULSE(0 {vdd} {0.5/fclk+5.2n} 0.5n 0.5n 20.1n {1/fclk})
 Rckb CKBS CKB 100
 
 * --- Bias ---------------------------------------------------------------------
-* each side's diode fed 5.9 uA, the bias block's output at tt (bias_loop)
-Iiba IBA 0   5.9u
-Iibb IBB 0   5.9u
+* each side's diode fed 4.3 uA, the bias block's output at tt
+Iiba IBA 0   4.3u
+Iibb IBB 0   4.3u
 
 * --- Controls -----------------------------------------------------------------
 * HOLD for the first period, then code 1100

@@ -28,11 +28,12 @@ XCD   d1        VDD                           sky130_fd_pr__cap_mim_m3_1     w=2
 * two in series: a quarter of XP1
 XP2A  copy_mid  pg        VDD       VDD       sky130_fd_pr__pfet_01v8        w=6    l=3   ad=1.74   as=1.74   pd=12.58 ps=12.58
 XP2B  ng        pg        copy_mid  VDD       sky130_fd_pr__pfet_01v8        w=6    l=3   ad=1.74   as=1.74   pd=12.58 ps=12.58
-* L 6 for output resistance and matching; each output 4.42 times XN1, 5.9 uA at tt
-* into a side's unit-finger diode: legs 220 uA at VSD 0.5 V, the charge of before
+* L 6 for output resistance and matching; each output 3.2 times XN1, 4.3 uA at tt
+* into a side's unit-finger diode: legs 201 uA at VSD 0.5 V, sized for the charge
+* bounds under mismatch (seg_charge)
 XN1   ng        ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=6    l=6   ad=1.74   as=1.74   pd=12.58 ps=12.58
-XN2A  IBA       ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=26.5 l=6   ad=7.685  as=7.685  pd=53.58 ps=53.58
-XN2B  IBB       ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=26.5 l=6   ad=7.685  as=7.685  pd=53.58 ps=53.58
+XN2A  IBA       ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=19.35 l=6  ad=5.6115 as=5.6115 pd=40.28 ps=40.28
+XN2B  IBB       ng        VSS       VSS       sky130_fd_pr__nfet_01v8        w=19.35 l=6  ad=5.6115 as=5.6115 pd=40.28 ps=40.28
 
 * --- estimated wire loads -----------------------------------------------------
 * IBA and IBB, 0.3 mm of met2 each

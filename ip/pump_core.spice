@@ -45,7 +45,7 @@ XDR VDD VDD RAIL VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=12 as=12 pd=41.2 ps
 
 
 * === pump_core_side: one side of the doubler ==================================
-.subckt pump_core_side VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IBP T GN MPG MPGO RLOW
+.subckt pump_core_side VDD VSS RAIL VH CKW CKO EN1 EN2 EN3 EN4 HOLDB IB T GN MPG MPGO RLOW
 
 * --- Driven window ------------------------------------------------------------
 * drv = CKW . EN1 . HOLDB
@@ -74,13 +74,12 @@ XBS4 bsn RLOW VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1
 XBI  bhl bsn  VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
 
 * --- Driver segments ----------------------------------------------------------
-XS1 VDD VSS drv EN1 IBP bp pump_core_seg
-XS2 VDD VSS drv EN2 IBP bp pump_core_seg
-XS3 VDD VSS drv EN3 IBP bp pump_core_seg
-XS4 VDD VSS drv EN4 IBP bp pump_core_seg
-* mirror diode of the legs, fed by the bias; W 2.6: a quarter of a leg's W 10.4
-* finger, 1 : 48 of a leg
-XCD IBP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* mirror diode, fed by the bias: one unit finger of the legs, 1 : 48 of a leg
+XCD IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XS1 VDD VSS drv EN1 IB bp pump_core_seg
+XS2 VDD VSS drv EN2 IB bp pump_core_seg
+XS3 VDD VSS drv EN3 IB bp pump_core_seg
+XS4 VDD VSS drv EN4 IB bp pump_core_seg
 
 * --- Pump capacitor -----------------------------------------------------------
 XCP T bp VSS pump_core_pumpcap
@@ -186,16 +185,16 @@ XU28 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 
 * === pump_core_seg: one driver segment ========================================
-.subckt pump_core_seg VDD VSS DRV EN IBP B
+.subckt pump_core_seg VDD VSS DRV EN IB B
 * tapered chain: its length sets the start after the pull-down's release
 XN selb DRV EN VDD VSS pump_core_nand2 wn=0.84 wp=0.84
 XI1 s1  selb VDD VSS pump_core_inv wn=0.42 wp=0.84 l=0.15
 XI2 s2b s1   VDD VSS pump_core_inv wn=0.65 wp=1.3  l=0.15
 XI3 s3  s2b  VDD VSS pump_core_inv wn=1    wp=2    l=0.15
 XI4 swg s3   VDD VSS pump_core_inv wn=1.5  wp=3    l=0.15
-* w=124.8, 12 fingers: about 220 uA at tt from a 5.9 uA diode current, drain
-* 0.5 V under VDD (bias_loop)
-XCS csd IBP VDD VDD sky130_fd_pr__pfet_01v8 w=124.8 l=1 ad=36.19 as=36.19 pd=250.18 ps=250.18
+* 48 unit fingers of the side's diode (W 2.6 L 1): about 201 uA at tt from a 4.3 uA
+* diode current, drain 0.5 V under VDD (bias_loop)
+XCS csd IB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.377 as=0.377 pd=2.89 ps=2.89 m=48
 * w=20: headroom at ss_cold; two segments 5.80 to 6.04 pC from w=15 (seg_charge)
 XSW B swg csd VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends pump_core_seg

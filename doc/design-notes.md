@@ -448,6 +448,32 @@ pumping phase still pays at tt (`pump_phase`, code 1000, every phase pumping): l
 0.95 pC, boost 0.58 pC, the rest of the core 2.08 pC (chains, the MP gate coupling,
 detector and B sense); and outside the core clkgen draws 28.4 uA and the bias 9.6 uA.
 
+**T missed the precharge again at ss_cold with the pump rate of D2.** The sign-off run of
+commit b2bb549 gave 32.4 mV at ss_cold (rule 30; tt 21.0, ff_hot 15.5), where commit
+70af37b had met it. `signoff sim signoff/codalift.toml pump_phase --corner ss_cold` on
+both commits: 27.4 mV with 7.52 pC a phase at code 1111 on 70af37b, 32.4 mV with 8.92 pC
+on b2bb549, about 3.6 mV a pC on both: the larger segment charge leaves more to restore
+in the same window. The waveforms of that deck (T, GN, B, pdg, pdgd, bst; code 1100,
+window at 1635 to 1652 ns) show where the window goes: the pull-down fires at 1635 ns and
+B is down within 1 ns, but bst rises only at 1639.5 ns, 3.5 ns later, behind the two
+L 1 inverters XBD1 and XBD2 that make pdgd; T then settles with a time constant of about
+7.5 ns, in which the pull-down XPD (W 14, about 70 ohm at ss_cold) is in series with MN
+(about 80 ohm: B sits 47 to 54 mV above VSS while MN restores T); GN's fall at the
+window's end takes another 9 mV off T through MN's gate. Attempts on the extracted core
+of b2bb549 (the deck with the devices edited in the netlist, ss_cold):
+
+| Change | T under VDD at ss_cold (mV) |
+|---|---|
+| none | 32.4 |
+| XBD1, XBD2 at L 0.5 | 25.2 |
+| XPD W 24, its driver XPD2 5 / 10 | 21.1 |
+| both | 15.8 |
+
+The wider pull-down widened the row placer's pull-down row, the core to 120,608 um2
+against the 0.12 mm2 goal; XBD1 and XBD2 at L 0.5 alone are kept, and the pull-down stays
+W 14. With them and the bias of the next section on the row placer's core, pump_phase
+gives 19.2 / 25.5 / 16.2 mV at tt / ss_cold / ff_hot.
+
 ## Segment charge under mismatch (design review D5)
 
 **The first mismatch run missed both bounds.** `seg_charge` with 30 fixed-seed samples
@@ -478,16 +504,36 @@ bounds at every corner in the sign-off run, 30 samples each; the runs above are
 build/scratch/scm2_* and scm3_* (`signoff sim signoff/codalift.toml seg_charge --corner C
 --samples 30`).
 
-**The bias still crosses the core as a voltage.** The plan moves the segments' mirror
-diode into each side's segment column, one unit finger of the legs at about 1:50. The
-present row placer draws each W 125 source as one row of 12 fingers of W 10.4; 48 unit
-fingers of W 2.6 L 1 need either 16 fingers by 3 rows (a generated cell 22.3 um wide
-against 17.2, so each side column grows 5.2 um and the core to 120,280 um2 against the
-0.12 mm2 limit) or 12 by 4 (16.1 um tall against 12.6, 14 um over the core's 222 um
-height for the four segment rows), from the kit generator's cell sizes; and at 230 uA a
-source, a 1:48 diode would take 4.8 uA a side from the idle budget. The diode stays in
-the bias block, sized for matching above; signoff/pending lists the unit-finger mirror
-(review_d5_unit_mirror) for the floorplan that redraws the core.
+**The bias crosses the core as a current (D5).** The bias block sinks two currents, IBA
+and IBB, from one NMOS mirror (XN2A, XN2B, each a multiple of XN1, L 6), one into each
+side's mirror diode XCD: a pfet_01v8 W 2.6 L 1, one unit finger of the legs, which the
+floorplan draws as 48 such fingers a leg, interdigitated around the diode (section
+"pump_core floorplan"). What the runs showed on the way:
+
+- A scratch DC deck (bias, one diode and one leg a side at VSD 0.5 V, 40 seeds, ss_cold):
+  one unit-finger diode a side takes the source current's sigma from 2.0 % (the bias
+  block's two W 9.35 L 3 diode shared by all eight legs) to 4.0 %; a two-finger diode
+  gives 3.1 %. The diode's own share is about 3.7 %, the bias's 1.6 %.
+- The same deck with each leg as one W 124.8 device against 48 fingers of W 2.6 (the
+  extracted form, m = 48): at the same diode current the fingers carry 275 against
+  220 uA at tt, the narrow fingers' own model bin. The first mirror ratio, sized on the
+  W 124.8 form, gave the drawn core 25 % more current than planned.
+- The mirror's multiple then set the charge bounds. `signoff sim signoff/codalift.toml
+  seg_charge --corner C --samples 30` on the drawn floorplan, extracted:
+
+| XN2A, XN2B | Diode current at tt (uA) | q2 at ss_cold (pC) | q1 at ff_hot (pC) |
+|---|---|---|---|
+| W 26.5 | 5.9 | 6.80 to 7.18 | 6.04 to 6.66 |
+| W 21.2 | 4.7 | 6.23 to 6.66 | 4.76 to 5.32 |
+| W 19 | 4.2 | 5.91 to 6.36 | 4.22 to 4.75 |
+| W 19.35 (kept) | 4.3 | 5.96 to 6.41 | 4.30 to 4.84 |
+
+Two segments at ss_cold move much less with the current than one segment at ff_hot
+(about 0.4 of the current's change against 1.0): at ss_cold B runs out of headroom
+under VDD 1.62 V. With one unit finger and W 19.35 both bounds hold with 0.06 pC to spare over the
+30 samples (tt: q2 9.09 to 10.06, q1 3.64 to 4.19 pC), where the shared L 3 diode left
+0.09 and 0.26 (5.99 and 4.64 pC in the section above). The diodes draw 8.6 uA at tt
+against the shared diode's 2.3 uA.
 
 ## pump_core layout
 
@@ -514,6 +560,70 @@ the bias block, sized for matching above; signoff/pending lists the unit-finger 
   drawn as 12 fingers of 10.4 um instead of 10 of 12.5 um, each segment row 2.1 um
   lower. The dynamic B sense of attempt 5 sits in that row (pump_core_rise): 531.4 x
   222.0 um = 117,980 um2 (build/layout/magic.log of `make layout`).
+
+## pump_core floorplan
+
+layout/pump_core.tcl now draws the core without the row placer: lib.tcl keeps its paint,
+via, device and terminal helpers and has lost pc::row, pc::column and their track
+assignment. Strip origins are one explicit table a column, each net's channel level in
+a strip is written out, each net has its own riser, and the metal5 straps are one table
+of y positions; the script stops on any overlap of strips, levels or straps. Each side's
+segment column holds five rows of W 2.6 L 1 fingers: the four legs' 48 fingers each,
+interdigitated, the side's diode in the middle of the middle row, and tied-off dummy
+fingers (gate, source and drain on VDD) at both ends of each row. What it is not yet:
+within a strip the gates are still lined up left to right by a local proc, the links
+between a strip's two channels sit at mid-span, and the risers form a bundle right of the
+strips, so the script is about 950 lines, not one screen; the diode sits on its own
+island of diffusion while most leg fingers share continuous diffusion.
+
+**Wiring capacitance of switching nets** (fF, every extracted capacitor on the net, so bp
+and t include the plates' own capacitance to substrate), from `make all` on commit
+1625d5d (row placer) and on the floorplan (branch commit 407d1d7), each side:
+
+| Net | Row placer | Floorplan |
+|---|---|---|
+| bp (A / B) | 2889 / 2889 | 2932 / 2933 |
+| t (A / B) | 2488 / 2489 | 2508 / 2508 |
+| mpg (A / B) | 258 / 258 | 243 / 249 |
+| gn (A / B) | 231 / 206 | 212 / 202 |
+| bst (A / B) | 176 / 174 | 176 / 178 |
+| cpd (A / B) | 171 / 171 | 185 / 173 |
+| drv | 83 | 66 |
+| drvb | 78 | 65 |
+| pdg | 40 | 30 |
+| d6 | 39 | 45 |
+
+The plates dominate and barely moved; drv and pdg fell 20 to 25 %, cpd and d6 rose 8 and
+14 %.
+
+**Via arrays and metal widths at the plate current.** Limits from the kit's
+sky130_fd_sc_hd__nom.tlef (average current, Tj 90 C): via1 0.29 mA, via2 and via3 0.48 mA,
+via4 2.49 mA a cut; met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, met5 10.17 mA/um.
+The bottom plate's peak of 5.4 mA (code 1111) is set against these average limits; cuts
+counted in the GDS:
+
+| Net, place | Needed | Drawn |
+|---|---|---|
+| B, plate ear via3 | 5.4 / 0.48: 12 | 44 |
+| B, plate ear via4 | 5.4 / 2.49: 3 | 3 |
+| B, metal5 strap | 0.53 um | 4.8 um |
+| B, metal4 riser | 0.79 um | 1.6 um |
+| B, metal3 track, pull-down strip | 0.79 um | 2.6 um |
+| B, via3 track to riser | 12 | 24 |
+| B at XPD, via1 a stripe (2.7 mA) | 10 | 21 |
+| B at XPD, via2 a stripe | 6 | 6 |
+| B at XPD, metal2 stub a stripe | 0.96 um | 0.30 um: over the limit |
+| T, strap, riser, track | as B | 4.8 / 1.6 / 2.6 um, 3 via4, 24 via3 |
+| T, a top-plate column's via4 (1.35 mA) | 1 | 1 |
+| T at MN, via1 / via2 a stripe (1.35 mA) | 5 / 3 | 30 / 6 |
+| T at MN, metal2 stub | 0.48 um | 0.5 um |
+| segment VDD, a side (0.9 mA) | 2 via3 | 5 |
+
+RAIL, VDD at MN's source and VSS at the pull-down's source take the same chain as B and
+T. The pull-down's metal2 stubs carry 2.7 mA peak each on 0.30 um (0.84 mA at the average
+limit); they are within the rms limit (1.83 mA against about 0.3 mA rms), but not the
+average limit at the peak, and the 0.44 um stripe pitch of the generated device leaves no
+room; the generator's own li and metal1 stripes are not checked.
 
 ## CI time
 
