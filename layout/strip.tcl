@@ -152,7 +152,7 @@ proc st::strip {cell items top bottom leave {same {}}} {
         while {$moved} {
             set moved 0
             foreach o $taken {
-                if {abs($o - $lx) < $link_p} { set lx [expr {$o + $link_p}]; set moved 1 }
+                if {abs($o - $lx) < $link_p - 0.001} { set lx [expr {$o + $link_p}]; set moved 1 }
             }
         }
         lappend taken $lx
@@ -181,8 +181,10 @@ proc st::strip {cell items top bottom leave {same {}}} {
     dict for {key xs} $span {
         lassign $key side net
         lassign $xs x1 x2
-        set x1 [expr {$x1 - 0.3}]
-        set x2 [expr {$x2 + 0.3}]
+        # at least 0.8 um long: metal3's least area
+        set grow [expr {max(0.3, (0.8 - ($x2 - $x1)) / 2.0)}]
+        set x1 [expr {$x1 - $grow}]
+        set x2 [expr {$x2 + $grow}]
         set exported 0
         if {[lsearch $leave $net] >= 0 && ($side eq "top" || ![dict exists $span [list top $net]])} {
             set x2 $width
@@ -321,6 +323,17 @@ proc st::drop {net x at cells {y1 ""} {y2 ""}} {
     }
     pc::vwire m4 $x $lo $hi 0.40
     return [list $lo $hi]
+}
+
+# centre of a net's track in a placed strip (top channel, else bottom), 10 nm grid
+proc st::centre {net at cell} {
+    variable strips
+    lassign [dict get $at $cell] ox oy
+    set levels [lindex [dict get $strips $cell] 4]
+    set key [list top $net]
+    if {![dict exists $levels $key]} { set key [list bottom $net] }
+    lassign [dict get $levels $key] y x1 x2
+    return [expr {round(50.0 * ($x1 + $x2 + 2.0 * $ox)) / 100.0}]
 }
 
 # label a port on metal4 at (x, y)
