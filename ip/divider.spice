@@ -183,12 +183,4 @@ XRR285  R285 VREF VSS sky130_fd_pr__res_high_po_0p35 l=1105.1
 XCRA285 R285 VSS      sky130_fd_pr__cap_mim_m3_1     w=26.75 l=25
 XCRB285 R285 VSS      sky130_fd_pr__cap_mim_m3_1     w=32.59 l=25
 
-* --- Estimated wire loads -----------------------------------------------------
-* equal on both comparator inputs
-CWT275 T275 VSS 10f
-CWR275 R275 VSS 10f
-CWT280 T280 VSS 10f
-CWR280 R280 VSS 10f
-CWT285 T285 VSS 10f
-CWR285 R285 VSS 10f
 .ends divider
