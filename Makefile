@@ -4,15 +4,18 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim test clean box box-ip layout f4 f6 model logic flow plots efficiency
+.PHONY: all sim test clean box box-ip layout layout-png f4 f6 model logic flow plots efficiency
 PYTHON_EXE ?= /opt/eda/bin/python3
-all: build/seg_ctrl.spice build/layout/pump_core.gds build/pump_core_merged.spice
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS     := divider strongarm warmup
+BLOCK_GDS  := $(BLOCKS:%=build/layout/%.gds)
+all: build/seg_ctrl.spice build/layout/pump_core.gds build/pump_core_merged.spice $(BLOCK_GDS)
 
 build/seg_ctrl.spice: rtl/seg_ctrl.sv scripts/build_seg_ctrl.sh scripts/seg_ctrl_spice.py
 	bash scripts/build_seg_ctrl.sh
 
-# Pump core layout and picture
-layout: build/layout/pump_core.gds
+# Pump core and block layouts, pictures
+layout: build/layout/pump_core.gds $(BLOCK_GDS)
 # Magic exits 0 on a Tcl error in its script, so a missing GDS or an "Error" line fails
 build/layout/pump_core.gds: layout/pump_core.tcl layout/lib.tcl
 	@mkdir -p build/layout
@@ -32,8 +35,27 @@ build/pump_core_merged.spice: build/layout/pump_core.gds ip/pump_core.spice sign
 		|| { cat build/pump_core_extract.log >&2; exit 1; }
 	@$(PY) scripts/merge_parallel.py build/extracted/pump_core.spice -o $@
 
+# Blocks drawn by their own scripts, each in its own folder under build/layout;
+# built after the pump core, whose script clears build/layout
+$(BLOCK_GDS): build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/strip.tcl | build/layout/pump_core.gds
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "magic: layout/$*.tcl > build/layout/$*.log"
+	@if ! magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	       layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
+	    || [ ! -s $@ ] || grep -q '^Error' build/layout/$*.log; then \
+	  tail -n 40 build/layout/$*.log >&2; \
+	  echo "magic: the layout failed (build/layout/$*.log)" >&2; \
+	  rm -f $@; exit 1; \
+	fi
+
 doc/plots/pump_core_layout.png: build/layout/pump_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py
+
+doc/plots/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py --gds $< --cell $* --out $@ --width 600
+
+layout-png: $(BLOCKS:%=doc/plots/%_layout.png)
 
 clean:
 	rm -rf build
