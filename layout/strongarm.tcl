@@ -11,6 +11,9 @@ cd $out
 foreach f [glob -nocomplain *.mag *.gds *.ext] { file delete $f }
 drc off
 
+# tracks 0.8 um apart: lateral coupling slows the latch
+set st::space_m3 0.80
+
 # ------------------------------------------------------------------------------
 # Input pair and tail: ABBA, W 8 a half in two fingers, dummies tied to VSS
 # ------------------------------------------------------------------------------
@@ -54,12 +57,18 @@ st::strip strongarm_latch [concat \
 # ------------------------------------------------------------------------------
 
 st::strip strongarm_out [concat \
-    [st::inv  ia ia xa VDD VSS 0.42 0.84] \
-    [st::nor2 nr outb ia OUT VDD VSS 0.42 0.84] \
-    [st::nor2 ns OUT ib outb VDD VSS 0.42 0.84] \
-    [st::inv  ib ib xb VDD VSS 0.42 0.84] \
-] {{VSS} {VDD} {OUT} {outb} {ia ib} {nr_n1 ns_n1}} \
-  {{xa xb} {ia ib} {OUT} {outb}} \
+    [st::inv ia ia xa VDD VSS 0.42 0.84] \
+    [st::mos nrp1 pfet_01v8 0.84 0.15 {nr_n1 ia VDD VDD}] \
+    [st::mos nrn1 nfet_01v8 0.42 0.15 {outb ia VSS VSS}] \
+    [st::mos nrp2 pfet_01v8 0.84 0.15 {outb OUT nr_n1 VDD}] \
+    [st::mos nrn2 nfet_01v8 0.42 0.15 {outb OUT VSS VSS}] \
+    [st::mos nsn2 nfet_01v8 0.42 0.15 {OUT outb VSS VSS}] \
+    [st::mos nsp2 pfet_01v8 0.84 0.15 {OUT outb ns_n1 VDD}] \
+    [st::mos nsn1 nfet_01v8 0.42 0.15 {OUT ib VSS VSS}] \
+    [st::mos nsp1 pfet_01v8 0.84 0.15 {ns_n1 ib VDD VDD}] \
+    [lreverse [st::inv ib ib xb VDD VSS 0.42 0.84]] \
+] {{ia ib} {OUT} {outb} {nr_n1 ns_n1} {VDD} {VSS}} \
+  {{ia ib} {OUT} {outb} {xa xb}} \
   {}
 
 # ------------------------------------------------------------------------------
