@@ -157,7 +157,6 @@ proc level_of {side net} {
     if {[string match Tl* $net]} { return 1 }
     return [dict get [expr {$side eq "top" ? {T280 2 RAIL 3} : {VSS 2 T285 3 T275 4}}] $net]
 }
-lassign [width_of $rb_geo] - -
 lassign [lindex [dict get $rb_geo FIXED_BBOX] 0] - - - rb_top
 set y_top [expr {$rb_top + 0.8}]
 set y_bot [expr {-$rb_top - 0.8}]
@@ -205,8 +204,7 @@ foreach u $units {
     if {$g ne "D"} { continue }
     pc::via via1 $x $yt
     pc::vwire m2 $x $yb $yt $stub_w
-    lassign [lindex [dict get $row_geo FIXED_BBOX] 0] - ry1
-    set yr [expr {$ry1 - 0.0}]
+    set yr [lindex [dict get $row_geo FIXED_BBOX] 0 1]
     pc::rect mcon [expr {$x - 0.085}] [expr {$yr - 0.085}] [expr {$x + 0.085}] [expr {$yr + 0.085}]
     pc::via via1 $x $yr
 }

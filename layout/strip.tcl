@@ -3,7 +3,7 @@
 # ==============================================================================
 
 namespace eval st {
-    variable strips [dict create]   ;# cell -> {width bottom-edge top-edge tracks}
+    variable strips [dict create]   ;# cell -> {width bottom top tracks levels links}
 }
 
 # widths and pitches (um)
@@ -12,14 +12,6 @@ set st::stub_w   0.26
 set st::link_w   0.40
 set st::link_p   0.80
 set st::space_m3 0.32
-
-# via array over a rectangle: both metals and the cut layer (Magic cuts the squares)
-proc st::via_array {layer x1 y1 x2 y2} {
-    lassign $pc::metals($layer) lo hi
-    pc::rect $lo $x1 $y1 $x2 $y2
-    pc::rect $hi $x1 $y1 $x2 $y2
-    pc::rect $layer $x1 $y1 $x2 $y2
-}
 
 # ------------------------------------------------------------------------------
 # Device lists
@@ -38,14 +30,6 @@ proc st::inv {name y a vdd vss wn wp {ptype pfet_01v8} {lp 0.15}} {
     return [concat \
         [st::mos ${name}n nfet_01v8 $wn 0.15 [list $y $a $vss $vss]] \
         [st::mos ${name}p $ptype    $wp $lp  [list $y $a $vdd $vdd]]]
-}
-
-proc st::nor2 {name y a b vdd vss wn wp} {
-    return [concat \
-        [st::mos ${name}n1 nfet_01v8 $wn 0.15 [list $y $a $vss $vss]] \
-        [st::mos ${name}n2 nfet_01v8 $wn 0.15 [list $y $b $vss $vss]] \
-        [st::mos ${name}p1 pfet_01v8 $wp 0.15 [list ${name}_n1 $a $vdd $vdd]] \
-        [st::mos ${name}p2 pfet_01v8 $wp 0.15 [list $y $b ${name}_n1 $vdd]]]
 }
 
 # ------------------------------------------------------------------------------
@@ -233,11 +217,12 @@ proc st::strip {cell items top bottom leave {same {}}} {
 }
 
 # ------------------------------------------------------------------------------
-# Stacks: strips placed bottom to top, metal4 risers right of them by net
+# Stacks: strips placed bottom to top, joined by metal4 risers and drops
 # ------------------------------------------------------------------------------
 
 # plan: {strip gap ...} bottom to top, each gap (um) below its strip, each strip
-# centred on the widest; places the strips in the open cell, returns {at top}
+# centred on the widest; places the strips in the open cell, returns
+# {at top width}
 proc st::stack {plan} {
     variable strips
     set wide 0.0
@@ -283,7 +268,7 @@ proc st::riser {net x at cells {y1 ""} {y2 ""}} {
 
 # drop of net at x: a metal4 wire down through the listed strips, a via3 on the
 # net's track in each (top channel, else bottom), the track stretched to x
-proc st::drop {net x at cells {y1 ""} {y2 ""}} {
+proc st::drop {net x at cells} {
     variable strips
     variable track_w
     variable link_p
@@ -309,7 +294,6 @@ proc st::drop {net x at cells {y1 ""} {y2 ""}} {
         pc::via via3 $x $y
         lappend ys $y
     }
-    if {$y1 ne ""} { lappend ys $y1 $y2 }
     set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     # clear of the links of every strip that it passes
@@ -325,40 +309,9 @@ proc st::drop {net x at cells {y1 ""} {y2 ""}} {
     return [list $lo $hi]
 }
 
-# centre of a net's track in a placed strip (top channel, else bottom), 10 nm grid
-proc st::centre {net at cell} {
-    variable strips
-    lassign [dict get $at $cell] ox oy
-    set levels [lindex [dict get $strips $cell] 4]
-    set key [list top $net]
-    if {![dict exists $levels $key]} { set key [list bottom $net] }
-    lassign [dict get $levels $key] y x1 x2
-    return [expr {round(50.0 * ($x1 + $x2 + 2.0 * $ox)) / 100.0}]
-}
-
 # label a port on metal4 at (x, y)
 proc st::port_m4 {net index x y} {
     pc::setbox [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     label $net c m4
     port make $index
-}
-
-# ------------------------------------------------------------------------------
-# Ports: a label on each port's leaving track, at the strip's right edge
-# ------------------------------------------------------------------------------
-
-proc st::ports {cell order {ox 0.0} {oy 0.0}} {
-    variable strips
-    set tracks [lindex [dict get $strips $cell] 3]
-    set i 0
-    foreach net $order {
-        incr i
-        if {![dict exists $tracks $net]} { error "ports: $cell has no track $net" }
-        lassign [lindex [dict get $tracks $net] 0] y w x2
-        set y [expr {$oy + $y}]
-        set x2 [expr {$ox + $x2}]
-        pc::setbox [expr {$x2 - 0.8}] [expr {$y - $w / 2.0}] [expr {$x2 - 0.1}] [expr {$y + $w / 2.0}]
-        label $net c m3
-        port make $i
-    }
 }
