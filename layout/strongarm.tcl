@@ -48,7 +48,7 @@ st::strip strongarm_latch [concat \
     [st::mos m6  pfet_01v8 1    0.5  {xb xa VDD VDD}] \
     [st::mos r4  pfet_01v8 0.42 0.15 {dn CKS VDD VDD}] \
     [st::mos r2  pfet_01v8 0.42 0.15 {xb CKS VDD VDD}] \
-] {{VSS} {VDD} {dp dn} {xa} {ta} {xb} {tb1 tb2}} \
+] {{xa xb} {dp dn} {ta} {tb1 tb2} {VDD} {VSS}} \
   {{xa} {CKS} {xb}} \
   {}
 
