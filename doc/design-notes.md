@@ -859,6 +859,49 @@ room; the generator's own li and metal1 stripes are not checked.
 - **1.4 mV from kickback settling at different rates.** Fix: 1.03 Mohm from VREF to each
   reference node, matching the taps' time constant (about 3 us).
 
+## Drawn sensing
+
+The divider, the StrongARM (one cell, three instances) and the warm-up detector are drawn
+by layout/divider.tcl, strongarm.tcl and warmup.tcl, on strips from layout/strip.tcl
+(devices in rows, each net on a channel level set by hand, rows joined by explicit
+metal4 drops; no router). Each has its own configuration (signoff/divider.toml,
+strongarm.toml, warmup.toml: DRC, LVS, C extraction, one row at every corner), and the
+whole-IP configuration simulates their extractions. Figures of the first full
+`signoff run` of each configuration:
+
+| Block | Area (um2) | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| divider | 53,806 | tap_280_ratio, -4 to 4 mV | 0.086 | 0.086 | 0.086 |
+| strongarm | 1,912 | sa_decision_time, at most 3 ns | 2.61 | 3.57 | 2.37 |
+| warmup | 10,767 | warm_trip_rise, 1.46 to 1.54 V | 1.519 | 1.517 | 1.516 |
+
+- **The divider's MIMs.** Four of them (33.20 and 32.59 um wide) exceed the kit's 30 um
+  for one MIM; each is drawn as two halves in parallel, which LVS matches by area.
+- **The warm-up's snaked units** are drawn 51.975 um a segment so that the extraction
+  reads 100.095 um a unit; drawn at 50 um they read 95.97 um. The divider's reference
+  resistors extract as 1107.29 um against 1105.1 um; both within LVS's 1 %.
+- **The divider's estimated wire loads** (six 10 fF) left its schematic: LVS refuses
+  ideal elements, and the whole-IP benches now simulate the drawn wiring.
+- **A StrongARM via dropped off the grid.** The first drawing placed the links between
+  channels at an unrounded x; off the 5 nm grid Magic dropped the via3 cut and the net
+  opened (LVS). Fix: link positions rounded to the grid in strip.tcl.
+- **The StrongARM misses its 3 ns at ss_cold: 3.57 ns** (the schematic alone 2.21 ns).
+  The layout adds 4 to 13 fF to xa/xb, dp/dn and the output latch, which the 0.42 / 0.84
+  output gates drive with no margin; taking each group's wiring out of the extracted
+  netlist saves about 0.5 ns, all of it 2.2 ns. Five drawings: one strip 4.02 ns at tt;
+  strips stacked with risers at the side 4.12 ns at tt; strips centred with mirrored
+  drops 2.76 ns at tt and 3.82 at ss_cold; tracks 0.8 um apart with the output latch
+  reordered 3.60 at ss_cold; xa, xb, dp and dn on the channels next to their devices
+  3.57 ns. Larger output gates or a compact hand-drawn latch are the next step
+  (signoff/pending).
+- **Thresholds on the drawn sensing** (`signoff sim signoff/codalift.toml thresholds
+  --corner ss_cold --samples 30`, extracted divider, comparators and core): 2.75 V tap
+  -8.0 to +4.0 mV, 2.80 V -12.9 to +4.0, 2.85 V -9.0 to +6.0, order at least 35.1 mV;
+  the schematic sensing in the sign-off run of commit b2bb549 gave -7.0 to +7.0, -9.0 to
+  +5.0 and at least 38.0 over its 90 values (three corners). `regulate` at ss_cold,
+  100 uA, on the same: rail 2.771 to 2.804 V, stray_flips 0, the least enable lead
+  5.3 ns.
+
 ## warmup and seg_ctrl
 
 - **No headroom with pfet_01v8 loads** at VDD 1.36 V (|Vgs| 0.9..1.2 V at 1 uA). Fix:
