@@ -161,7 +161,7 @@ their figures are in the README's results table.
      - seg_ctrl pumps every other window above 2.75 V (flop pump_q), so one side pumps
        once a period and each code comes from a strobe taken after its last window
        closed; below 2.75 V every window pumps. The segment charge is sized for the new
-       rate (bias diode 1/102, segment switch W 20), and MN's boost fires only after a
+       rate (segment switch W 20; the mirror of D5), and MN's boost fires only after a
        window that pumped (design notes, "Pump rate that follows the rail").
      - rows efficiency (pending with its figure), ripple, settled_min, settled_max,
        logic_bench; ``make f6``; ``make f4`` (the 2.85 V trip 20 mV high, ff_hot, 10 uA)
@@ -181,20 +181,25 @@ their figures are in the README's results table.
        (L 8) delayed the pull-down by 10 ns.
      - major
      - XMQ2 L 0.75, the shortest of the lengths tried (8, 1, 0.75, 0.5) that keeps 1 ns
-       from MP off to the pull-down at ff_hot (design notes, "Precharge at ss_cold").
+       from MP off to the pull-down at ff_hot (design notes, "Precharge at ss_cold");
+       with the larger charge of D2 the boost's delay inverters XBD1 and XBD2 at L 0.5
+       (design notes, "Pump rate that follows the rail").
      - rows review_f2_precharge (at most 30 mV) and review_f1_pulldown_delay (at least
        1 ns), bench pump_phase
    * - D5
      - The segment charge rested on a stacked diode in the bias block that no mismatch
        run covered; its first mismatch run missed both charge bounds.
      - major
-     - The bias's copy path sized for matching (a segment source's current sigma 7.5 %
-       to 2.0 % at ss_cold), a 1.6 pF dominant pole for its loop, and a bench of the
-       segments, bias and core under mismatch (design notes, "Segment charge under
-       mismatch"). The unit-finger mirror diode in each side's column and the via arrays
-       at the plate ears are not built (signoff/pending, review_d5_unit_mirror).
+     - The bias's copy path sized for matching, a 1.6 pF dominant pole for its loop;
+       the bias crosses the core as two currents, IBA and IBB, into a mirror diode in
+       each side's segment column, one W 2.6 L 1 unit finger among the legs' 48 a leg,
+       interdigitated with dummies at the row ends (design notes, "Segment charge under
+       mismatch" and "pump_core floorplan"); via arrays at the plate ears and on the
+       current straps sized to the kit's limits, except the pull-down's metal2 stubs
+       (signoff/pending).
      - rows seg_charge_two (at least 5.9 pC) and seg_charge_one (at most 4.9 pC), bench
-       seg_charge, 30 samples a corner; bias_stability
+       seg_charge, 30 samples a corner, on the extracted floorplan; bias_stability;
+       pump_core.toml LVS; the design notes' via table
    * - P3
      - The CI budget could not close with a global tolerance, and an RTL stand-in for
        seg_ctrl would put ideal sources between the comparators and the pump core.
