@@ -596,6 +596,32 @@ and t include the plates' own capacitance to substrate), from `make all` on comm
 The plates dominate and barely moved; drv and pdg fell 20 to 25 %, cpd and d6 rose 8 and
 14 %.
 
+**Loss table at code 1000, tt, before and after** (`signoff sim signoff/codalift.toml
+pump_phase --corner tt`): before is the sign-off run inside .ci/run on commit b2bb549
+(row placer, bias diode in the bias block); after is the floorplan with the bias as two
+currents and the boost's delay inverters at L 0.5 (build/scratch/int5_pp_tt). Charges
+in pC a side-A phase.
+
+| Device group | Before | After |
+|---|---|---|
+| segment charge into B (loss_seg_pc) | 5.08 | 4.87 |
+| MP's net charge into RAIL (loss_mp_pc) | 4.14 | 3.93 |
+| lift (loss_lift_pc) | 0.95 | 0.93 |
+| back-flow through MP (loss_rev_pc) | 0.034 | 0.034 |
+| VH's draw from RAIL (loss_vh_pc) | 0.077 | 0.072 |
+| MN boost driver (loss_boost_pc) | 0.58 | 0.58 |
+| pull-down (loss_pd_pc) | 0.026 | 0.022 |
+| the rest (loss_rest_pc) | 2.08 | 2.19 |
+| pump core's draw a phase (loss_core_pc) | 11.88 | 11.57 |
+| net charge at 1000 (q1_pc) | 3.96 | 3.79 |
+| bias (idd1_bias_ua) | 9.6 | 7.3 |
+| no-load core and bias (idd0_ua) | 15.2 | 21.4 |
+
+The segment charge is smaller by the mirror's new ratio (section "Segment charge under
+mismatch"); the lift and the boost did not move with the drawn wiring, whose largest
+capacitances are the plates'. The bias block draws 2.3 uA less, and the two diodes in
+the core 8.6 uA, so the no-load current of core and bias rose by 6.2 uA.
+
 **Via arrays and metal widths at the plate current.** Limits from the kit's
 sky130_fd_sc_hd__nom.tlef (average current, Tj 90 C): via1 0.29 mA, via2 and via3 0.48 mA,
 via4 2.49 mA a cut; met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, met5 10.17 mA/um.
