@@ -68,9 +68,10 @@ their figures are in the README's results table.
      - major
      - Segment current from a VREF/R mirror with a native's compensating drop; charge
        brackets printed by pump_phase (q1_pc, q2_pc).
-     - pump_phase at every corner; ``make f6`` (regulate at 90, 100 and 110 uA at
-       ss_cold and ff_hot): ss_cold reaches the 2.75 V trip from 100 uA up and the ripple doubles,
-       listed in signoff/pending (review_f6_ss_cold)
+     - pump_phase at every corner; rows seg_charge_two and seg_charge_one (30 samples a
+       corner); ``make f6`` (regulate at 90, 100 and 110 uA at ss_cold and ff_hot): the
+       rail's lowest 2.770 V at ss_cold and 2.780 V at ff_hot, no 2.75 V trip, stray_flips
+       0 in all six runs (README, section 4)
    * - F7
      - The level shifters could not flip at the warm-up release (RAIL about 1.1 V).
      - critical

@@ -36,27 +36,28 @@ The datasheet, doc/datasheet.md, gives every figure by corner, the loss table, t
 model, the segment control's figures and the curves. The table below gives each locked
 row's worst figure over the corners tt, ss_cold and ff_hot (and over 30 fixed-seed
 mismatch samples a corner for the thresholds), from the sign-off run inside `.ci/run` in
-a fresh clone of commit b2bb549 on this machine on 2026-12-25 (`signoff run
+a fresh clone of commit 1ebcbc3 on this machine on 2026-12-25 (`signoff run
 signoff/codalift.toml`). Every block is transistors; the pump core is its drawn layout's
-C extraction with exact parallel copies merged ("extracted"), seg_ctrl its kit cells'
-layout extractions, every other block its schematic.
+C extraction with exact parallel copies merged, the divider, the StrongARMs and the
+warm-up detector their drawn layouts' C extractions ("extracted"), seg_ctrl its kit
+cells' layout extractions, clkgen and bias their schematics.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, function: mean rail at 100 uA | 2.70 to 2.90 V | 2.792 to 2.805 V | ss_cold, ff_hot | extracted core | met |
-| settled_min at 10 and 100 uA | at least 2.70 V | 2.776 V | ss_cold, 100 uA | extracted core | met |
-| settled_max at 10 and 100 uA | at most 2.90 V | 2.868 V | ff_hot, 10 uA | extracted core | met |
-| ripple at 10 and 100 uA | at most 80 mV | 42.0 mV | ff_hot, 100 uA | extracted core | met |
-| ripple_light_stretch at 10 uA | at most 40 mV | 23.3 mV | ff_hot | extracted core | met (stretch) |
-| startup_time | at most 6 us | 0.563 us | ss_cold | extracted core | met |
-| loadstep_min, loadstep_max | 2.65 to 2.95 V | 2.775 to 2.868 V | ss_cold, ff_hot | extracted core | met |
-| threshold_275, _280, _285: error | within 20 mV | -9.0 to +7.0 mV | tt and ss_cold, ss_cold | schematic | met |
-| threshold_order: smallest gap | above 0 | 38.0 mV | tt, ss_cold | schematic | met |
-| noload_current | at most 170 uA | 78.1 uA | tt | extracted core | met |
-| efficiency at 100 uA | at least 45 % | 42.8 % (IDD 366.3 uA) | tt | extracted core | missed: pending |
-| efficiency_stretch | at least 55 % | 42.8 % | tt | extracted core | missed (stretch) |
-| bias_stability: phase margin | at least 60 deg | 65.1 deg | ss_cold | schematic | met |
-| model_agreement: model minus transistors | within 20 mV | -3.5 mV | tt | model against extracted core | met |
+| function_tt, function: mean rail at 100 uA | 2.70 to 2.90 V | 2.788 to 2.804 V | ss_cold, ff_hot | extracted | met |
+| settled_min at 10 and 100 uA | at least 2.70 V | 2.771 V | ss_cold, 100 uA | extracted | met |
+| settled_max at 10 and 100 uA | at most 2.90 V | 2.862 V | ff_hot, 10 uA | extracted | met |
+| ripple at 10 and 100 uA | at most 80 mV | 43.1 mV | ff_hot, 100 uA | extracted | met |
+| ripple_light_stretch at 10 uA | at most 40 mV | 23.4 mV | ff_hot | extracted | met (stretch) |
+| startup_time | at most 6 us | 0.022 us | ss_cold | extracted | met |
+| loadstep_min, loadstep_max | 2.65 to 2.95 V | 2.769 to 2.861 V | ss_cold, tt | extracted | met |
+| threshold_275, _280, _285: error | within 20 mV | -12.9 to +10.0 mV | tt, ff_hot | extracted | met |
+| threshold_order: smallest gap | above 0 | 34.1 mV | ff_hot | extracted | met |
+| noload_current | at most 170 uA | 91.9 uA | tt | extracted | met |
+| efficiency at 100 uA | at least 45 % | 41.8 % (IDD 375.2 uA) | tt | extracted | missed: pending |
+| efficiency_stretch | at least 55 % | 41.8 % | tt | extracted | missed (stretch) |
+| bias_stability: phase margin | at least 60 deg | 65.2 deg | ss_cold | schematic | met |
+| model_agreement: model minus transistors | within 20 mV | +2.8 mV | ff_hot | model against extracted | met |
 | logic_bench: failed checks | 0 | 0 | | RTL (Icarus) | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
 | flow_setup_slack | at least 0 ns | 0.072 ns | ss_n40C_1v60 | routed (OpenROAD) | met |
@@ -66,27 +67,25 @@ layout extractions, every other block its schematic.
 The project's own rows hold the review's findings (doc/design_review.rst) on the
 extracted core at every corner, the segment charge under mismatch, the flops' numerics
 and the enables' timing in every whole-IP run, and the comparators' decisions in the
-whole IP, in the same run. The segment-charge rows ran 30 samples at tt only in that
-run; they now name all three corners, and the 30-sample runs at ss_cold and ff_hot on
-this circuit's bias and core are in the design notes ("Segment charge under mismatch").
+whole IP, in the same run; the segment-charge rows ran 30 samples at each corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| review_f1_reverse_close | at most 0.1 pC | 0.026 pC | ss_cold | met |
-| review_f1_pulldown_delay | at least 1 ns | 1.69 ns | ff_hot | met |
-| review_f2_precharge | at most 30 mV | 32.4 mV (tt 21.0, ff_hot 15.5) | ss_cold | missed: pending |
-| review_f10_pulldown | at most 2 % | 0.88 % | ss_cold | met |
-| review_r2_reverse | at most 0.1 pC | 0.038 pC | ss_cold | met |
-| review_vh_release | at least -100 mV | -69.3 mV | ss_cold | met |
+| review_f1_reverse_close | at most 0.1 pC | 0.025 pC | ss_cold | met |
+| review_f1_pulldown_delay | at least 1 ns | 1.81 ns | ff_hot | met |
+| review_f2_precharge | at most 30 mV | 22.3 mV (tt 17.3, ff_hot 14.6) | ss_cold | met |
+| review_f10_pulldown | at most 2 % | 0.80 % | ss_cold | met |
+| review_r2_reverse | at most 0.1 pC | 0.036 pC | ss_cold | met |
+| review_vh_release | at least -100 mV | -79.6 mV | ss_cold | met |
 | review_vh_pumping | at least -100 mV | -24.1 mV | ff_hot | met |
-| review_d1_vh_draw | at most 0.15 pC | 0.077 pC | tt | met |
-| seg_charge_two: code 1100, 30 samples | at least 5.9 pC | 8.81 pC | tt | met |
-| seg_charge_one: code 1000, 30 samples | at most 4.9 pC | 4.10 pC | tt | met |
+| review_d1_vh_draw | at most 0.15 pC | 0.072 pC | tt | met |
+| seg_charge_two: code 1100, 30 samples a corner | at least 5.9 pC | 5.96 pC | ss_cold | met |
+| seg_charge_one: code 1000, 30 samples a corner | at most 4.9 pC | 4.84 pC | ff_hot | met |
 | stray_flips_regulate, _noload, _startup, _loadstep, _model, _top_sensing: seg_ctrl flop changes away from a CK2 edge | at most 0 | 0 in each whole-IP run | every run | met |
-| en_lead_regulate, _startup, _loadstep: least time from an EN or HOLD change to the next window's opening | at least 0.5 ns | 2.84 ns | ff_hot, loadstep | met |
+| en_lead_regulate, _startup, _loadstep: least time from an EN or HOLD change to the next window's opening | at least 0.5 ns | 2.80 ns | ff_hot, loadstep | met |
 | top_decisions: comparator bits read wrong at 2.775, 2.825, 2.875 V | at most 0 | 0 | every corner | met |
 
-The four planted faults, each a patch that signoff applies to a copy, were caught in the
+The five planted faults, each a patch that signoff applies to a copy, were caught in the
 same runs. The table gives the row that caught each one.
 
 | Fault | Slip | Caught by |
@@ -95,23 +94,30 @@ same runs. The table gives the row that caught each one.
 | divider_tap_slip | the 2.80 V comparator on the divider's 2.85 V tap (top level) | top_decisions |
 | logic_decode_slip | seg_ctrl's 2.80 V row decoded as two segments | logic_bench |
 | layout_missing_strap | segment 4's output strap left out of the drawn core | LVS of signoff/pump_core.toml |
+| strongarm_open_dn | the StrongARM's dn drop stopped at the pair's strip | LVS of signoff/strongarm.toml |
 
 The efficiency row is missed after six recorded attempts (doc/design-notes.md, "Power
-at 100 uA" and "Pump rate that follows the rail"). At tt it is 42.8 % at 100 uA (IDD
-366.3 uA) and 14.6 % at 10 uA (IDD 110.4 uA) in this run, with one side pumping once a
-clock period above 2.75 V; before that rate it was 37.9 % and 12.0 % (commit 70af37b,
-`make efficiency`). For scale, a plain cross-coupled doubler with the same two 50 pF
-MIMs, clock and plate parasitics, followed by an ideal LDO to 2.8 V, reaches 64.5 % at
-100 uA and 24.5 % at 10 uA at tt (architecture, "Budgets"). Each pumping phase still
-pays about 3.9 pC from VDD beyond twice its net charge at code 1000 (`pump_phase` at tt:
-lift, the MN boost, the chains and the MP gate coupling).
+at 100 uA" and "Pump rate that follows the rail"). At tt it is 41.8 % at 100 uA (IDD
+375.2 uA) and 13.1 % at 10 uA (IDD 122.8 uA) in this run. It was 42.8 % and 14.6 % in the
+sign-off run of commit b2bb549, before the segments' mirror diodes moved into the core
+(8.6 uA of no-load current against the shared diode's 2.3 uA) and before the sensing
+blocks were simulated from their drawn layouts; before the pump rate of design review D2
+it was 37.9 % and 12.0 % (commit 70af37b, `make efficiency`). For scale, a plain
+cross-coupled doubler with the same two 50 pF MIMs, clock and plate parasitics, followed
+by an ideal LDO to 2.8 V, reaches 64.5 % at 100 uA and 24.5 % at 10 uA at tt
+(architecture, "Budgets"). Each pumping phase still pays about 4 pC from VDD beyond
+twice its net charge at code 1000 (`pump_phase` at tt: lift, the MN boost, the chains
+and the MP gate coupling).
 
-The drawn core's own sign-off is `signoff run signoff/pump_core.toml` (kind analog): zero
-DRC errors, an LVS match, the row core_charge (net charge a pumping phase at code 1100,
-the core alone with clkgen's window widths, at least 5.9 pC: 6.27 pC at ss_cold), the area goal
-(119,030 um2, at most 120,000) and the planted layout fault (segment 4's output strap left
-out, caught by LVS), from the same `.ci/run`: SIGNOFF PASS. The datasheet's section 9 shows
-the layout.
+Each drawn block has its own configuration of kind analog, run in the same `.ci/run`:
+zero DRC errors and an LVS match in each. pump_core: the row core_charge (net charge a
+pumping phase at code 1100, the core alone with clkgen's window widths and the bias's
+4.3 uA a side, at least 5.9 pC: 6.85 pC at ss_cold), the area goal (119,728 um2, at most
+120,000) and its planted layout fault: SIGNOFF PASS. divider: tap_280_ratio 0.09 mV at
+every corner (within 4 mV), 53,806 um2: PASS. strongarm: sa_decision_time 2.61 / 3.57 /
+2.37 ns at tt / ss_cold / ff_hot (at most 3 ns: missed at ss_cold, pending), 1,912 um2,
+its planted layout fault caught: OPEN. warmup: warm_trip_rise 1.519 / 1.517 / 1.516 V
+(1.46 to 1.54 V), 10,767 um2: PASS. The datasheet's section 9 shows the layouts.
 
 ## 2. Set-up
 
@@ -141,44 +147,45 @@ prints. Nothing is released while a row is open.
 ## 3. CPU time
 
 The table lists ngspice's analysis time by bench in the sign-off run of codalift.toml
-inside `.ci/run` in a fresh clone of commit b2bb549 on 2026-12-25 (8 cores, eight runs at
-a time; scripts/cpu_table.py made the table from that run's logs). For its first hour up
-to six other simulations (the box's whole-IP leg and the F6 sweep) shared the machine,
-and a run's analysis time counts the time it waits when runs outnumber cores, so every
-figure here is longer than on a quiet machine (regulate took 470 to 905 s a run in the
-quiet run of commit 5497136, 1,145 to 2,109 s here).
+inside `.ci/run` in a fresh clone of commit 1ebcbc3 on 2026-12-25 (8 cores, eight runs at
+a time; scripts/cpu_table.py made the table from that run's logs). For about its first
+hour up to six other simulations (the box's whole-IP leg, the F6 sweep, F4's case and a
+tolerance check) shared the machine, and a run's analysis time counts the time it waits
+when runs outnumber cores, so the figures here are longer than on a quiet machine
+(regulate took 470 to 905 s a run in the quiet run of commit 5497136, 863 to 1,583 s
+here).
 
 | Bench | Runs | Seconds a run | CPU-minutes |
 |---|---|---|---|
-| regulate | 7 | 1,145 to 2,109 | 179.4 |
-| startup | 3 | 3,354 to 3,504 | 171.3 |
-| model | 3 | 2,213 to 2,333 | 114.0 |
-| loadstep | 3 | 2,064 to 2,410 | 113.0 |
-| thresholds | 90 | 31 to 93 | 71.6 |
-| pump_phase | 3 | 1,143 to 1,179 | 58.0 |
-| seg_charge | 30 | 25 to 45 | 17.7 |
-| top_sensing | 3 | 316 to 387 | 17.5 |
-| pump_release | 3 | 286 to 296 | 14.6 |
+| regulate | 7 | 863 to 1,583 | 145.0 |
+| startup | 3 | 2,295 to 2,494 | 121.4 |
+| thresholds | 90 | 43 to 89 | 80.9 |
+| loadstep | 3 | 1,278 to 1,669 | 75.7 |
+| model | 3 | 1,332 to 1,460 | 70.3 |
+| pump_phase | 3 | 668 to 703 | 34.5 |
+| seg_charge | 90 | 17 to 38 | 29.3 |
+| pump_release | 3 | 191 to 213 | 10.2 |
+| top_sensing | 3 | 174 to 187 | 9.1 |
+| fault divider_tap_slip (top_sensing) | 3 | 135 to 173 | 8.0 |
 | fault bias_comp_wrong_node (bias_loop) | 3 | no analysis time printed | |
-| fault divider_tap_slip (top_sensing) | 2 | no analysis time printed | |
 | fault logic_decode_slip (logic) | 1 | no analysis time printed | |
 | bias_loop | 3 | no analysis time printed | |
 | flow | 1 | no analysis time printed | |
 | logic | 1 | no analysis time printed | |
-| all | 156 | | 757.3 |
+| all | 217 | | 584.4 |
 
-The whole `.ci/run` took 111.6 minutes and 616.0 CPU-minutes (user 614.4, system 1.6, of the
-process tree), and exited 2: codalift SIGNOFF FAIL on review_f2_precharge alone, which the
-signoff/pending now lists; pump_core SIGNOFF PASS. The quiet run of commit 5497136 took 47.1 minutes and 319.3 CPU-minutes
-(analysis time 329.7 CPU-minutes); the run of commit 70af37b, on a machine shared the
-same way, took 130.0 minutes and 549.5 CPU-minutes (user 548.0, system 1.5). The plan's
-budget is 40 minutes and 180 CPU-minutes, the longest run at most 30 minutes: CI is over
-it, and signoff/pending lists it (ci_cpu_budget). The segment-charge bench adds 30
-samples at tt in this run (17.7 CPU-minutes at 25 to 45 s a run); with its rows now at
-every corner it makes 90 runs, 38 to 68 CPU-minutes at those times, against the design
-notes' plan of 30 to 60. The design
-notes ("CI time") hold the settings tried and each lever weighed with the figures it
-moved.
+The whole `.ci/run` took 83.5 minutes and 456.9 CPU-minutes (user 455.7, system 1.2, of the
+process tree), and exited 0: codalift SIGNOFF OPEN (the efficiency row, pending),
+strongarm SIGNOFF OPEN (its decision time at ss_cold, pending), pump_core, divider and
+warmup SIGNOFF PASS. The drawn blocks' own configurations took 16.7 CPU-minutes of
+analysis, nearly all of it pump_core's core_phase. The design notes' CPU table ("CI
+time") planned about 430 to 460 CPU-minutes once the segment-charge bench ran at every
+corner and the sensing blocks were drawn; this run's 456.9 is within it. The quiet run of
+commit 5497136 took 47.1 minutes and 319.3 CPU-minutes. The plan's budget is 40 minutes
+and 180 CPU-minutes, the longest run at most 30 minutes (here startup, 38 to 42 minutes of
+analysis on the shared machine): CI is over it, and signoff/pending lists it
+(ci_cpu_budget). The design notes ("CI time") hold the settings tried and each lever
+weighed with the figures it moved.
 
 ## 4. Crossings
 
@@ -209,47 +216,51 @@ crossings only.
 The crossings' whole-IP leg runs by `make box-ip` (build/box_ip/box.md): regulate at 10
 and 100 uA at the box's five crossings, the fastest logic of the range (ff, -20 C,
 1.98 V, passives low) among them, on the extracted core with exact copies merged. Its
-last whole run, on commit 70af37b (`BOX_LANES=5 make box-ip`, 10 runs, other
-simulations sharing the machine), met every row of the leg; the table gives its figures
-(efficiency is that of each crossing's own supply and temperature).
+last whole run, `BOX_LANES=4 make box-ip` on commit 3fca925 (the circuit of this commit
+with the divider, StrongARMs and warm-up as schematics; 10 runs, with the fresh-clone CI
+run and other simulations sharing the machine), gave the figures below (efficiency is
+that of each crossing's own supply and temperature). At ff with passives high and
+100 uA, pump_q changed twice away from a CK2 edge (2655.0 and 2730.3 ns, 4.1 and 4.4 ns
+after CK2 rose, with its D and reset steady and CK2 still high), of the kind that design
+notes, "CI time", records and saw gone at a tighter charge tolerance. A copy of that
+deck at a charge tolerance of 1e-17 C in place of 1e-16 (1,422 s of analysis) had
+stray_flips 0, and its figures stand in the table's row; the leg itself still runs at
+the sign-off decks' 1e-16 (signoff/pending, box_ip_flips).
 
 | Crossing | Load | Rail min / max (V) | Ripple (mV) | stray_flips | CK2 to slowest flop (ns) | Least enable lead (ns) | Efficiency (%) |
 |---|---|---|---|---|---|---|---|
-| ff 85 C 1.62 V | 10 uA | 2.844 / 2.870 | 25.9 | 0 | 0.60 | 3.14 | 12.9 |
-| ff 85 C 1.62 V | 100 uA | 2.794 / 2.821 | 27.1 | 0 | 0.60 | 3.13 | 39.7 |
-| ss 85 C 1.62 V | 10 uA | 2.846 / 2.857 | 11.5 | 0 | 1.05 | 5.15 | 13.3 |
-| ss 85 C 1.62 V | 100 uA | 2.785 / 2.813 | 27.2 | 0 | 1.05 | 5.10 | 41.8 |
-| ss, passives low | 10 uA | 2.845 / 2.865 | 19.7 | 0 | 1.11 | 3.05 | 14.5 |
-| ss, passives low | 100 uA | 2.793 / 2.823 | 29.3 | 0 | 1.11 | 3.05 | 42.6 |
-| ff, passives high | 10 uA | 2.846 / 2.866 | 20.0 | 0 | 0.49 | 4.55 | 9.4 |
-| ff, passives high | 100 uA | 2.794 / 2.827 | 32.7 | 0 | 0.49 | 4.62 | 32.3 |
-| ff -20 C 1.98 V, passives low | 10 uA | 2.846 / 2.877 | 31.1 | 0 | 0.52 | 2.75 | 10.1 |
-| ff -20 C 1.98 V, passives low | 100 uA | 2.828 / 2.856 | 28.6 | 0 | 0.52 | 2.62 | 35.7 |
-
-On the circuit of this commit (the pump rate of design review D2, the matched bias, the
-boost after a pumping window, the CK2 driver for seven flops) the leg ran two of its ten
-runs before it was stopped to give CI the machine: regulate at 10 uA at ff 85 C 1.62 V
-(rail 2.843 / 2.860 V, ripple 17.6 mV, stray_flips 0, least enable lead 3.21 ns) and at
-ss 85 C 1.62 V (2.845 / 2.856 V, 11.6 mV, stray_flips 0, 5.28 ns). The other eight are
-not run; signoff/pending lists them (box_ip_rate). The leg is recorded, not run in CI.
+| ff 85 C 1.62 V | 10 uA | 2.843 / 2.860 | 16.6 | 0 | 0.56 | 3.22 | 14.7 |
+| ff 85 C 1.62 V | 100 uA | 2.779 / 2.809 | 29.6 | 0 | 0.57 | 3.22 | 45.7 |
+| ss 85 C 1.62 V | 10 uA | 2.844 / 2.856 | 11.8 | 0 | 0.99 | 5.27 | 15.4 |
+| ss 85 C 1.62 V | 100 uA | 2.773 / 2.802 | 29.1 | 0 | 0.99 | 5.25 | 47.7 |
+| ss, passives low | 10 uA | 2.844 / 2.861 | 17.0 | 0 | 1.06 | 3.23 | 16.3 |
+| ss, passives low | 100 uA | 2.779 / 2.811 | 31.9 | 0 | 1.06 | 3.23 | 48.6 |
+| ff, passives high | 10 uA | 2.845 / 2.863 | 18.2 | 0 | 0.46 | 4.57 | 10.3 |
+| ff, passives high | 100 uA | 2.778 / 2.820 (chgtol 1e-17; 2.779 / 2.847 with the flips) | 41.9 (68.6 with the flips) | 0 (2 at 1e-16) | 0.46 | 4.58 | 36.2 |
+| ff -20 C 1.98 V, passives low | 10 uA | 2.845 / 2.873 | 27.1 | 0 | 0.49 | 2.82 | 11.7 |
+| ff -20 C 1.98 V, passives low | 100 uA | 2.810 / 2.850 | 40.2 | 0 | 0.49 | 2.67 | 38.2 |
 
 The review's F6 sweep runs by `make f6` (regulate at 90, 100 and 110 uA at ss_cold and
-ff_hot, on the extracted core). On commit 27c48cd (the pump rate and the matched bias,
-before the CK2 driver was enlarged) its ss_cold half gave the figures below: the rail
-stays above the 2.75 V trip with the thresholds' measured spread (at most +7.0 mV), the
-ripple is 30 to 33 mV (75 and 78 mV at 100 and 110 uA before the new rate). Its ff_hot
-half was stopped to give CI the machine, and is not run (signoff/pending,
-review_f6_ss_cold).
+ff_hot, on the extracted core). On commit 3fca925 (with the sensing as schematics, the
+machine shared with the fresh-clone CI run) it gave the figures below, stray_flips 0 in
+all six runs: the rail stays above the 2.75 V trip by at least 20 mV, more than the
+thresholds' measured spread (at most +7.0 mV), so no 2.75 V trip at either corner. The
+make target exits 1 because each run also prints the missed efficiency rows.
 
 | Corner | Load | Mean rail | Lowest | Ripple | Segments a window (mean) |
 |---|---|---|---|---|---|
-| ss_cold | 90 uA | 2.795 V | 2.780 V | 30.2 mV | 0.72 |
-| ss_cold | 100 uA | 2.792 V | 2.776 V | 32.2 mV | 0.79 |
-| ss_cold | 110 uA | 2.789 V | 2.772 V | 33.2 mV | 0.85 |
+| ss_cold | 90 uA | 2.795 V | 2.778 V | 31.6 mV | 0.73 |
+| ss_cold | 100 uA | 2.792 V | 2.777 V | 30.6 mV | 0.80 |
+| ss_cold | 110 uA | 2.788 V | 2.770 V | 34.6 mV | 0.88 |
+| ff_hot | 90 uA | 2.807 V | 2.787 V | 43.3 mV | 0.53 |
+| ff_hot | 100 uA | 2.804 V | 2.783 V | 44.0 mV | 0.56 |
+| ff_hot | 110 uA | 2.802 V | 2.780 V | 45.2 mV | 0.61 |
 
-F4's case runs by `make f4`: the divider's 2.85 V tap moved on a copy so that its
-comparator trips at 2.869 V, regulate at ff_hot and 10 uA. On commit 27c48cd the rail's
-highest value was 2.8868 V (limit 2.90 V), ripple 22.9 mV, stray_flips 0.
+F4's case runs by `make f4`: on a copy, the divider's schematic with its 2.85 V tap
+moved to the ratio of 2.87 V, simulated in place of the drawn divider, regulate at
+ff_hot and 10 uA. On commit 1ebcbc3 the 2.85 V comparator tripped at 2.866 V at tt
+(the 2.75 and 2.80 V taps -3.0 and -3.9 mV from nominal in the same run), and the
+rail's highest value was 2.8802 V (limit 2.90 V), ripple 23.4 mV, stray_flips 0.
 
 ## 5. Files
 
@@ -260,10 +271,10 @@ The project's files are laid out as follows.
 | ip/ | one block a file, hand-written SPICE on kit devices: codalift (top), pump_core, clkgen, divider, strongarm, warmup, bias |
 | rtl/seg_ctrl.sv | the segment control; scripts/build_seg_ctrl.sh and scripts/seg_ctrl_spice.py make build/seg_ctrl.spice from it |
 | model/codalift_rail.sv | the real-number rail model |
-| layout/ | pump_core.tcl and lib.tcl: the pump core drawn in Magic Tcl |
+| layout/ | the drawn blocks in Magic Tcl: pump_core.tcl (on lib.tcl's paint, via and device helpers), divider.tcl, strongarm.tcl and warmup.tcl (on strip.tcl's strips) |
 | benches/ | plain ngspice decks for the rows and the blocks; benches/model/ (the model's characterisation deck and testbench), benches/logic/ (seg_ctrl's testbench and reset test) |
 | flow/ | seg_ctrl through the stock OpenROAD flow: config.mk, seg_ctrl.sdc, run.sh and its Tcl |
-| signoff/ | codalift.toml, pump_core.toml, the locked limits' copy, and pending |
+| signoff/ | codalift.toml; pump_core.toml, divider.toml, strongarm.toml and warmup.toml for the drawn blocks; the locked limits' copy; pending |
 | box/ | the crossings' configuration and runner (`make box`) |
 | scripts/ | the main job, the model and logic bench commands, the stray-flip count, the CPU table, the plots and sweeps, F4's case, the layout picture |
 | tests/ | tests of the project's scripts; tests/cases/ their inputs and F4's case patch; tests/faults/ the planted faults |
@@ -271,8 +282,8 @@ The project's files are laid out as follows.
 
 ## 6. Open items
 
-signoff/pending lists every row that is missed: the efficiency at typical, three of the
-review's rows (precharge level at ss_cold, reverse charge, VH at release), the review's
-F6 case at ss_cold (swept before the whole-IP decks' tolerance was tightened, not yet run
-again), the misses of `make box` on the extracted core, and the CI time over the plan's
-budget.
+signoff/pending lists every row that is missed and every part not yet built: the
+efficiency at typical, the drawn StrongARM's decision time at ss_cold, the parts of the
+pump core's floorplan not yet drawn by hand and its pull-down's metal2 stubs at the peak
+plate current, the layout scripts' shared strip procedure, the misses of `make box` on
+the extracted core, and the CI time over the plan's budget.

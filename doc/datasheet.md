@@ -78,12 +78,13 @@ The figures of this datasheet hold within the conditions below.
 ## 4. Electrical characteristics
 
 Every figure in this section comes from the sign-off run inside `.ci/run` in a fresh
-clone of commit b2bb549 on this machine (`signoff run signoff/codalift.toml`, 2026-12-25,
+clone of commit 1ebcbc3 on this machine (`signoff run signoff/codalift.toml`, 2026-12-25,
 verdict SIGNOFF OPEN), whose whole-IP decks run the trapezoidal rule at a charge tolerance of 1e-16 C
 (README, section 3). Every
 block is transistors. The pump core is its drawn layout's C extraction with exact
-parallel copies merged ("extracted"), seg_ctrl its kit cells' layout extractions, the
-other blocks their schematics with junction areas and estimated wire loads. The corners
+parallel copies merged, the divider, the three StrongARMs and the warm-up detector their
+drawn layouts' C extractions ("extracted"), seg_ctrl its kit cells' layout extractions,
+clkgen and bias their schematics with junction areas and estimated wire loads. The corners
 are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot
 (1.98 V, 85 C, low). The bench feeds the clock behind 200 ohm and the reference behind
 5 kohm, and loads the rail with 200 pF and a g5v0d10v5 mirror sink. The table gives each
@@ -91,49 +92,53 @@ figure by corner.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Mean rail | 100 uA | 2.70 to 2.90 V | 2.802 | 2.792 | 2.805 | extracted core |
-| Lowest rail, settled | 10 uA | at least 2.70 V | 2.845 | 2.845 | 2.845 | extracted core |
-| Lowest rail, settled | 100 uA | at least 2.70 V | 2.782 | 2.776 | 2.784 | extracted core |
-| Highest rail, settled | 10 uA | at most 2.90 V | 2.864 | 2.860 | 2.868 | extracted core |
-| Highest rail, settled | 100 uA | at most 2.90 V | 2.821 | 2.808 | 2.826 | extracted core |
-| Ripple, peak to peak (mV) | 10 uA | at most 80 (40 stretch) | 18.9 | 14.6 | 23.3 | extracted core |
-| Ripple, peak to peak (mV) | 100 uA | at most 80 | 39.0 | 31.8 | 42.0 | extracted core |
-| Start-up (us) | 10 us VDD ramp, 100 uA, from VDD = 1.62 V | at most 6 | 0.267 | 0.563 | 0.106 | extracted core |
-| Lowest rail, load step | 10 to 100 uA in 10 ns, 100 mV 1 MHz on VDD | at least 2.65 V | 2.781 | 2.775 | 2.785 | extracted core |
-| Highest rail, load step | the same | at most 2.95 V | 2.865 | 2.862 | 2.868 | extracted core |
-| Supply current, no load (uA) | 0 uA | at most 170 | 78.1 |  |  | extracted core |
-| Supply current (uA) | 10 uA |  | 110.4 | 102.9 | 133.4 | extracted core |
-| Supply current (uA) | 100 uA |  | 366.3 | 353.8 | 395.9 | extracted core |
-| Efficiency (%) | 10 uA |  | 14.6 | 17.4 | 11.0 | extracted core |
-| Efficiency (%) | 100 uA | at least 45 (55 stretch) | 42.8 | 49.1 | 36.1 | extracted core |
-| Segments enabled a window, mean | 100 uA |  | 0.60 | 0.79 | 0.55 | extracted core |
-| Bias loop phase margin (deg) |  | at least 60 | 71.1 | 65.1 | 74.6 | schematic |
-| Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | -3.5 | -1.4 | -1.5 | model, extracted core |
+| Mean rail | 100 uA | 2.70 to 2.90 V | 2.798 | 2.788 | 2.804 | extracted |
+| Lowest rail, settled | 10 uA | at least 2.70 V | 2.841 | 2.842 | 2.838 | extracted |
+| Lowest rail, settled | 100 uA | at least 2.70 V | 2.779 | 2.771 | 2.783 | extracted |
+| Highest rail, settled | 10 uA | at most 2.90 V | 2.860 | 2.856 | 2.862 | extracted |
+| Highest rail, settled | 100 uA | at most 2.90 V | 2.817 | 2.804 | 2.826 | extracted |
+| Ripple, peak to peak (mV) | 10 uA | at most 80 (40 stretch) | 19.1 | 13.9 | 23.4 | extracted |
+| Ripple, peak to peak (mV) | 100 uA | at most 80 | 37.8 | 33.0 | 43.1 | extracted |
+| Start-up (us) | 10 us VDD ramp, 100 uA, from VDD = 1.62 V | at most 6 | 0.000 | 0.022 | 0.000 | extracted |
+| Lowest rail, load step | 10 to 100 uA in 10 ns, 100 mV 1 MHz on VDD | at least 2.65 V | 2.776 | 2.769 | 2.781 | extracted |
+| Highest rail, load step | the same | at most 2.95 V | 2.861 | 2.858 | 2.861 | extracted |
+| Supply current, no load (uA) | 0 uA | at most 170 | 91.9 |  |  | extracted |
+| Supply current (uA) | 10 uA |  | 122.8 | 117.3 | 153.8 | extracted |
+| Supply current (uA) | 100 uA |  | 375.2 | 361.4 | 407.4 | extracted |
+| Efficiency (%) | 10 uA |  | 13.1 | 15.2 | 9.5 | extracted |
+| Efficiency (%) | 100 uA | at least 45 (55 stretch) | 41.8 | 48.0 | 35.1 | extracted |
+| Segments enabled a window, mean | 100 uA |  | 0.63 | 0.83 | 0.56 | extracted |
+| Net charge a pumping phase, two segments (pC), lowest of 30 samples | code 1100, rail held at 2.8 V | at least 5.9 | 9.09 | 5.96 | 10.49 | segments, bias and extracted core |
+| Net charge a pumping phase, one segment (pC), highest of 30 samples | code 1000, rail held at 2.8 V | at most 4.9 | 4.19 | 3.31 | 4.84 | segments, bias and extracted core |
+| Bias loop phase margin (deg) |  | at least 60 | 71.1 | 65.2 | 74.6 | schematic |
+| Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | +0.8 | -0.4 | +2.8 | model, extracted core |
 
 The supply current, efficiency and segment mean at ss_cold and ff_hot come from the
 regulate runs at 100 uA that the function row makes at every corner in the same sign-off
 run; the specification holds efficiency and no-load current at tt only.
 
 The thresholds, referred to the rail, were run over 30 fixed-seed mismatch samples at
-each corner (`thresholds`, divider, comparators and clock generator, schematic). The table
+each corner (`thresholds`, the drawn divider and comparators extracted, clock generator
+schematic). The table
 gives the spread of their errors from nominal and the smallest gap between neighbours.
 
 | Threshold | Limit | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|---|
-| 2.75 V | within 20 mV | -6.0 to +6.0 | -7.0 to +7.0 | -6.1 to +5.0 |
-| 2.80 V | within 20 mV | -9.0 to +5.0 | -9.0 to +5.0 | -8.1 to +5.0 |
-| 2.85 V | within 20 mV | -8.0 to +5.0 | -8.0 to +5.0 | -8.1 to +3.9 |
-| Smallest gap | above 0 | 38.0 | 38.0 | 39.0 |
+| 2.75 V | within 20 mV | -7.9 to +3.2 | -8.0 to +4.0 | -5.0 to +7.0 |
+| 2.80 V | within 20 mV | -12.9 to +4.0 | -12.9 to +4.0 | -11.0 to +6.1 |
+| 2.85 V | within 20 mV | -9.0 to +6.0 | -9.0 to +6.0 | -7.0 to +10.0 |
+| Smallest gap | above 0 | 35.1 | 35.1 | 34.1 |
 
-One figure misses its limit: the efficiency at typical, 42.8 % against 45 % (section 5).
+One figure misses its limit: the efficiency at typical, 41.8 % against 45 % (section 5).
 In every whole-IP run of this sign-off run no seg_ctrl flop changed state away from its
-clock edge, and every enable and HOLD change came 2.84 ns or more before the next pump
-window opened (rows stray_flips_* and en_lead_*).
+clock edge, and every enable and HOLD change came 2.80 ns or more before the next pump
+window opened (rows stray_flips_* and en_lead_*). The start-up time is measured from VDD
+passing 1.62 V; at tt and ff_hot the rail was already inside its band by then.
 
 ## 5. Power
 
-At typical the block draws 366.3 uA from VDD at 100 uA, an efficiency of 42.8 %, short of
-the 45 % required, and 110.4 uA at 10 uA (14.6 %). For scale, a plain cross-coupled
+At typical the block draws 375.2 uA from VDD at 100 uA, an efficiency of 41.8 %, short of
+the 45 % required, and 122.8 uA at 10 uA (13.1 %). For scale, a plain cross-coupled
 doubler with the same two 50 pF MIMs, clock and plate parasitics behind an ideal LDO to
 2.8 V reaches 64.5 % at 100 uA and 24.5 % at 10 uA (architecture, "Budgets"). Above
 2.75 V one side pumps once a clock period, so at 100 uA the loop runs 20 million pumping
@@ -143,39 +148,38 @@ at tt, in the same sign-off run. Each figure is a charge a pumping phase.
 
 | Figure | Charge a phase (pC) |
 |---|---|
-| segment charge into the bottom plate | 5.08 |
-| pass switch's net charge into the rail | 4.14 |
-| lift: segment charge that never reaches the rail | 0.95 |
+| segment charge into the bottom plate | 4.87 |
+| pass switch's net charge into the rail | 3.93 |
+| lift: segment charge that never reaches the rail | 0.93 |
 | back-flow through the pass switch at the opening | 0.034 |
-| VH's draw from the rail | 0.077 |
+| VH's draw from the rail | 0.072 |
 | precharge switch boost driver | 0.58 |
-| the rest of the core: chains, MP gate coupling, detector, B sense | 2.08 |
-| pump core's draw from VDD | 11.88 |
-| net charge into the rail | 3.96 |
+| the rest of the core: chains, MP gate coupling, detector, B sense | 2.19 |
+| pump core's draw from VDD | 11.57 |
+| net charge into the rail | 3.79 |
 
-With nothing pumping the pump core and bias draw 15.2 uA, and the clock generator
-draws 29.1 uA while the core pumps (same run). The rail model's characterisation at tt
-(section 6) gives the figures below for each code, with the rail at 2.80 V.
+With nothing pumping the pump core (with its two mirror diodes, 8.6 uA) and bias draw
+21.4 uA, and the clock generator draws 30.1 uA while the core pumps (same run). The rail
+model's characterisation at tt (section 6) gives the figures below for each code, with
+the rail at 2.80 V.
 
 | Code | Segments | Into the rail (pC) | From VDD, pump core (pC) |
 |---|---|---|---|
-| 0000 | 0 | -0.04 | 0.14 |
-| 1000 | 1 | 3.94 | 11.59 |
-| 1100 | 2 | 9.17 | 22.63 |
-| 1111 | 4 | 18.74 | 42.27 |
+| 0000 | 0 | -0.04 | 0.35 |
+| 1000 | 1 | 3.89 | 11.58 |
+| 1100 | 2 | 9.20 | 22.71 |
+| 1111 | 4 | 19.87 | 44.61 |
 
 The segment charge under mismatch is held by its own bench (`seg_charge`: the bias,
-the clock generator and the extracted core, 30 fixed-seed samples a corner). The table
-gives the range of each code's net charge a pumping phase: tt from the sign-off run,
-ss_cold and ff_hot from `signoff sim signoff/codalift.toml seg_charge --samples 30` on
-commit c3cb93c, whose bias and core differ from this one only by the boost latch and the
-CK2 driver (every window of this bench pumps, so the latch never withholds a boost).
+the clock generator and the extracted core, 30 fixed-seed samples a corner, every
+window pumping), in the same sign-off run. The table gives the range of each code's net
+charge a pumping phase.
 
 | Code | Limit | tt (pC) | ss_cold (pC) | ff_hot (pC) |
 |---|---|---|---|---|
-| 1000 | at most 4.9 | 3.67 to 4.10 | 2.76 to 3.14 | 4.25 to 4.64 |
-| 1100 | at least 5.9 | 8.81 to 9.57 | 5.99 to 6.37 | 9.99 to 10.64 |
-| 1111 | | 18.21 to 19.05 | 8.80 to 9.15 | 22.01 to 23.41 |
+| 1000 | at most 4.9 | 3.64 to 4.19 | 2.75 to 3.31 | 4.30 to 4.84 |
+| 1100 | at least 5.9 | 9.09 to 10.06 | 5.96 to 6.41 | 10.49 to 11.45 |
+| 1111 | | 19.51 to 20.23 | 9.05 to 9.35 | 25.10 to 26.84 |
 
 ## 6. Rail model
 
@@ -207,18 +211,18 @@ extracted core, from the same warm start and window (1.5 to 2.5 us).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Mean rail, model (V) | 2.7992 | 2.7901 | 2.8032 |
-| Mean rail, transistors (V) | 2.8026 | 2.7915 | 2.8047 |
-| Difference (mV), limit 20 | -3.5 | -1.4 | -1.5 |
-| Ripple, model (mV) | 40.5 | 31.4 | 40.2 |
-| Ripple, transistors (mV) | 37.3 | 31.4 | 42.0 |
-| Supply current, model (uA) | 342.4 | 287.5 | 389.0 |
-| Supply current, transistors (uA) | 369.4 | 351.8 | 396.0 |
-| Segments enabled a window, mean, model | 0.60 | 0.82 | 0.57 |
-| Segments enabled a window, mean, transistors | 0.60 | 0.78 | 0.55 |
+| Mean rail, model (V) | 2.7978 | 2.7888 | 2.8068 |
+| Mean rail, transistors (V) | 2.7970 | 2.7892 | 2.8040 |
+| Difference (mV), limit 20 | +0.8 | -0.4 | +2.8 |
+| Ripple, model (mV) | 40.8 | 27.6 | 42.7 |
+| Ripple, transistors (mV) | 36.5 | 29.0 | 42.6 |
+| Supply current, model (uA) | 353.6 | 295.1 | 392.0 |
+| Supply current, transistors (uA) | 375.2 | 361.4 | 414.5 |
+| Segments enabled a window, mean, model | 0.60 | 0.82 | 0.55 |
+| Segments enabled a window, mean, transistors | 0.63 | 0.83 | 0.58 |
 
-The model follows the mean rail within 3.5 mV, the ripple within 3.2 mV and the segment
-mix within 0.04 a window. Its supply current is 7 to 64 uA low (most at ss_cold); the
+The model follows the mean rail within 2.8 mV, the ripple within 4.3 mV and the segment
+mix within 0.03 a window. Its supply current is 21 to 66 uA low (most at ss_cold); the
 cause is not traced, and the model's only row, the mean rail, does not judge it.
 
 The model integrates the rail's charge balance every 0.25 ns. The pump charge of the
@@ -237,8 +241,8 @@ which toggles at each edge from WARM's release), so one side pumps once a clock 
 below 2.75 V it gives four segments at every edge. WARM resets it asynchronously, and
 HOLD falls at the second CK2 edge after WARM falls. The project simulates it as the kit
 cells that Yosys maps it to (seven flops of drive 4), each from its layout extraction,
-inside the whole IP. There CK2 to the slowest clocked flop change took 0.51 to 1.21 ns over the
-three corners, within the plan's 1.5 ns, and every enable and HOLD change came 2.84 ns
+inside the whole IP. There CK2 to the slowest clocked flop change took 0.46 to 1.14 ns over the
+three corners, within the plan's 1.5 ns, and every enable and HOLD change came 2.80 ns
 or more before the next pump window opened.
 
 The logic has a self-checking testbench around the rail model (benches/logic/seg_ctrl_tb.sv:
@@ -299,8 +303,8 @@ rides on VDD (loadstep at tt, extracted core; `make plots` on commit a89be21).
 ### 8.4 Threshold spread
 
 The three thresholds' errors over 30 fixed-seed mismatch samples at each corner
-(thresholds, schematic; `make plots` on 2026-12-23: the thresholds bench has not changed
-since).
+(thresholds, schematic; `make plots` on 2026-12-23). It is of the schematic sensing;
+section 4 gives the drawn sensing's spread, not yet drawn as a curve.
 
 ![threshold spread](plots/thresholds.png)
 
@@ -310,7 +314,7 @@ The efficiency rises with the load, since the other blocks' current and each pum
 phase's fixed loss are spread over more delivered charge. The table gives the sweep's
 figures (regulate at tt, extracted core, window 1.5 to 3.5 us; `make efficiency` on
 commit 70af37b, 2026-12-24), before the pump rate of design review D2: with it the
-efficiency at tt is 14.6 % at 10 uA and 42.8 % at 100 uA (section 4); the sweep is not
+efficiency at tt is 13.1 % at 10 uA and 41.8 % at 100 uA (section 4); the sweep is not
 run again. The plot is the earlier sweep of commit a89be21.
 
 | Load (uA) | Efficiency (%) | Supply current (uA) | Mean rail (V) | Ripple (mV) |
@@ -325,12 +329,30 @@ run again. The plot is the earlier sweep of commit a89be21.
 
 ## 9. Layout
 
-The pump core (switches, driver segments, MP gate drives and the two pump capacitors) is
-drawn by layout/pump_core.tcl from the kit's device generators. It is 534.3 by 222.0 um
-(119,030 um2 by signoff's area figure), with zero DRC errors and an LVS match in the
-`signoff run signoff/pump_core.toml` of the same `.ci/run`. The enable buffers sit at the
-foot of the shared column between the two sides; each side's boost latch (pmp) sits in
-its B-sense row. The other blocks are not drawn; the segments' bias diode is in the bias
-block, not in the segment columns (signoff/pending, review_d5_unit_mirror).
+Four of the seven leaf blocks are drawn, each by a Magic Tcl script from the kit's device
+generators, each with its own sign-off configuration of kind analog (DRC, LVS, C
+extraction, one row at every corner); the whole-IP benches simulate their extractions.
+The table gives each drawn block's size and its configuration's own row, from the
+`.ci/run` of commit 1ebcbc3 (zero DRC errors and an LVS match in each; the StrongARM's
+row is missed at ss_cold, 3.57 ns, and pending).
+
+| Block | Script | Area (um2) | Own row |
+|---|---|---|---|
+| pump_core | layout/pump_core.tcl | 119,728 | core_charge, at least 5.9 pC |
+| divider | layout/divider.tcl | 53,806 | tap_280_ratio, within 4 mV |
+| strongarm | layout/strongarm.tcl | 1,912 | sa_decision_time, at most 3 ns |
+| warmup | layout/warmup.tcl | 10,767 | warm_trip_rise, 1.46 to 1.54 V |
+
+The pump core is a floorplan of five columns: pump array A, side A, the shared column,
+side B (mirrored) and pump array B. Each side's segment column holds the four legs' 48
+unit fingers each, interdigitated around the side's mirror diode, with dummy fingers at
+the row ends. clkgen, bias and seg_ctrl are not drawn (seg_ctrl is simulated as its kit
+cells' layout extractions).
 
 ![pump core layout](plots/pump_core_layout.png)
+
+![divider layout](plots/divider_layout.png)
+
+![StrongARM layout](plots/strongarm_layout.png)
+
+![warm-up layout](plots/warmup_layout.png)

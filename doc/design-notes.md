@@ -832,25 +832,30 @@ room; the generator's own li and metal1 stripes are not checked.
   (trapezoidal rule at chgtol 1e-16 and the levers kept); C is the run of commit a89be21,
   which also ends the model bench's transistor run at 2.5 us; D is the run of commit
   5497136 (seg_ctrl's cells from their layout extraction, the enable buffers, the pump
-  core's exact copies merged). The analysis time is the time each run reports, which
-  counts waiting where runs outnumber cores.
+  core's exact copies merged). Column E is the run of commit 1ebcbc3 (the pump rate of
+  design review D2, the segment-charge bench at every corner, the drawn floorplan and
+  the drawn sensing blocks extracted in the whole-IP decks), with up to six other
+  simulations sharing the machine for about its first hour. The analysis time is the
+  time each run reports, which counts waiting where runs outnumber cores, so E's
+  figures by bench are long; its CPU of the process tree, 456.9 CPU-minutes (user 455.7,
+  system 1.2), is within the planned 430 to 460.
 
-  | Bench | A | B | C | D | Planned additions (estimate) |
-  |---|---|---|---|---|---|
-  | regulate (7 runs) | 70.3 | 92.2 | 97.3 | 76.6 | |
-  | model: transistor run, characterisation, thresholds (3) | 54.9 | 88.0 | 61.2 | 55.0 | |
-  | startup (3) | 62.1 | 72.5 | 76.1 | 60.3 | |
-  | loadstep (3) | 25.0 | 49.2 | 47.6 | 40.5 | |
-  | thresholds (90) | 38.3 | 44.2 | 44.4 | 44.1 | |
-  | pump_phase (3) | 28.7 | 42.7 | 35.1 | 28.0 | |
-  | pump_release (3) | 27.3 | 14.7 | 11.5 | 9.3 | |
-  | top_sensing (3) | | 11.0 | 7.4 | 8.7 | |
-  | faults | 40.3 | 8.6 | 5.4 | 7.2 | |
-  | segment-charge bench, 30 mismatch samples a corner (90) | | | | | 30 to 60, at 20 to 40 s a run as thresholds |
-  | three drawn sensing blocks, a row each | | | | | 35 to 65: their extraction in the whole-IP decks (10 to 20 % of about 250), and each row's block bench |
-  | all | about 350 | 423.1 | 385.9 | 329.7 | about 430 to 460 |
-  | `.ci/run`, CPU (user and system) | not measured | 394.7 | 375.6 | 319.3 | |
-  | `.ci/run`, wall | about 61 min | 60.3 min | 54.9 min | 47.1 min | |
+  | Bench | A | B | C | D | Planned additions (estimate) | E |
+  |---|---|---|---|---|---|---|
+  | regulate (7 runs) | 70.3 | 92.2 | 97.3 | 76.6 | | 145.0 |
+  | model: transistor run, characterisation, thresholds (3) | 54.9 | 88.0 | 61.2 | 55.0 | | 70.3 |
+  | startup (3) | 62.1 | 72.5 | 76.1 | 60.3 | | 121.4 |
+  | loadstep (3) | 25.0 | 49.2 | 47.6 | 40.5 | | 75.7 |
+  | thresholds (90) | 38.3 | 44.2 | 44.4 | 44.1 | | 80.9 |
+  | pump_phase (3) | 28.7 | 42.7 | 35.1 | 28.0 | | 34.5 |
+  | pump_release (3) | 27.3 | 14.7 | 11.5 | 9.3 | | 10.2 |
+  | top_sensing (3) | | 11.0 | 7.4 | 8.7 | | 9.1 |
+  | faults | 40.3 | 8.6 | 5.4 | 7.2 | | 8.0 |
+  | segment-charge bench, 30 mismatch samples a corner (90) | | | | | 30 to 60, at 20 to 40 s a run as thresholds | 29.3 |
+  | three drawn sensing blocks, a row each | | | | | 35 to 65: their extraction in the whole-IP decks (10 to 20 % of about 250), and each row's block bench | 0.1 for their own rows; their extraction is in the whole-IP rows above |
+  | all | about 350 | 423.1 | 385.9 | 329.7 | about 430 to 460 | 584.4 |
+  | `.ci/run`, CPU (user and system) | not measured | 394.7 | 375.6 | 319.3 | | 456.9 |
+  | `.ci/run`, wall | about 61 min | 60.3 min | 54.9 min | 47.1 min | | 83.5 min |
 
   The whole-IP runs alone (regulate, the model's transistor run, startup, loadstep,
   top_sensing and its fault) took about 290 CPU-minutes in run B and 270 in run C, more
