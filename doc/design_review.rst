@@ -11,7 +11,8 @@ Codalift design review
 The plan was reviewed three times: once before any circuit existed (cases F1 to F10),
 once more on the plan and the specification (case V1), and once on the first whole
 circuit (cases R1 to R6); the review of the drawn core (D1 to D5) and of the redesign
-plan (P1 to P5) and after the trusted sign-off (T1 to T3) followed. Each case that held
+plan (P1 to P5) and after the trusted sign-off (T1 to T3) followed, as did a fault found
+in the drawn sensing (H1). Each case that held
 and is built is listed below with its severity, the fix or the reason for none, and the
 row, bench or run that covers it; of the last three reviews, D1 to D4, P3, P4 and T1 to T3
 are built so far, and D5 in part. Rows named here run in
@@ -249,3 +250,9 @@ their figures are in the README's results table.
      - The whole-IP decks simulate Magic's extraction with exact copies merged (m=N),
        within 0.28 mV and 0.0002 % of the unmerged netlist; Magic's log goes to a file.
      - README section 3; signoff/pending row ci_cpu_budget
+   * - H1
+     - At 85 C, 1.62 V the drawn comparators tripped 8 to 12 mV low on a falling rail:
+       undecided at the strobe's end, held by the SR latch, offset by asymmetric wiring.
+     - major
+     - Mirror-symmetric pair and latch; stronger tail, stacks and latch.
+     - rows threshold_* (both trips); signoff/thresholds_hot.toml

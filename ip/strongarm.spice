@@ -8,12 +8,14 @@
 * The tail stops once xa or xb has fallen to about a threshold, so a strobe's charge
 * does not grow with the CKS width. xa sits above xb in one stack and below in the
 * other, so both see the same load (one stack alone gave 0.6 mV of input offset).
-* long channel sets the evaluation current
-XMT   cs  CKS ta  VSS sky130_fd_pr__nfet_01v8 w=1.0 l=1.0  ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMTA1 ta  xa  tb1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTB1 tb1 xb  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTB2 ta  xb  tb2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTA2 tb2 xa  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Tail and stacks strong enough that a 0.2 mV input still settles within the strobe
+* at 85 C, 1.62 V; the tail in two mirrored halves.
+XMTL  cs  CKS ta  VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMTR  ta  CKS cs  VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMTA1 ta  xa  tb1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMTB1 tb1 xb  VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMTB2 ta  xb  tb2 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMTA2 tb2 xa  VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * --- Input pair ---------------------------------------------------------------
 * W 16 / L 1 rather than 8 x 2: twice the drain capacitance takes the charge that the
@@ -22,11 +24,11 @@ XM1 dp INP cs VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=3
 XM2 dn INN cs VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * --- Cross-coupled pairs ------------------------------------------------------
-* L 0.5 for matching
-XM3 xa xb dp  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 xb xa dn  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM5 xa xb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6 xb xa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L 0.25 for regeneration within the strobe, W 1.5 for matching
+XM3 xa xb dp  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM4 xb xa dn  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM5 xa xb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM6 xb xa VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * --- Reset --------------------------------------------------------------------
 * inner nodes to VDD while CKS is low

@@ -35,10 +35,12 @@ proc st::inv {name y a vdd vss wn wp {ptype pfet_01v8} {lp 0.15}} {
 # ------------------------------------------------------------------------------
 # Strip: items left to right; drains and sources up, gates and resistor ends down;
 # top and bottom: channel levels, each a list of nets; leave: nets whose tracks run
-# to the right edge; same: groups of nets whose tracks get one common span
+# to the right edge; same: groups of nets whose tracks get one common span; at:
+# net -> x of each of its links between the channels, or "ends" for one at each end
+# of its bottom span, where the middle won't do
 # ------------------------------------------------------------------------------
 
-proc st::strip {cell items top bottom leave {same {}}} {
+proc st::strip {cell items top bottom leave {same {}} {at {}}} {
     variable strips
     variable track_w
     variable stub_w
@@ -130,20 +132,29 @@ proc st::strip {cell items top bottom leave {same {}}} {
         if {$side ne "top" || ![dict exists $span [list bottom $net]]} { continue }
         lassign $xs a1 a2
         lassign [dict get $span [list bottom $net]] b1 b2
-        # on the 10 nm grid: Magic drops a via3 cut that snapping narrows
-        set lx [expr {round(50.0 * (min($a1, $b1) + max($a2, $b2))) / 100.0}]
-        set moved 1
-        while {$moved} {
-            set moved 0
-            foreach o $taken {
-                if {abs($o - $lx) < $link_p - 0.001} { set lx [expr {$o + $link_p}]; set moved 1 }
+        if {[dict exists $at $net] && [dict get $at $net] eq "ends"} {
+            set lxs [list [expr {round(100.0 * $b1) / 100.0}] [expr {round(100.0 * $b2) / 100.0}]]
+        } elseif {[dict exists $at $net]} {
+            set lxs [dict get $at $net]
+        } else {
+            # on the 10 nm grid: Magic drops a via3 cut that snapping narrows
+            set lx [expr {round(50.0 * (min($a1, $b1) + max($a2, $b2))) / 100.0}]
+            set moved 1
+            while {$moved} {
+                set moved 0
+                foreach o $taken {
+                    if {abs($o - $lx) < $link_p - 0.001} { set lx [expr {$o + $link_p}]; set moved 1 }
+                }
             }
+            set lxs [list $lx]
         }
-        lappend taken $lx
-        dict set links $net $lx
-        foreach s {top bottom} {
-            lassign [dict get $span [list $s $net]] x1 x2
-            dict set span [list $s $net] [list [expr {min($x1, $lx)}] [expr {max($x2, $lx)}]]
+        foreach lx $lxs {
+            lappend taken $lx
+            dict lappend links $net $lx
+            foreach s {top bottom} {
+                lassign [dict get $span [list $s $net]] x1 x2
+                dict set span [list $s $net] [list [expr {min($x1, $lx)}] [expr {max($x2, $lx)}]]
+            }
         }
     }
     if {[llength $taken]} { set width [expr {max($width, [tcl::mathfunc::max {*}$taken] + 0.8)}] }
@@ -203,12 +214,14 @@ proc st::strip {cell items top bottom leave {same {}}} {
         }
         pc::via via2 $tx $yt
     }
-    dict for {net lx} $links {
+    dict for {net lxs} $links {
         set y1 [dict get $ytrack [list bottom $net]]
         set y2 [dict get $ytrack [list top $net]]
-        pc::vwire m4 $lx [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] $link_w
-        pc::via via3 $lx $y1
-        pc::via via3 $lx $y2
+        foreach lx $lxs {
+            pc::vwire m4 $lx [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] $link_w
+            pc::via via3 $lx $y1
+            pc::via via3 $lx $y2
+        }
     }
     set levels [dict create]
     dict for {key xs} $span { dict set levels $key [list [dict get $ytrack $key] {*}$xs] }
@@ -267,13 +280,17 @@ proc st::riser {net x at cells {y1 ""} {y2 ""}} {
 }
 
 # drop of net at x: a metal4 wire down through the listed strips, a via3 on the
-# net's track in each (top channel, else bottom), the track stretched to x
+# net's track in each (top channel, else bottom), the track stretched to x; a
+# strip given as cell=name has the net's track under that name
 proc st::drop {net x at cells} {
     variable strips
     variable track_w
     variable link_p
     set ys {}
-    foreach cell $cells {
+    set whole $net
+    foreach entry $cells {
+        lassign [split $entry =] cell alias
+        set net [expr {$alias eq "" ? $whole : $alias}]
         lassign [dict get $at $cell] ox oy
         lassign [dict get $strips $cell] - - - - levels links
         set key [list top $net]

@@ -139,8 +139,9 @@ BOX_LANES runs at a time, two by default), `make box-ip` (its whole-IP leg), `ma
 
 The project needs the sign-off command `signoff` (read `signoff help`). `make test` runs
 `signoff run` on each configuration in signoff/: codalift.toml (kind models, the whole
-IP's rows, the model, the logic and its flow) and pump_core.toml (kind analog, the drawn
-core). The last line of each run is its verdict, and only SIGNOFF PASS is signed off.
+IP's rows, the model, the logic and its flow), thresholds_hot.toml (kind models, the
+thresholds at 85 C and 1.62 V with typical and slow transistors) and pump_core.toml,
+divider.toml, strongarm.toml and warmup.toml (kind analog, the drawn blocks). The last line of each run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI
 prints. Nothing is released while a row is open.
 
@@ -274,7 +275,7 @@ The project's files are laid out as follows.
 | layout/ | the drawn blocks in Magic Tcl: pump_core.tcl (on lib.tcl's paint, via and device helpers), divider.tcl, strongarm.tcl and warmup.tcl (on strip.tcl's strips) |
 | benches/ | plain ngspice decks for the rows and the blocks; benches/model/ (the model's characterisation deck and testbench), benches/logic/ (seg_ctrl's testbench and reset test) |
 | flow/ | seg_ctrl through the stock OpenROAD flow: config.mk, seg_ctrl.sdc, run.sh and its Tcl |
-| signoff/ | codalift.toml; pump_core.toml, divider.toml, strongarm.toml and warmup.toml for the drawn blocks; the locked limits' copy; pending |
+| signoff/ | codalift.toml; thresholds_hot.toml (the thresholds at 85 C, 1.62 V); pump_core.toml, divider.toml, strongarm.toml and warmup.toml for the drawn blocks; the locked limits' copy; pending |
 | box/ | the crossings' configuration and runner (`make box`) |
 | scripts/ | the main job, the model and logic bench commands, the stray-flip count, the CPU table, the plots and sweeps, F4's case, the layout picture |
 | tests/ | tests of the project's scripts; tests/cases/ their inputs and F4's case patch; tests/faults/ the planted faults |
@@ -283,7 +284,7 @@ The project's files are laid out as follows.
 ## 6. Open items
 
 signoff/pending lists every row that is missed and every part not yet built: the
-efficiency at typical, the drawn StrongARM's decision time at ss_cold, the parts of the
-pump core's floorplan not yet drawn by hand and its pull-down's metal2 stubs at the peak
-plate current, the layout scripts' shared strip procedure, the misses of `make box` on
-the extracted core, and the CI time over the plan's budget.
+efficiency at typical, the parts of the pump core's floorplan not yet drawn by hand and
+its pull-down's metal2 stubs at the peak plate current, the layout scripts' shared strip
+procedure, the misses of `make box` on the extracted core, and the CI time over the
+plan's budget.

@@ -43,16 +43,21 @@ reference node (1.2 V, from VREF through the divider block). OUT is 1 when INP >
 the last strobe; the SR latch holds it between strobes (full swing; it changes only after
 CKS rises, so CK2 >= 0.5 ns earlier reads the previous decision).
 
-Self-timed tail: the tail switch is a long-channel device in series with devices gated by
-the latch outputs, so evaluation stops soon after the decision and a strobe takes
-90..120 fC from VDD over corners although CKS is 3..6 ns wide, not the full channel and
-node charge of the big input pair. Two stacks stand in parallel, xa above xb in one and
-below in the other, so xa and xb see the same load (one stack alone gave 0.6 mV of input
-offset).
+Self-timed tail: the tail switch (W 2, L 0.5, drawn as two mirrored halves) is in series
+with devices gated by the latch outputs, so evaluation stops soon after the decision
+rather than at the end of CKS. Two stacks stand in parallel, xa above xb in one and below
+in the other, so xa and xb see the same load (one stack alone gave 0.6 mV of input
+offset). The stacks lose drive as xa and xb fall, and so slow the regeneration; at
+W 0.5 with a W 1, L 1 tail the drawn latch had not resolved a 2 mV input when CKS fell at
+85 C and 1.62 V, and the SR latch kept the previous decision (design notes, "Thresholds on
+a falling rail"). The tail, the stacks (W 1) and the cross-coupled pairs are sized so
+that the latch resolves 0.2 mV at the input within the strobe there.
 
-Measured (benches/sa_decision.sp, one comparator strobed by clkgen, 20 mV overdrive): CKS
-rise to OUT at VDD/2 1.71 ns tt, 2.31 ns ss_cold, 1.53 ns ff_hot; supply current at
-40 MHz of strobes 3.9 uA tt, 3.6 uA ss_cold, 4.9 uA ff_hot.
+Measured (benches/sa_decision.sp, the drawn comparator extracted, strobed by clkgen,
+20 mV overdrive): CKS rise to OUT at VDD/2 at most 1.55 ns at tt, 2.34 ns at ss_cold and
+1.28 ns at ff_hot; supply current at 40 MHz of strobes, OUT toggling into 5 fF, 7.1 uA at
+tt, 6.4 uA at ss_cold and 8.2 uA at ff_hot (the comparator drawn before the change above:
+6.3, 5.6 and 7.9 uA).
 
 At the strobe the input pair's channel forms as its source node falls, and the kit's 40/60
 charge partition pushes part of that charge out of the drains: dp/dn rise above VDD for
@@ -62,9 +67,18 @@ about 0.5 ns (to 2.14 V at tt, 2.39 V at ff_hot; M1/M2 Vds stays <= 1.9 V). W = 
 Input pair: W.L = 16 um2 a device (Vth sigma 3.356 mV/sqrt(16) = 0.84 mV, about 1.2 mV
 for the pair); W/L = 16 for gm, and for the drain capacitance above.
 
-Cross-coupled NMOS: L = 0.5 for matching (latch offset is divided by the input stage's
-integration gain). Cross-coupled PMOS: L = 0.5 for matching, W for the regeneration.
-Reset devices are of minimum size (small loads).
+Cross-coupled NMOS and PMOS: W 1.5, L 0.25. The short channel gives the regeneration
+that settles within the strobe at 85 C and 1.62 V; W 1.5 keeps W.L at 0.375 um2 (0.5 at
+the former L 0.5), and the latch's offset is divided by the input stage's integration
+gain. Reset devices are of minimum size (small loads).
+
+Layout: the input pair (INP's half, the tail's two halves, INN's half) and the latch
+(xa's half with the devices gated by xb, xb's mirror half gated by xa) are drawn
+mirror-symmetric, so that each net's wiring capacitance nearly equals its twin's (CKS
+to xa and to xb within 0.02 fF in the extraction). Wiring that
+loaded xb from CKS with 0.33 fF more than xa moved the input offset by 2.4 to 3.5 mV
+by itself (copies of the extracted netlist with that one capacitor equalised, two tail
+sizes).
 
 Output: xa and xb each drive one equal inverter, whose load does not depend on the held
 decision (a NAND latch straight on xa/xb loaded them by its state: 2 mV of hysteresis at
@@ -593,23 +607,36 @@ readers load nothing.
 
 VDD {vdd} behind 1 ohm; CLK a 0..VDD square (1 ns edges) behind 200 ohm into clkgen,
 whose CKS strobes the three comparators at every CLK edge (40 MHz); VREF {vref} behind
-5 kohm. The rail: a source ramping 2.72 to 2.88 V over 4 us (1 mV a strobe), behind
-10 ohm, with the 200 pF rail capacitor. Each comparator output carries its next stage (a
-kit flop D input and wire: 5 fF, an estimate). clkgen's other outputs carry their
-estimated loads (pump windows, seg_ctrl flop clocks).
+5 kohm. The rail: a source behind 10 ohm with the 200 pF rail capacitor, ramping from
+2.72 to 2.88 V, held there for ten strobes (0.25 us), then ramping back to 2.72 V, 7.4 us
+in all. It crosses the 40 mV within 20 mV of each nominal trip (2.73 to 2.77, 2.78 to
+2.82 and 2.83 to 2.87 V) in 45 strobes (0.89 mV a strobe), and moves 5 mV a strobe
+between those bands and at the ends, where a trip would fail its row anyway and its
+figure is coarse. Each comparator output carries
+the top level's 10 fF of wire and about 8 fF of
+seg_ctrl's flop inputs (18 fF). clkgen's other outputs carry their estimated loads (pump
+windows, seg_ctrl flop clocks).
 
 A bench-only track-and-hold (ideal switch, buffered) follows the rail while CKS is low and
-holds it while CKS is high, so v(RAILSH) at the first rise of C_x is the rail at the
-strobe that flipped C_x: that is the threshold. The SR latches start at 0 (rail below
-every threshold).
+holds it while CKS is high, so v(RAILSH) at a change of C_x is the rail at the strobe that
+changed it. A trip is half a rail step (0.44 mV) before that strobe: the midpoint between
+the strobe that changed the decision and the one before it. The SR latches start at 0
+(rail below every threshold). The rising trip is C_x's first rise, the falling trip its
+first fall after the dwell.
 
-The bench prints err_275_mv, err_280_mv, err_285_mv (threshold minus nominal, mV) and
-gap_min_mv (the smaller of thr280 - thr275 and thr285 - thr280, mV).
+The bench prints each comparator's rising and falling trips (err_275_rise_mv,
+err_275_fall_mv and so on, trip minus nominal, mV). Under the names that the threshold
+rows read it prints, for each comparator, the trip farther from nominal (err_275_mv,
+err_280_mv, err_285_mv), and the smallest gap between neighbouring trips of either
+direction (gap_min_mv), so that each row judges both trips.
 
-Rising ramp only (a falling one would double the 4 us). Step 0.25 ns: against a 0.05 ns
-step a trip moves by one strobe (1 mV) in some runs (tt: err_285_mv -1.02 against
--0.04); at ff_hot a 2 ns step tripped 36 mV early, and 1 ns 32 mV early in a mismatch
-run. CPU: about 22 to 25 s a run here (signoff sim --samples 0 at tt, ss_cold, ff_hot).
+Numerics: reltol 1e-4 and a largest step of 1 ns. Near its trip the comparator resolves
+a fraction of a millivolt on xa and xb, and at the default reltol (1e-3, 1.6 mV on a
+1.6 V node) the decisions there followed the step: halving a 0.25 ns step moved trips by
+up to 3 mV, and some comparators changed their decision at every strobe for four strobes
+(copies of two mismatch samples at 85 C, 1.62 V, on an earlier 8.5 us ramp at 1 mV a
+strobe). At reltol 1e-4, steps of 1, 0.5 and 0.25 ns gave the same trips within 0.4 mV
+on those samples, as did reltol 1e-5 at 0.125 ns.
 
 ## 20. warmup_trip (benches/warmup_trip.sp)
 

@@ -874,6 +874,22 @@ room; the generator's own li and metal1 stripes are not checked.
   also varies with the machine's load from run to run: pump_phase, the same deck in all
   three, took 28.7, 42.7 and 35.1 CPU-minutes.
 
+- **The thresholds bench grows** with the falling ramp, reltol 1e-4 (section
+  "Thresholds on a falling rail") and the 60 runs of signoff/thresholds_hot.toml: 150
+  runs in place of 90. Copies of two mismatch samples ramped over 8.5 us at 1 ns and
+  reltol 1e-4 took 142 to 148 s of analysis each with four runs sharing the machine, and
+  175 s on average in 60 runs eight at a time, against about 70 s for the same deck at
+  0.25 ns and the default reltol. Lever kept: the rail moves 5 mV a strobe outside the
+  rows' bands and dwells ten strobes, 7.4 us in place of 8.5 us (128 to 140 s a run, five
+  runs at a time). Within the bands it moves 0.89 mV a strobe, so that a trip that moves
+  by one strobe when the step is halved moves by less than 1 mV (at 1 mV a strobe one
+  such move read 1.002 mV). The plan for the next run: about 340 CPU-minutes for
+  thresholds against run E's 80.9, the whole `.ci/run` about 680 to 740 CPU-minutes.
+  Levers weighed
+  on the 8.5 us copies: KLU saved 14 % but moved one trip by
+  0.8 mV; reltol 2e-4 saved 17 % of the time and trtol 20 a third of the time points, each
+  moving a trip by 1 mV; a largest step of 2 ns in place of 1 ns saved 1 %.
+
 ## divider and strongarm
 
 - **StrongARM drains pushed to 2.49 V at the strobe** (the input pair's channel charge).
@@ -923,8 +939,9 @@ whole-IP configuration simulates their extractions. Figures of the first full
   strips stacked with risers at the side 4.12 ns at tt; strips centred with mirrored
   drops 2.76 ns at tt and 3.82 at ss_cold; tracks 0.8 um apart with the output latch
   reordered 3.60 at ss_cold; xa, xb, dp and dn on the channels next to their devices
-  3.57 ns. Larger output gates or a compact hand-drawn latch are the next step
-  (signoff/pending).
+  3.57 ns. The row was met once the pair and latch were redrawn mirror-symmetric with a
+  stronger tail and latch for the falling-rail thresholds (section "Thresholds on a
+  falling rail"): 2.06 ns at ss_cold (`signoff run signoff/strongarm.toml`).
 - **Thresholds on the drawn sensing** (`signoff sim signoff/codalift.toml thresholds
   --corner ss_cold --samples 30`, extracted divider, comparators and core): 2.75 V tap
   -8.0 to +4.0 mV, 2.80 V -12.9 to +4.0, 2.85 V -9.0 to +6.0, order at least 35.1 mV;
@@ -932,6 +949,44 @@ whole-IP configuration simulates their extractions. Figures of the first full
   +5.0 and at least 38.0 over its 90 values (three corners). `regulate` at ss_cold,
   100 uA, on the same: rail 2.771 to 2.804 V, stray_flips 0, the least enable lead
   5.3 ns.
+
+## Thresholds on a falling rail
+
+- **The comparators tripped 8 to 12 mV low on a falling rail at 85 C and 1.62 V.** The
+  thresholds bench, ramped up and then back down (benches/thresholds.sp), on the drawn
+  divider and StrongARMs extracted, without mismatch: the falling trips at tt_hot_low
+  were -9.7, -8.7 and -7.7 mV and at ss_hot_low -11.7, -9.7 and -9.7 mV, the rising trips
+  -0.3 and +1.7 to +2.7 mV; at ff_hot the falling trips were -8.6 mV (`signoff sim` on
+  the comparator as then drawn). Cause, from the waveforms of one extracted comparator
+  with ideal input sources and the clock generator's strobe (tt, 85 C, 1.62 V): CKS stays
+  high about 4.3 ns there, and the latch had not resolved when it fell. With 2.5 mV at
+  the input xa fell only to 0.45 V while xb stopped at 1.36 V; with less, neither
+  inverter's output passed the NOR latch's threshold, so the SR latch kept the previous
+  decision over a band of 3.1 mV at the input (7 mV on the rail). The drawn latch loaded
+  xb from CKS with 1.51 fF against xa's 1.18 fF, and dp from cs with 2.48 fF against
+  dn's 1.43 fF, which put the band's middle 1.7 mV below zero at the input, so that the
+  rising trip lay near nominal and the falling trip far below it (a copy with each mirror
+  pair of wiring capacitances averaged: the middle at 0, the band as wide). Redrawn
+  mirror-symmetric with a stronger tail (W 2, L 0.5), the band's middle was at -0.3 mV
+  and the band still 1.3 mV wide at tt and 2.2 mV at ss (85 C, 1.62 V). The self-timed
+  tail's stacks, gated by xa and xb, lose drive as both fall and so slow the
+  regeneration: with the tail node tied to VSS (a diagnostic copy) the band closed to
+  0.07 mV. Fix: the pair and the latch drawn mirror-symmetric (INP's half, the tail in
+  two halves, INN's half; xa's half gated by xb, xb's mirror half gated by xa, crossing
+  at the centre; CKS to xa and to xb within 0.02 fF), the tail W 2, L 0.5 (was W 1,
+  L 1), the stacks W 1 (was 0.5) and the cross-coupled pairs W 1.5, L 0.25 (was W 1,
+  L 0.5). With ideal sources the band is 0.14 mV at the input at tt and ss, 85 C, 1.62 V.
+  Without mismatch every trip, rising and falling, lies within -2.6 to +0.6 mV at tt,
+  ss_cold, ff_hot and both hot, low-supply corners, and within -1.6 to +0.6 mV at the
+  box's five crossings (`BOX_BENCHES="thresholds sa_decision" bash box/run.sh`). The
+  comparator draws 7.1 uA at tt against 6.3 uA before (sa_decision), and decides in
+  2.34 ns at ss_cold against 3.89 ns.
+- **Tried and not kept.** A stronger tail alone on the former drawing narrowed the band
+  to 0.7 mV but left its middle 2.7 mV below zero at the input. Ending the evaluation by
+  a NOR of the two inverter outputs in place of the stacks closed the band to 0.05 mV,
+  but the comparator then drew 11.3 uA at tt against 7.3 uA (three comparators: 12 uA
+  more from VDD). On the mirror drawing, stacks of W 1 and W 2 with the cross-coupled
+  pairs at L 0.5 left 0.7 and 0.2 mV at ss, 85 C, 1.62 V, with 8.3 and 9.4 uA at tt.
 
 ## warmup and seg_ctrl
 
