@@ -4,7 +4,8 @@
 `timescale 1ns / 1ps
 
 module codalift_rail #(
-    // Defaults: the typical corner, from the model bench on the extracted core
+    // Defaults: an earlier circuit's typical corner; pass the corner's parameters
+    // from the model bench
 
     // --- Charge into the rail a phase (C), at the trips, supply vdd_char ------
     parameter real vdd_char       =   1.800,

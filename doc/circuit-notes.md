@@ -215,8 +215,8 @@ first-order moment of the RC line: 164.4, 3.0 and 56.2 fF at T275, T280, T285, t
 at 2.75 V taking most, below the long upper half) plus 34 fF a tap for the comparator's
 input and the wire, fitted in the thresholds bench at tt: the tap's lead on its
 reference node, sampled before each strobe, stays within +0.2..+1.3 mV (rail-referred)
-over the 4 us rising ramp, and the thresholds fall on the nominal strobe rising and
-falling (with 164.4/3.0/56.2 alone: lag growing to -3 mV). All MIMs have l = 25; the
+over the 4 us rising ramp, and the thresholds fall on the nominal strobe rising (with
+164.4/3.0/56.2 alone: lag growing to -3 mV). All MIMs have l = 25; the
 bottom plate (c1, met3) sits on RAIL or VSS, never on a tap. The MIM sizes follow
 2 fF/um2, C = 2f (w+0.15)(l+0.15).
 
@@ -224,8 +224,12 @@ Reference nodes: R_x from VREF through 1.03 Mohm and to VSS through a copy of th
 two MIMs (same w and l: equal capacitance at every corner). The three taps are joined by
 the 10 kohm resistors between them, so their kickback settles as one node of about 9 pF
 through the string's 344 kohm (tau about 3.1 us); 1.03 Mohm x 3.0 pF gives each
-reference node the same time constant, so the two inputs' kickback offsets build up and
-settle alike (with 340 kohm the reference settled 3 x faster: 1.4 mV of error). The
+reference node the same time constant, so that while the rail is near the trips the two
+inputs' kickback offsets build up and settle alike (with 340 kohm the reference settled
+3 x faster: 1.4 mV of error). While the rail is far below the trips, as through the
+warm-up hold, the kickback charges the taps and their reference nodes unequally: when
+the rail then comes up, the thresholds read high and settle with the string's time
+constant of about 3 us. The
 1.03 Mohm resistor is res_high_po 0.35 um: no DC current flows, so its mismatch does not
 matter (931 ohm/um + 685 ohm head).
 

@@ -121,6 +121,8 @@ The thresholds, referred to the rail, were run over 30 fixed-seed mismatch sampl
 each corner (`thresholds`, the drawn divider and comparators extracted, clock generator
 schematic). The table
 gives the spread of their errors from nominal and the smallest gap between neighbours.
+The table gives the trip on a rising rail. On a falling rail each comparator trips lower,
+by its hysteresis.
 
 | Threshold | Limit | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|---|
@@ -133,7 +135,10 @@ One figure misses its limit: the efficiency at typical, 41.8 % against 45 % (sec
 In every whole-IP run of this sign-off run no seg_ctrl flop changed state away from its
 clock edge, and every enable and HOLD change came 2.80 ns or more before the next pump
 window opened (rows stray_flips_* and en_lead_*). The start-up time is measured from VDD
-passing 1.62 V; at tt and ff_hot the rail was already inside its band by then.
+passing 1.62 V; at tt and ff_hot the rail was already inside its band by then. The
+settled figures are from a warm start. After power-up the thresholds read high until the
+divider's nodes settle (time constant about 3 us), and for that time the rail runs higher
+than these figures; after a fast supply ramp at light load it can exceed 2.90 V.
 
 ## 5. Power
 
@@ -225,7 +230,9 @@ The model follows the mean rail within 2.8 mV, the ripple within 4.3 mV and the 
 mix within 0.03 a window. Its supply current is 21 to 66 uA low (most at ss_cold); the
 cause is not traced, and the model's only row, the mean rail, does not judge it.
 
-The model integrates the rail's charge balance every 0.25 ns. The pump charge of the
+The model's parameter defaults are an earlier circuit's typical corner; a top-level
+simulation passes the corner's parameters from the model bench. The model integrates the
+rail's charge balance every 0.25 ns. The pump charge of the
 segment count enabled at the window's opening flows while the window is open, and the
 charge held flat outside the measured rail levels bounds it. In warm-up the rail follows
 the precharge diode, whose drop (0.4 V) and conductance (1 mS) are start-up figures that
@@ -290,6 +297,9 @@ this run, at the tighter charge tolerance, has none (design notes, "CI time").
 VDD ramps from 0 to 1.80 V in 10 us with 100 uA on the rail. The warm-up detector holds
 the pump until VDD passes 1.50 V, and the rail enters the 2.65 to 2.95 V band 0.35 us
 after VDD reaches 1.62 V (startup at tt, extracted core; `make plots` on commit a89be21).
+The settled figures are from a warm start. After power-up the thresholds read high until
+the divider's nodes settle (time constant about 3 us), and for that time the rail runs
+higher than these figures; after a fast supply ramp at light load it can exceed 2.90 V.
 
 ![start-up](plots/startup_tt.png)
 
@@ -304,7 +314,9 @@ rides on VDD (loadstep at tt, extracted core; `make plots` on commit a89be21).
 
 The three thresholds' errors over 30 fixed-seed mismatch samples at each corner
 (thresholds, schematic; `make plots` on 2026-12-23). It is of the schematic sensing;
-section 4 gives the drawn sensing's spread, not yet drawn as a curve.
+section 4 gives the drawn sensing's spread, not yet drawn as a curve. Each point is a
+sample's trip on a rising rail. On a falling rail each comparator trips lower, by its
+hysteresis.
 
 ![threshold spread](plots/thresholds.png)
 
