@@ -35,12 +35,11 @@ proc st::inv {name y a vdd vss wn wp {ptype pfet_01v8} {lp 0.15}} {
 # ------------------------------------------------------------------------------
 # Strip: items left to right; drains and sources up, gates and resistor ends down;
 # top and bottom: channel levels, each a list of nets; leave: nets whose tracks run
-# to the right edge; same: groups of nets whose tracks get one common span; at:
-# net -> x of each of its links between the channels, or "ends" for one at each end
-# of its bottom span, where the middle won't do
+# to the right edge; same: groups of nets whose tracks get one common span; ends:
+# nets linked between the channels at both ends of their bottom span, not the middle
 # ------------------------------------------------------------------------------
 
-proc st::strip {cell items top bottom leave {same {}} {at {}}} {
+proc st::strip {cell items top bottom leave {same {}} {ends {}}} {
     variable strips
     variable track_w
     variable stub_w
@@ -132,10 +131,8 @@ proc st::strip {cell items top bottom leave {same {}} {at {}}} {
         if {$side ne "top" || ![dict exists $span [list bottom $net]]} { continue }
         lassign $xs a1 a2
         lassign [dict get $span [list bottom $net]] b1 b2
-        if {[dict exists $at $net] && [dict get $at $net] eq "ends"} {
+        if {[lsearch $ends $net] >= 0} {
             set lxs [list [expr {round(100.0 * $b1) / 100.0}] [expr {round(100.0 * $b2) / 100.0}]]
-        } elseif {[dict exists $at $net]} {
-            set lxs [dict get $at $net]
         } else {
             # on the 10 nm grid: Magic drops a via3 cut that snapping narrows
             set lx [expr {round(50.0 * (min($a1, $b1) + max($a2, $b2))) / 100.0}]

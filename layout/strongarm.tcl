@@ -31,7 +31,7 @@ st::strip strongarm_pair [concat \
     [st::mos dr  nfet_01v8 4 1   {VSS VSS VSS VSS} 2] \
 ] {{cs} {dp dn} {ta} {VSS}} \
   {{INP INN} {CKS} {VSS}} \
-  {} {} {VSS ends}
+  {} {} {VSS}
 
 # ------------------------------------------------------------------------------
 # Latch: xa's half (devices gated by xb), xb's mirror half (gated by xa). Gate
