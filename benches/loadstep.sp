@@ -23,8 +23,9 @@ Iload 0    IREF PWL(0 10u 2u 10u 2.01u 100u 3.5u 100u 3.51u 10u)
 * The charge tolerance sits below the charge of every inner node of the
 * seg_ctrl flops, which carry their extracted junctions and wiring; at the
 * default, or with the kit's bare cell netlists, the flops flipped away from
-* their clock edges (design notes, "CI time").
-.options method=trap chgtol=1e-16
+* their clock edges (design notes, "CI time"). KLU and bypass (a device left
+* unevaluated while its voltages hold) save time alone (same section).
+.options method=trap chgtol=1e-16 klu bypass=1
 .tran 5n 5u
 
 * --- Rail from 1.5 to 5 us ----------------------------------------------------

@@ -460,7 +460,10 @@ The load steps up at 2 us and down at 3.5 us; the rail is judged from 1.5 to 5 u
 
 Numerics, as in every whole-IP deck: the trapezoidal rule with a charge tolerance of
 1e-16 C, where no seg_ctrl flop changes state away from a CK2 edge (at the default
-tolerances they did, with gear and the trapezoidal rule alike; design notes, "CI time").
+tolerances they did, with gear and the trapezoidal rule alike; design notes, "CI time"),
+the KLU solver, and bypass, which leaves a device unevaluated while its voltages hold
+within the tolerances (together 233 to 99 s for the first 0.6 us of regulate at tt,
+100 uA; same section).
 benches/common/trace.inc writes the rail, the load current and every flop's D and Q to
 trace.txt, which scripts/stray_flips.py reads after the run (stray_flips).
 
@@ -609,17 +612,27 @@ readers load nothing.
 
 ## 19. thresholds (benches/thresholds.sp)
 
-VDD {vdd} behind 1 ohm; CLK a 0..VDD square (1 ns edges) behind 200 ohm into clkgen,
-whose CKS strobes the three comparators at every CLK edge (40 MHz); VREF {vref} behind
-5 kohm. The rail: a source behind 10 ohm with the 200 pF rail capacitor, ramping from
-2.72 to 2.88 V, held there for ten strobes (0.25 us), then ramping back to 2.72 V, 7.4 us
-in all. It crosses the 40 mV within 20 mV of each nominal trip (2.73 to 2.77, 2.78 to
-2.82 and 2.83 to 2.87 V) in 45 strobes (0.89 mV a strobe), and moves 5 mV a strobe
-between those bands and at the ends, where a trip would fail its row anyway and its
-figure is coarse. Each comparator output carries
-the top level's 10 fF of wire and about 8 fF of
-seg_ctrl's flop inputs (18 fF). clkgen's other outputs carry their estimated loads (pump
-windows, seg_ctrl flop clocks).
+VDD {vdd} behind 1 ohm; CLK a 0..VDD square (1 ns edges) behind 200 ohm into clkgen;
+VREF {vref} behind 5 kohm. The run has two parts. For its first two CLK periods clkgen
+runs alone (the comparators are not strobed), and the run pauses at 110 ns: there the
+control block reads, in the second period, when clkgen's cks_c (the input of its last
+stage, XS4) falls and rises after each CLK edge, and its 20-80 % edge times. CLK then
+stays low, and a copy of XS4 (the same kit devices and sizes, 25 fF of wire on its
+output), driven by two pulse sources with those times, strobes the three comparators
+at every former CLK edge (40 MHz) for the rest of the run. With clkgen running, a
+strobe took about 150 accepted time points and 65 rejected ones, against 90 and 18 with
+an ideal strobe (first 1.5 us, tt, 85 C, 1.62 V); clkgen's outputs steer nothing but
+CKS in this bench. Without mismatch, the trips of this bench and of one that clkgen
+strobes throughout agree within 0.001 mV there.
+
+The rail: a source behind 10 ohm with the 200 pF rail capacitor, held at 2.72 V until
+t0 = 150 ns, ramping to 2.88 V, held there for ten strobes (0.25 us), then ramping back
+to 2.72 V, 7.55 us in all. It crosses the 40 mV within 20 mV of each nominal trip (2.73
+to 2.77, 2.78 to 2.82 and 2.83 to 2.87 V) in 45 strobes (0.89 mV a strobe), and moves
+5 mV a strobe between those bands and at the ends, where a trip would fail its row
+anyway and its figure is coarse. Each comparator output carries the top level's 10 fF
+of wire and about 8 fF of seg_ctrl's flop inputs (18 fF). clkgen's other outputs carry
+their estimated loads (pump windows, seg_ctrl flop clocks).
 
 A bench-only track-and-hold (ideal switch, buffered) follows the rail while CKS is low and
 holds it while CKS is high, so v(RAILSH) at a change of C_x is the rail at the strobe that
@@ -632,15 +645,26 @@ The bench prints each comparator's rising and falling trips (err_275_rise_mv,
 err_275_fall_mv and so on, trip minus nominal, mV). Under the names that the threshold
 rows read it prints, for each comparator, the trip farther from nominal (err_275_mv,
 err_280_mv, err_285_mv), and the smallest gap between neighbouring trips of either
-direction (gap_min_mv), so that each row judges both trips.
+direction (gap_min_mv), so that each row judges both trips. It also prints the strobe
+timing it read (r_td, r_pw, r_fall, r_rise after a CLK rise; f_... after a fall).
 
-Numerics: reltol 1e-4 and a largest step of 1 ns. Near its trip the comparator resolves
-a fraction of a millivolt on xa and xb, and at the default reltol (1e-3, 1.6 mV on a
-1.6 V node) the decisions there followed the step: halving a 0.25 ns step moved trips by
-up to 3 mV, and some comparators changed their decision at every strobe for four strobes
-(copies of two mismatch samples at 85 C, 1.62 V, on an earlier 8.5 us ramp at 1 mV a
-strobe). At reltol 1e-4, steps of 1, 0.5 and 0.25 ns gave the same trips within 0.4 mV
-on those samples, as did reltol 1e-5 at 0.125 ns.
+The copy of XS4 sits in a subcircuit of the deck without parameters: a top-level
+instance of clkgen_inv with its size parameters left every mismatch sample with the
+nominal devices (three comparators tripping within 0.001 mV of one another; design
+notes, "Thresholds on a falling rail"). It comes after the comparators in the deck, so that
+each sample's draws for the divider and the comparators are those of the earlier form.
+
+Numerics: reltol 1e-4, a largest step of 1 ns, KLU and bypass. Near its trip the
+comparator resolves a fraction of a millivolt on xa and xb, and at the default reltol
+(1e-3, 1.6 mV on a 1.6 V node) the decisions there followed the step: halving a 0.25 ns
+step moved trips by up to 3 mV, and some comparators changed their decision at every
+strobe for four strobes (copies of two mismatch samples at 85 C, 1.62 V, on an earlier
+8.5 us ramp at 1 mV a strobe). At reltol 1e-4, steps of 1, 0.5 and 0.25 ns gave the
+same trips within 0.4 mV on those samples, as did reltol 1e-5 at 0.125 ns. On this
+bench, at 85 C and 1.62 V with typical and with slow transistors, 30 samples each, a
+largest step of 0.5 ns in place of 1 ns moved 19 of the 360 trips, each by one strobe
+(at most 0.89 mV), and left every row's worst figure as it was (`signoff sim` of
+signoff/thresholds_hot.toml and of a copy of it whose deck runs at 0.5 ns).
 
 ## 20. warmup_trip (benches/warmup_trip.sp)
 

@@ -874,21 +874,37 @@ room; the generator's own li and metal1 stripes are not checked.
   also varies with the machine's load from run to run: pump_phase, the same deck in all
   three, took 28.7, 42.7 and 35.1 CPU-minutes.
 
-- **The thresholds bench grows** with the falling ramp, reltol 1e-4 (section
+- **The thresholds bench grew** with the falling ramp, reltol 1e-4 (section
   "Thresholds on a falling rail") and the 60 runs of signoff/thresholds_hot.toml: 150
   runs in place of 90. Copies of two mismatch samples ramped over 8.5 us at 1 ns and
   reltol 1e-4 took 142 to 148 s of analysis each with four runs sharing the machine, and
   175 s on average in 60 runs eight at a time, against about 70 s for the same deck at
-  0.25 ns and the default reltol. Lever kept: the rail moves 5 mV a strobe outside the
-  rows' bands and dwells ten strobes, 7.4 us in place of 8.5 us (128 to 140 s a run, five
-  runs at a time). Within the bands it moves 0.89 mV a strobe, so that a trip that moves
-  by one strobe when the step is halved moves by less than 1 mV (at 1 mV a strobe one
-  such move read 1.002 mV). The plan for the next run: about 340 CPU-minutes for
-  thresholds against run E's 80.9, the whole `.ci/run` about 680 to 740 CPU-minutes.
-  Levers weighed
-  on the 8.5 us copies: KLU saved 14 % but moved one trip by
-  0.8 mV; reltol 2e-4 saved 17 % of the time and trtol 20 a third of the time points, each
-  moving a trip by 1 mV; a largest step of 2 ns in place of 1 ns saved 1 %.
+  0.25 ns and the default reltol. The rail then moved 5 mV a strobe outside the rows'
+  bands and dwelt ten strobes, 7.4 us in place of 8.5 us (128 to 140 s a run, five runs
+  at a time). Within the bands it moves 0.89 mV a strobe, so that a trip that moves by one
+  strobe when the step is halved moves by less than 1 mV (at 1 mV a strobe one such move
+  read 1.002 mV). Levers weighed on the 8.5 us copies: KLU saved 14 % but moved one trip
+  by 0.8 mV; reltol 2e-4 saved 17 % of the time and trtol 20 a third of the time points,
+  each moving a trip by 1 mV; a largest step of 2 ns in place of 1 ns saved 1 %.
+
+- **CI did not finish within its 120 minutes.** `.ci/run` on commit 999e116 was stopped
+  at 7,200 s in signoff/thresholds_hot.toml, after codalift's whole run; the run of the
+  commit before it (c6d7d2f) had taken 6,945 s there. In a fresh clone here the same
+  commit's thresholds runs took 151 s each (80 runs, 201.5 CPU-minutes of analysis,
+  eight runs at a time), against run E's 80.9 CPU-minutes for all 90, and
+  thresholds_hot.toml adds 60 such runs. Cause: a growth of about 250 CPU-minutes
+  against a CI that already ran within 5 % of its limit. Fix: the levers below, each
+  weighed as the table above; the thresholds bench keeps reltol 1e-4, and its rows and
+  samples stand.
+
+  | Lever | CPU saved | Figures moved | Kept |
+  |---|---|---|---|
+  | thresholds: reltol 2e-4, trtol 20 and KLU | 164 to 76 s and 158 to 79 s (two samples, tt, 85 C, 1.62 V) | against reltol 1e-4 at the same step, 55 of 180 trips by one strobe or two (up to 1.78 mV, 30 samples); against half the step, 117 of 360 trips, six by two strobes (1.61 to 1.78 mV, ss, 85 C, 1.62 V) | no |
+  | thresholds: the same with chgtol 1e-13 | 53 to 66 s a run | trips up to 100 mV off (six samples) | no |
+  | thresholds: clkgen strobes two periods, then a copy of its last stage with the timing it read (section "Thresholds on a falling rail", circuit notes) | 35.2 to 8.7 s over the first 1.5 us with an ideal strobe; whole run about 65 s alone against about 145 s for the former deck two at a time | without mismatch within 0.001 mV (tt, 85 C, 1.62 V); sample 1 there: two of six trips by one strobe at most | yes |
+  | thresholds: bypass, with KLU | 65 to 58 s (sample 1, alone) | none on sample 1 | yes |
+  | whole-IP decks: KLU | 233 to 165 s (regulate at tt, 100 uA, first 0.6 us, two runs side by side; the factor time 60 to 17 s) | CIFIGS | yes |
+  | whole-IP decks: bypass, with KLU | 150 to 99 s (the same) | the same run | yes |
 
 ## divider and strongarm
 
@@ -987,6 +1003,18 @@ whole-IP configuration simulates their extractions. Figures of the first full
   but the comparator then drew 11.3 uA at tt against 7.3 uA (three comparators: 12 uA
   more from VDD). On the mirror drawing, stacks of W 1 and W 2 with the cross-coupled
   pairs at L 0.5 left 0.7 and 0.2 mV at ss, 85 C, 1.62 V, with 8.3 and 9.4 uA at tt.
+- **A top-level instance of a subcircuit with parameters left a sample without
+  mismatch.** The first two-part thresholds bench (circuit notes, thresholds) strobed the
+  comparators through a top-level instance of clkgen_inv with its sizes given: in
+  mismatch sample 1 at tt, 85 C, 1.62 V every trip, rising and falling, of all three
+  comparators read +1.8 to +2.7 mV, the three rising trips within 0.002 mV of one another,
+  where the former deck read -8.0, +7.1 and +7.3 mV. The former deck with one such
+  instance added, driving nothing, gave the same +2.6 mV trips (rising, to 3.7 us), and
+  the same deck with a bare .control block or an alter before the run kept the sample's
+  mismatch. Cause not traced inside ngspice. Fix: the copy of clkgen's last stage in a
+  subcircuit of the deck without parameters, after the comparators, so that each
+  sample's draws for the divider and the comparators stay those of the former deck: sample
+  1 then read -8.0, +7.1 and +8.0 mV rising.
 
 ## warmup and seg_ctrl
 
