@@ -175,5 +175,6 @@ print err_285_mv
 print gap_rise_mv
 print gap_fall_mv
 print gap_min_mv
+rusage time
 .endc
 .end

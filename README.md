@@ -36,7 +36,7 @@ The datasheet, doc/datasheet.md, gives every figure by corner, the loss table, t
 model, the segment control's figures and the curves. The table below gives each locked
 row's worst figure over the corners tt, ss_cold and ff_hot (and over 30 fixed-seed
 mismatch samples a corner for the thresholds), from the sign-off run inside `.ci/run` in
-a fresh clone of commit 1ebcbc3 on this machine on 2026-12-25 (`signoff run
+a fresh clone of commit 838d8af on this machine on 2026-12-26 (`signoff run
 signoff/codalift.toml`). Every block is transistors; the pump core is its drawn layout's
 C extraction with exact parallel copies merged, the divider, the StrongARMs and the
 warm-up detector their drawn layouts' C extractions ("extracted"), seg_ctrl its kit
@@ -44,20 +44,20 @@ cells' layout extractions, clkgen and bias their schematics.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, function: mean rail at 100 uA | 2.70 to 2.90 V | 2.788 to 2.804 V | ss_cold, ff_hot | extracted | met |
-| settled_min at 10 and 100 uA | at least 2.70 V | 2.771 V | ss_cold, 100 uA | extracted | met |
-| settled_max at 10 and 100 uA | at most 2.90 V | 2.862 V | ff_hot, 10 uA | extracted | met |
-| ripple at 10 and 100 uA | at most 80 mV | 43.1 mV | ff_hot, 100 uA | extracted | met |
-| ripple_light_stretch at 10 uA | at most 40 mV | 23.4 mV | ff_hot | extracted | met (stretch) |
-| startup_time | at most 6 us | 0.022 us | ss_cold | extracted | met |
-| loadstep_min, loadstep_max | 2.65 to 2.95 V | 2.769 to 2.861 V | ss_cold, tt | extracted | met |
-| threshold_275, _280, _285: error | within 20 mV | -12.9 to +10.0 mV | tt, ff_hot | extracted | met |
-| threshold_order: smallest gap | above 0 | 34.1 mV | ff_hot | extracted | met |
-| noload_current | at most 170 uA | 91.9 uA | tt | extracted | met |
-| efficiency at 100 uA | at least 45 % | 41.8 % (IDD 375.2 uA) | tt | extracted | missed: pending |
-| efficiency_stretch | at least 55 % | 41.8 % | tt | extracted | missed (stretch) |
+| function_tt, function: mean rail at 100 uA | 2.70 to 2.90 V | 2.791 to 2.805 V | ss_cold, ff_hot | extracted | met |
+| settled_min at 10 and 100 uA | at least 2.70 V | 2.774 V | ss_cold, 100 uA | extracted | met |
+| settled_max at 10 and 100 uA | at most 2.90 V | 2.868 V | ff_hot, 10 uA | extracted | met |
+| ripple at 10 and 100 uA | at most 80 mV | 42.7 mV | ff_hot, 100 uA | extracted | met |
+| ripple_light_stretch at 10 uA | at most 40 mV | 22.9 mV | ff_hot | extracted | met (stretch) |
+| startup_time | at most 6 us | 0.023 us | ss_cold | extracted | met |
+| loadstep_min, loadstep_max | 2.65 to 2.95 V | 2.773 to 2.869 V | ss_cold, ff_hot | extracted | met |
+| threshold_275, _280, _285: error, rising and falling trips | within 20 mV | -10.7 to +10.7 mV | ss_cold, tt | extracted | met |
+| threshold_order: smallest gap, either direction | above 0 | 39.0 mV | ss_cold | extracted | met |
+| noload_current | at most 170 uA | 94.5 uA | tt | extracted | met |
+| efficiency at 100 uA | at least 45 % | 41.5 % (IDD 378.4 uA) | tt | extracted | missed: pending |
+| efficiency_stretch | at least 55 % | 41.5 % | tt | extracted | missed (stretch) |
 | bias_stability: phase margin | at least 60 deg | 65.2 deg | ss_cold | schematic | met |
-| model_agreement: model minus transistors | within 20 mV | +2.8 mV | ff_hot | model against extracted | met |
+| model_agreement: model minus transistors | within 20 mV | -2.3 mV | ss_cold | model against extracted | met |
 | logic_bench: failed checks | 0 | 0 | | RTL (Icarus) | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
 | flow_setup_slack | at least 0 ns | 0.072 ns | ss_n40C_1v60 | routed (OpenROAD) | met |
@@ -79,10 +79,10 @@ whole IP, in the same run; the segment-charge rows ran 30 samples at each corner
 | review_vh_release | at least -100 mV | -79.6 mV | ss_cold | met |
 | review_vh_pumping | at least -100 mV | -24.1 mV | ff_hot | met |
 | review_d1_vh_draw | at most 0.15 pC | 0.072 pC | tt | met |
-| seg_charge_two: code 1100, 30 samples a corner | at least 5.9 pC | 5.96 pC | ss_cold | met |
-| seg_charge_one: code 1000, 30 samples a corner | at most 4.9 pC | 4.84 pC | ff_hot | met |
+| seg_charge_two: code 1100, 30 samples a corner | at least 5.9 pC | 5.97 pC | ss_cold | met |
+| seg_charge_one: code 1000, 30 samples a corner | at most 4.9 pC | 4.85 pC | ff_hot | met |
 | stray_flips_regulate, _noload, _startup, _loadstep, _model, _top_sensing: seg_ctrl flop changes away from a CK2 edge | at most 0 | 0 in each whole-IP run | every run | met |
-| en_lead_regulate, _startup, _loadstep: least time from an EN or HOLD change to the next window's opening | at least 0.5 ns | 2.80 ns | ff_hot, loadstep | met |
+| en_lead_regulate, _startup, _loadstep: least time from an EN or HOLD change to the next window's opening | at least 0.5 ns | 2.77 ns | ff_hot, loadstep | met |
 | top_decisions: comparator bits read wrong at 2.775, 2.825, 2.875 V | at most 0 | 0 | every corner | met |
 
 The five planted faults, each a patch that signoff applies to a copy, were caught in the
@@ -97,8 +97,10 @@ same runs. The table gives the row that caught each one.
 | strongarm_open_dn | the StrongARM's dn drop stopped at the pair's strip | LVS of signoff/strongarm.toml |
 
 The efficiency row is missed after six recorded attempts (doc/design-notes.md, "Power
-at 100 uA" and "Pump rate that follows the rail"). At tt it is 41.8 % at 100 uA (IDD
-375.2 uA) and 13.1 % at 10 uA (IDD 122.8 uA) in this run. It was 42.8 % and 14.6 % in the
+at 100 uA" and "Pump rate that follows the rail"). At tt it is 41.5 % at 100 uA (IDD
+378.4 uA) and 12.8 % at 10 uA (IDD 125.4 uA) in this run; it was 41.8 % and 13.1 % in
+the sign-off run of commit 1ebcbc3, before the StrongARMs' stronger tail and latch
+(design notes, "Thresholds on a falling rail"). It was 42.8 % and 14.6 % in the
 sign-off run of commit b2bb549, before the segments' mirror diodes moved into the core
 (8.6 uA of no-load current against the shared diode's 2.3 uA) and before the sensing
 blocks were simulated from their drawn layouts; before the pump rate of design review D2
@@ -114,9 +116,11 @@ zero DRC errors and an LVS match in each. pump_core: the row core_charge (net ch
 pumping phase at code 1100, the core alone with clkgen's window widths and the bias's
 4.3 uA a side, at least 5.9 pC: 6.85 pC at ss_cold), the area goal (119,728 um2, at most
 120,000) and its planted layout fault: SIGNOFF PASS. divider: tap_280_ratio 0.09 mV at
-every corner (within 4 mV), 53,806 um2: PASS. strongarm: sa_decision_time 2.61 / 3.57 /
-2.37 ns at tt / ss_cold / ff_hot (at most 3 ns: missed at ss_cold, pending), 1,912 um2,
-its planted layout fault caught: OPEN. warmup: warm_trip_rise 1.519 / 1.517 / 1.516 V
+every corner (within 4 mV), 53,806 um2: PASS. strongarm: sa_decision_time 1.41 / 2.06 /
+1.18 ns at tt / ss_cold / ff_hot (at most 3 ns), 1,667 um2, its planted layout fault
+caught: PASS. thresholds_hot.toml (kind models): hot_threshold_275, _280, _285 within
+-12.5 to +12.4 mV over both trips and 30 samples each at 85 C, 1.62 V with typical and
+slow transistors, hot_threshold_order at least 37.6 mV: PASS. warmup: warm_trip_rise 1.519 / 1.517 / 1.516 V
 (1.46 to 1.54 V), 10,767 um2: PASS. The datasheet's section 9 shows the layouts.
 
 ## 2. Set-up

@@ -78,9 +78,9 @@ The figures of this datasheet hold within the conditions below.
 ## 4. Electrical characteristics
 
 Every figure in this section comes from the sign-off run inside `.ci/run` in a fresh
-clone of commit 1ebcbc3 on this machine (`signoff run signoff/codalift.toml`, 2026-12-25,
-verdict SIGNOFF OPEN), whose whole-IP decks run the trapezoidal rule at a charge tolerance of 1e-16 C
-(README, section 3). Every
+clone of commit 838d8af on this machine (`signoff run signoff/codalift.toml`, 2026-12-26,
+verdict SIGNOFF OPEN), whose whole-IP decks run the trapezoidal rule at a charge
+tolerance of 1e-16 C with the KLU solver and bypass (README, section 3). Every
 block is transistors. The pump core is its drawn layout's C extraction with exact
 parallel copies merged, the divider, the three StrongARMs and the warm-up detector their
 drawn layouts' C extractions ("extracted"), seg_ctrl its kit cells' layout extractions,
@@ -92,26 +92,26 @@ figure by corner.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Mean rail | 100 uA | 2.70 to 2.90 V | 2.798 | 2.788 | 2.804 | extracted |
-| Lowest rail, settled | 10 uA | at least 2.70 V | 2.841 | 2.842 | 2.838 | extracted |
-| Lowest rail, settled | 100 uA | at least 2.70 V | 2.779 | 2.771 | 2.783 | extracted |
-| Highest rail, settled | 10 uA | at most 2.90 V | 2.860 | 2.856 | 2.862 | extracted |
-| Highest rail, settled | 100 uA | at most 2.90 V | 2.817 | 2.804 | 2.826 | extracted |
-| Ripple, peak to peak (mV) | 10 uA | at most 80 (40 stretch) | 19.1 | 13.9 | 23.4 | extracted |
-| Ripple, peak to peak (mV) | 100 uA | at most 80 | 37.8 | 33.0 | 43.1 | extracted |
-| Start-up (us) | 10 us VDD ramp, 100 uA, from VDD = 1.62 V | at most 6 | 0.000 | 0.022 | 0.000 | extracted |
-| Lowest rail, load step | 10 to 100 uA in 10 ns, 100 mV 1 MHz on VDD | at least 2.65 V | 2.776 | 2.769 | 2.781 | extracted |
-| Highest rail, load step | the same | at most 2.95 V | 2.861 | 2.858 | 2.861 | extracted |
-| Supply current, no load (uA) | 0 uA | at most 170 | 91.9 |  |  | extracted |
-| Supply current (uA) | 10 uA |  | 122.8 | 117.3 | 153.8 | extracted |
-| Supply current (uA) | 100 uA |  | 375.2 | 361.4 | 407.4 | extracted |
-| Efficiency (%) | 10 uA |  | 13.1 | 15.2 | 9.5 | extracted |
-| Efficiency (%) | 100 uA | at least 45 (55 stretch) | 41.8 | 48.0 | 35.1 | extracted |
+| Mean rail | 100 uA | 2.70 to 2.90 V | 2.801 | 2.791 | 2.805 | extracted |
+| Lowest rail, settled | 10 uA | at least 2.70 V | 2.845 | 2.845 | 2.845 | extracted |
+| Lowest rail, settled | 100 uA | at least 2.70 V | 2.781 | 2.774 | 2.784 | extracted |
+| Highest rail, settled | 10 uA | at most 2.90 V | 2.865 | 2.859 | 2.868 | extracted |
+| Highest rail, settled | 100 uA | at most 2.90 V | 2.821 | 2.807 | 2.827 | extracted |
+| Ripple, peak to peak (mV) | 10 uA | at most 80 (40 stretch) | 19.4 | 13.8 | 22.9 | extracted |
+| Ripple, peak to peak (mV) | 100 uA | at most 80 | 40.1 | 32.6 | 42.7 | extracted |
+| Start-up (us) | 10 us VDD ramp, 100 uA, from VDD = 1.62 V | at most 6 | 0.000 | 0.023 | 0.000 | extracted |
+| Lowest rail, load step | 10 to 100 uA in 10 ns, 100 mV 1 MHz on VDD | at least 2.65 V | 2.777 | 2.773 | 2.781 | extracted |
+| Highest rail, load step | the same | at most 2.95 V | 2.867 | 2.864 | 2.869 | extracted |
+| Supply current, no load (uA) | 0 uA | at most 170 | 94.5 |  |  | extracted |
+| Supply current (uA) | 10 uA |  | 125.4 | 120.5 | 155.0 | extracted |
+| Supply current (uA) | 100 uA |  | 378.4 | 365.3 | 408.9 | extracted |
+| Efficiency (%) | 10 uA |  | 12.8 | 14.8 | 9.4 | extracted |
+| Efficiency (%) | 100 uA | at least 45 (55 stretch) | 41.5 | 47.5 | 34.9 | extracted |
 | Segments enabled a window, mean | 100 uA |  | 0.63 | 0.83 | 0.56 | extracted |
-| Net charge a pumping phase, two segments (pC), lowest of 30 samples | code 1100, rail held at 2.8 V | at least 5.9 | 9.09 | 5.96 | 10.49 | segments, bias and extracted core |
-| Net charge a pumping phase, one segment (pC), highest of 30 samples | code 1000, rail held at 2.8 V | at most 4.9 | 4.19 | 3.31 | 4.84 | segments, bias and extracted core |
+| Net charge a pumping phase, two segments (pC), lowest of 30 samples | code 1100, rail held at 2.8 V | at least 5.9 | 9.09 | 5.97 | 10.49 | segments, bias and extracted core |
+| Net charge a pumping phase, one segment (pC), highest of 30 samples | code 1000, rail held at 2.8 V | at most 4.9 | 4.19 | 3.31 | 4.85 | segments, bias and extracted core |
 | Bias loop phase margin (deg) |  | at least 60 | 71.1 | 65.2 | 74.6 | schematic |
-| Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | +0.8 | -0.4 | +2.8 | model, extracted core |
+| Model minus transistors, mean rail (mV) | 100 uA | -20 to 20 | +0.1 | -2.3 | -1.9 | model, extracted core |
 
 The supply current, efficiency and segment mean at ss_cold and ff_hot come from the
 regulate runs at 100 uA that the function row makes at every corner in the same sign-off
@@ -119,21 +119,38 @@ run; the specification holds efficiency and no-load current at tt only.
 
 The thresholds, referred to the rail, were run over 30 fixed-seed mismatch samples at
 each corner (`thresholds`, the drawn divider and comparators extracted, clock generator
-schematic). The table
-gives the spread of their errors from nominal and the smallest gap between neighbours.
-The table gives the trip on a rising rail. On a falling rail each comparator trips lower,
-by its hysteresis.
+schematic; the rail ramps up through every trip and back down). The table gives, for
+each threshold, the spread of its trip's error from nominal on a rising rail and on a
+falling rail, and the smallest gap between neighbours in either direction; each
+threshold row judges both trips.
 
-| Threshold | Limit | tt (mV) | ss_cold (mV) | ff_hot (mV) |
+| Threshold | Trip | Limit | tt (mV) | ss_cold (mV) | ff_hot (mV) |
+|---|---|---|---|---|---|
+| 2.75 V | rising | within 20 mV | -9.8 to +8.9 | -10.3 to +9.8 | -8.9 to +8.8 |
+| 2.75 V | falling | within 20 mV | -9.8 to +8.0 | -10.7 to +8.9 | -9.8 to +8.0 |
+| 2.80 V | rising | within 20 mV | -8.0 to +6.2 | -8.9 to +6.4 | -8.0 to +6.2 |
+| 2.80 V | falling | within 20 mV | -8.9 to +6.2 | -9.1 to +6.2 | -8.9 to +6.2 |
+| 2.85 V | rising | within 20 mV | -8.9 to +9.7 | -9.8 to +10.7 | -8.9 to +9.7 |
+| 2.85 V | falling | within 20 mV | -8.9 to +10.7 | -9.8 to +10.6 | -8.9 to +9.8 |
+| Smallest gap | either | above 0 | 39.3 | 39.0 | 40.2 |
+
+The hot, low-supply corners' own rows (signoff/thresholds_hot.toml: 85 C, VDD 1.62 V,
+typical and slow transistors, resistors and capacitors typical; the same bench and 30
+samples each) gave the figures below in the same `.ci/run`; it passes.
+
+| Threshold | Trip | Limit | tt, 85 C, 1.62 V (mV) | ss, 85 C, 1.62 V (mV) |
 |---|---|---|---|---|
-| 2.75 V | within 20 mV | -7.9 to +3.2 | -8.0 to +4.0 | -5.0 to +7.0 |
-| 2.80 V | within 20 mV | -12.9 to +4.0 | -12.9 to +4.0 | -11.0 to +6.1 |
-| 2.85 V | within 20 mV | -9.0 to +6.0 | -9.0 to +6.0 | -7.0 to +10.0 |
-| Smallest gap | above 0 | 35.1 | 35.1 | 34.1 |
+| 2.75 V | rising | within 20 mV | -10.7 to +11.5 | -10.7 to +10.8 |
+| 2.75 V | falling | within 20 mV | -10.7 to +10.7 | -10.7 to +10.6 |
+| 2.80 V | rising | within 20 mV | -9.8 to +8.0 | -9.6 to +7.1 |
+| 2.80 V | falling | within 20 mV | -9.8 to +7.1 | -9.8 to +7.1 |
+| 2.85 V | rising | within 20 mV | -12.5 to +11.5 | -11.6 to +11.5 |
+| 2.85 V | falling | within 20 mV | -12.5 to +12.4 | -11.6 to +11.5 |
+| Smallest gap | either | above 0 | 37.6 | 38.2 |
 
-One figure misses its limit: the efficiency at typical, 41.8 % against 45 % (section 5).
+One figure misses its limit: the efficiency at typical, 41.5 % against 45 % (section 5).
 In every whole-IP run of this sign-off run no seg_ctrl flop changed state away from its
-clock edge, and every enable and HOLD change came 2.80 ns or more before the next pump
+clock edge, and every enable and HOLD change came 2.77 ns or more before the next pump
 window opened (rows stray_flips_* and en_lead_*). The start-up time is measured from VDD
 passing 1.62 V; at tt and ff_hot the rail was already inside its band by then. The
 settled figures are from a warm start. After power-up the thresholds read high until the
@@ -142,8 +159,8 @@ than these figures; after a fast supply ramp at light load it can exceed 2.90 V.
 
 ## 5. Power
 
-At typical the block draws 375.2 uA from VDD at 100 uA, an efficiency of 41.8 %, short of
-the 45 % required, and 122.8 uA at 10 uA (13.1 %). For scale, a plain cross-coupled
+At typical the block draws 378.4 uA from VDD at 100 uA, an efficiency of 41.5 %, short of
+the 45 % required, and 125.4 uA at 10 uA (12.8 %). For scale, a plain cross-coupled
 doubler with the same two 50 pF MIMs, clock and plate parasitics behind an ideal LDO to
 2.8 V reaches 64.5 % at 100 uA and 24.5 % at 10 uA (architecture, "Budgets"). Above
 2.75 V one side pumps once a clock period, so at 100 uA the loop runs 20 million pumping
@@ -171,9 +188,9 @@ the rail at 2.80 V.
 | Code | Segments | Into the rail (pC) | From VDD, pump core (pC) |
 |---|---|---|---|
 | 0000 | 0 | -0.04 | 0.35 |
-| 1000 | 1 | 3.89 | 11.58 |
+| 1000 | 1 | 3.89 | 11.56 |
 | 1100 | 2 | 9.20 | 22.71 |
-| 1111 | 4 | 19.87 | 44.61 |
+| 1111 | 4 | 19.86 | 44.61 |
 
 The segment charge under mismatch is held by its own bench (`seg_charge`: the bias,
 the clock generator and the extracted core, 30 fixed-seed samples a corner, every
@@ -182,8 +199,8 @@ charge a pumping phase.
 
 | Code | Limit | tt (pC) | ss_cold (pC) | ff_hot (pC) |
 |---|---|---|---|---|
-| 1000 | at most 4.9 | 3.64 to 4.19 | 2.75 to 3.31 | 4.30 to 4.84 |
-| 1100 | at least 5.9 | 9.09 to 10.06 | 5.96 to 6.41 | 10.49 to 11.45 |
+| 1000 | at most 4.9 | 3.64 to 4.19 | 2.75 to 3.31 | 4.30 to 4.85 |
+| 1100 | at least 5.9 | 9.09 to 10.06 | 5.97 to 6.41 | 10.49 to 11.45 |
 | 1111 | | 19.51 to 20.23 | 9.05 to 9.35 | 25.10 to 26.84 |
 
 ## 6. Rail model
@@ -216,18 +233,18 @@ extracted core, from the same warm start and window (1.5 to 2.5 us).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Mean rail, model (V) | 2.7978 | 2.7888 | 2.8068 |
-| Mean rail, transistors (V) | 2.7970 | 2.7892 | 2.8040 |
-| Difference (mV), limit 20 | +0.8 | -0.4 | +2.8 |
-| Ripple, model (mV) | 40.8 | 27.6 | 42.7 |
-| Ripple, transistors (mV) | 36.5 | 29.0 | 42.6 |
-| Supply current, model (uA) | 353.6 | 295.1 | 392.0 |
-| Supply current, transistors (uA) | 375.2 | 361.4 | 414.5 |
-| Segments enabled a window, mean, model | 0.60 | 0.82 | 0.55 |
+| Mean rail, model (V) | 2.7997 | 2.7888 | 2.8045 |
+| Mean rail, transistors (V) | 2.7995 | 2.7911 | 2.8064 |
+| Difference (mV), limit 20 | +0.1 | -2.3 | -1.9 |
+| Ripple, model (mV) | 40.8 | 27.6 | 43.3 |
+| Ripple, transistors (mV) | 38.2 | 32.5 | 42.2 |
+| Supply current, model (uA) | 355.7 | 297.8 | 410.0 |
+| Supply current, transistors (uA) | 378.4 | 365.4 | 415.4 |
+| Segments enabled a window, mean, model | 0.60 | 0.83 | 0.58 |
 | Segments enabled a window, mean, transistors | 0.63 | 0.83 | 0.58 |
 
-The model follows the mean rail within 2.8 mV, the ripple within 4.3 mV and the segment
-mix within 0.03 a window. Its supply current is 21 to 66 uA low (most at ss_cold); the
+The model follows the mean rail within 2.3 mV, the ripple within 4.9 mV and the segment
+mix within 0.03 a window. Its supply current is 5 to 68 uA low (most at ss_cold); the
 cause is not traced, and the model's only row, the mean rail, does not judge it.
 
 The model's parameter defaults are an earlier circuit's typical corner; a top-level
@@ -249,7 +266,7 @@ below 2.75 V it gives four segments at every edge. WARM resets it asynchronously
 HOLD falls at the second CK2 edge after WARM falls. The project simulates it as the kit
 cells that Yosys maps it to (seven flops of drive 4), each from its layout extraction,
 inside the whole IP. There CK2 to the slowest clocked flop change took 0.46 to 1.14 ns over the
-three corners, within the plan's 1.5 ns, and every enable and HOLD change came 2.80 ns
+three corners, within the plan's 1.5 ns, and every enable and HOLD change came 2.77 ns
 or more before the next pump window opened.
 
 The logic has a self-checking testbench around the rail model (benches/logic/seg_ctrl_tb.sv:
@@ -313,10 +330,11 @@ rides on VDD (loadstep at tt, extracted core; `make plots` on commit a89be21).
 ### 8.4 Threshold spread
 
 The three thresholds' errors over 30 fixed-seed mismatch samples at each corner
-(thresholds, schematic; `make plots` on 2026-12-23). It is of the schematic sensing;
-section 4 gives the drawn sensing's spread, not yet drawn as a curve. Each point is a
-sample's trip on a rising rail. On a falling rail each comparator trips lower, by its
-hysteresis.
+(`thresholds` in the sign-off run of section 4: the drawn divider and comparators
+extracted, the clock generator's schematic, which signoff's label names; drawn by
+scripts/plot_thresholds.py from that run's spec/values.csv). Each point is the one of a
+sample's two trips, rising and falling, that lies farther from nominal, the figure that
+the threshold rows judge; section 4 gives each direction's spread.
 
 ![threshold spread](plots/thresholds.png)
 
@@ -345,14 +363,13 @@ Four of the seven leaf blocks are drawn, each by a Magic Tcl script from the kit
 generators, each with its own sign-off configuration of kind analog (DRC, LVS, C
 extraction, one row at every corner); the whole-IP benches simulate their extractions.
 The table gives each drawn block's size and its configuration's own row, from the
-`.ci/run` of commit 1ebcbc3 (zero DRC errors and an LVS match in each; the StrongARM's
-row is missed at ss_cold, 3.57 ns, and pending).
+`.ci/run` of commit 838d8af (zero DRC errors and an LVS match in each, every row met).
 
 | Block | Script | Area (um2) | Own row |
 |---|---|---|---|
 | pump_core | layout/pump_core.tcl | 119,728 | core_charge, at least 5.9 pC |
 | divider | layout/divider.tcl | 53,806 | tap_280_ratio, within 4 mV |
-| strongarm | layout/strongarm.tcl | 1,912 | sa_decision_time, at most 3 ns |
+| strongarm | layout/strongarm.tcl | 1,667 | sa_decision_time, at most 3 ns |
 | warmup | layout/warmup.tcl | 10,767 | warm_trip_rise, 1.46 to 1.54 V |
 
 The pump core is a floorplan of five columns: pump array A, side A, the shared column,
