@@ -152,43 +152,45 @@ prints. Nothing is released while a row is open.
 ## 3. CPU time
 
 The table lists ngspice's analysis time by bench in the sign-off run of codalift.toml
-inside `.ci/run` in a fresh clone of commit 1ebcbc3 on 2026-12-25 (8 cores, eight runs at
-a time; scripts/cpu_table.py made the table from that run's logs). For about its first
-hour up to six other simulations (the box's whole-IP leg, the F6 sweep, F4's case and a
-tolerance check) shared the machine, and a run's analysis time counts the time it waits
-when runs outnumber cores, so the figures here are longer than on a quiet machine
-(regulate took 470 to 905 s a run in the quiet run of commit 5497136, 863 to 1,583 s
-here).
+inside `.ci/run` in a fresh clone of commit 9420739 on 2026-12-26 (8 cores, eight runs at
+a time, with one other simulation at a time, the box's sensing runs at lower priority,
+for its first 16 minutes; scripts/cpu_table.py made the table from
+that run's logs). Its circuit and figures are those of section 1's run (commit 838d8af,
+the same decks but for the thresholds deck's line that prints its analysis time).
 
 | Bench | Runs | Seconds a run | CPU-minutes |
 |---|---|---|---|
-| regulate | 7 | 863 to 1,583 | 145.0 |
-| startup | 3 | 2,295 to 2,494 | 121.4 |
-| thresholds | 90 | 43 to 89 | 80.9 |
-| loadstep | 3 | 1,278 to 1,669 | 75.7 |
-| model | 3 | 1,332 to 1,460 | 70.3 |
-| pump_phase | 3 | 668 to 703 | 34.5 |
-| seg_charge | 90 | 17 to 38 | 29.3 |
-| pump_release | 3 | 191 to 213 | 10.2 |
-| top_sensing | 3 | 174 to 187 | 9.1 |
-| fault divider_tap_slip (top_sensing) | 3 | 135 to 173 | 8.0 |
+| thresholds | 90 | 45 to 70 | 77.8 |
+| model | 3 | 1,253 to 1,354 | 65.6 |
+| regulate | 7 | 383 to 648 | 59.9 |
+| startup | 3 | 976 to 1,124 | 52.5 |
+| pump_phase | 3 | 730 to 775 | 37.8 |
+| seg_charge | 90 | 18 to 35 | 35.6 |
+| loadstep | 3 | 662 to 762 | 35.0 |
+| pump_release | 3 | 240 to 258 | 12.5 |
+| top_sensing | 3 | 127 to 153 | 6.8 |
+| fault divider_tap_slip (top_sensing) | 3 | 106 to 162 | 6.5 |
 | fault bias_comp_wrong_node (bias_loop) | 3 | no analysis time printed | |
 | fault logic_decode_slip (logic) | 1 | no analysis time printed | |
 | bias_loop | 3 | no analysis time printed | |
 | flow | 1 | no analysis time printed | |
 | logic | 1 | no analysis time printed | |
-| all | 217 | | 584.4 |
+| all | 217 | | 390.0 |
 
-The whole `.ci/run` took 83.5 minutes and 456.9 CPU-minutes (user 455.7, system 1.2, of the
-process tree), and exited 0: codalift SIGNOFF OPEN (the efficiency row, pending),
-strongarm SIGNOFF OPEN (its decision time at ss_cold, pending), pump_core, divider and
-warmup SIGNOFF PASS. The drawn blocks' own configurations took 16.7 CPU-minutes of
-analysis, nearly all of it pump_core's core_phase. The design notes' CPU table ("CI
-time") planned about 430 to 460 CPU-minutes once the segment-charge bench ran at every
-corner and the sensing blocks were drawn; this run's 456.9 is within it. The quiet run of
-commit 5497136 took 47.1 minutes and 319.3 CPU-minutes. The plan's budget is 40 minutes
-and 180 CPU-minutes, the longest run at most 30 minutes (here startup, 38 to 42 minutes of
-analysis on the shared machine): CI is over it, and signoff/pending lists it
+The whole `.ci/run` took 66.2 minutes and 434.9 CPU-minutes (user 432.7, system 2.2, of
+the process tree), and exited 0: codalift SIGNOFF OPEN (the efficiency row, pending),
+divider, pump_core, strongarm, thresholds_hot and warmup SIGNOFF PASS. thresholds_hot.toml's
+60 runs took 49.4 CPU-minutes of analysis, the drawn blocks' own configurations 21.3,
+nearly all of it pump_core's core_phase. The run of commit 999e116, with the thresholds
+bench ramped both ways at reltol 1e-4 (about 150 s a run) and without the levers below,
+did not finish within CI's 120 minutes on the CI machine, where the run of commit
+c6d7d2f (456.9 CPU-minutes here) had taken 6,945 s. The levers (design notes, "CI
+time"): the thresholds bench strobes its comparators through a copy of clkgen's last
+stage once it has read clkgen's timing (45 to 70 s a run), and the whole-IP and
+thresholds decks run KLU and bypass. This run's CPU is about that of the run that took
+6,945 s there, so CI's margin on its 120 minutes stays small. The plan's budget is 40
+minutes and 180 CPU-minutes, the longest run at most 30 minutes (here the model bench's,
+up to 22.6 minutes of analysis): CI is over it, and signoff/pending lists it
 (ci_cpu_budget). The design notes ("CI time") hold the settings tried and each lever
 weighed with the figures it moved.
 
@@ -218,32 +220,40 @@ no row judges (signoff/pending, box_q2_ss_hot). At ff, -20 C, 1.98 V one segment
 2.74 pC a phase, over the plan's 2.4 pC ceiling, which the box judges at the hot fast
 crossings only.
 
+The sensing part of the box, `BOX_BENCHES="thresholds sa_decision" BOX_LANES=1 bash
+box/run.sh` on commit 9420739 (build/box_sense/box.md: 10 runs, none failed, no row
+missed), gave every trip without mismatch, rising and falling, within -1.8 to +0.2 mV of
+nominal at the five crossings and a StrongARM decision time of at most 2.42 ns (ss,
+85 C, 1.62 V), against 2.94 ns there in the run above.
+
 The crossings' whole-IP leg runs by `make box-ip` (build/box_ip/box.md): regulate at 10
 and 100 uA at the box's five crossings, the fastest logic of the range (ff, -20 C,
-1.98 V, passives low) among them, on the extracted core with exact copies merged. Its
-last whole run, `BOX_LANES=4 make box-ip` on commit 3fca925 (the circuit of this commit
-with the divider, StrongARMs and warm-up as schematics; 10 runs, with the fresh-clone CI
-run and other simulations sharing the machine), gave the figures below (efficiency is
-that of each crossing's own supply and temperature). At ff with passives high and
-100 uA, pump_q changed twice away from a CK2 edge (2655.0 and 2730.3 ns, 4.1 and 4.4 ns
-after CK2 rose, with its D and reset steady and CK2 still high), of the kind that design
-notes, "CI time", records and saw gone at a tighter charge tolerance. A copy of that
-deck at a charge tolerance of 1e-17 C in place of 1e-16 (1,422 s of analysis) had
-stray_flips 0, and its figures stand in the table's row; the leg itself still runs at
-the sign-off decks' 1e-16 (signoff/pending, box_ip_flips).
+1.98 V, passives low) among them, on the extracted core with exact copies merged and the
+drawn sensing extracted. Its last run, `BOX_LANES=3 make box-ip` on commit 838d8af (the
+whole-IP decks with KLU and bypass; 10 runs, with the fresh-clone CI run and other
+simulations sharing the machine), gave the figures below (efficiency is that of each
+crossing's own supply and temperature). At ff with passives high, seg_ctrl's flops
+changed state away from a CK2 edge, 12 times at 10 uA and 7 at 100 uA, each 4.0 to
+4.7 ns after CK2 rose (pump_q, EN1, HOLD and hold_q1), and at 10 uA the least enable
+lead was 0.46 ns against the rows' 0.5 ns. The same crossing at 10 uA without KLU and
+bypass gave 16 such changes, with KLU alone 19, and at a charge tolerance of 1e-17 C 4,
+so they come with the circuit or the deck's time step and not with the solver options;
+on commit 3fca925 (the sensing as schematics) that crossing had none at 10 uA and 2 at
+100 uA. Not traced (signoff/pending, box_ip_flips); there the box's rows ip_stray_flips
+(both loads) and ip_en_lead (10 uA) miss, and that crossing's figures do not count.
 
 | Crossing | Load | Rail min / max (V) | Ripple (mV) | stray_flips | CK2 to slowest flop (ns) | Least enable lead (ns) | Efficiency (%) |
 |---|---|---|---|---|---|---|---|
-| ff 85 C 1.62 V | 10 uA | 2.843 / 2.860 | 16.6 | 0 | 0.56 | 3.22 | 14.7 |
-| ff 85 C 1.62 V | 100 uA | 2.779 / 2.809 | 29.6 | 0 | 0.57 | 3.22 | 45.7 |
-| ss 85 C 1.62 V | 10 uA | 2.844 / 2.856 | 11.8 | 0 | 0.99 | 5.27 | 15.4 |
-| ss 85 C 1.62 V | 100 uA | 2.773 / 2.802 | 29.1 | 0 | 0.99 | 5.25 | 47.7 |
-| ss, passives low | 10 uA | 2.844 / 2.861 | 17.0 | 0 | 1.06 | 3.23 | 16.3 |
-| ss, passives low | 100 uA | 2.779 / 2.811 | 31.9 | 0 | 1.06 | 3.23 | 48.6 |
-| ff, passives high | 10 uA | 2.845 / 2.863 | 18.2 | 0 | 0.46 | 4.57 | 10.3 |
-| ff, passives high | 100 uA | 2.778 / 2.820 (chgtol 1e-17; 2.779 / 2.847 with the flips) | 41.9 (68.6 with the flips) | 0 (2 at 1e-16) | 0.46 | 4.58 | 36.2 |
-| ff -20 C 1.98 V, passives low | 10 uA | 2.845 / 2.873 | 27.1 | 0 | 0.49 | 2.82 | 11.7 |
-| ff -20 C 1.98 V, passives low | 100 uA | 2.810 / 2.850 | 40.2 | 0 | 0.49 | 2.67 | 38.2 |
+| ff 85 C 1.62 V | 10 uA | 2.845 / 2.862 | 16.7 | 0 | 0.57 | 3.19 | 13.6 |
+| ff 85 C 1.62 V | 100 uA | 2.781 / 2.810 | 29.5 | 0 | 0.57 | 3.19 | 44.5 |
+| ss 85 C 1.62 V | 10 uA | 2.845 / 2.857 | 11.7 | 0 | 1.00 | 5.29 | 14.3 |
+| ss 85 C 1.62 V | 100 uA | 2.771 / 2.801 | 30.0 | 0 | 1.00 | 5.30 | 46.5 |
+| ss, passives low | 10 uA | 2.845 / 2.862 | 16.9 | 0 | 1.06 | 3.23 | 14.4 |
+| ss, passives low | 100 uA | 2.778 / 2.810 | 32.0 | 0 | 1.06 | 3.24 | 46.8 |
+| ff, passives high | 10 uA | 2.845 / 2.881 | 36.3 | 12 | 0.43 | 0.46 | 9.8 |
+| ff, passives high | 100 uA | 2.779 / 2.834 | 54.8 | 7 | 0.43 | 4.45 | 35.1 |
+| ff -20 C 1.98 V, passives low | 10 uA | 2.844 / 2.872 | 28.0 | 0 | 0.45 | 2.83 | 10.4 |
+| ff -20 C 1.98 V, passives low | 100 uA | 2.819 / 2.850 | 30.7 | 0 | 0.45 | 2.82 | 36.6 |
 
 The review's F6 sweep runs by `make f6` (regulate at 90, 100 and 110 uA at ss_cold and
 ff_hot, on the extracted core). On commit 3fca925 (with the sensing as schematics, the
@@ -290,5 +300,6 @@ The project's files are laid out as follows.
 signoff/pending lists every row that is missed and every part not yet built: the
 efficiency at typical, the parts of the pump core's floorplan not yet drawn by hand and
 its pull-down's metal2 stubs at the peak plate current, the layout scripts' shared strip
-procedure, the misses of `make box` on the extracted core, and the CI time over the
-plan's budget.
+procedure, the misses of `make box` on the extracted core, the flop changes away from
+CK2 in the box's whole-IP leg at ff with passives high, and the CI time over the plan's
+budget.

@@ -838,24 +838,31 @@ room; the generator's own li and metal1 stripes are not checked.
   simulations sharing the machine for about its first hour. The analysis time is the
   time each run reports, which counts waiting where runs outnumber cores, so E's
   figures by bench are long; its CPU of the process tree, 456.9 CPU-minutes (user 455.7,
-  system 1.2), is within the planned 430 to 460.
+  system 1.2), is within the planned 430 to 460. Column F is the run of commit 9420739
+  (the levers of "CI did not finish within its 120 minutes": the thresholds bench
+  strobed by a copy of clkgen's last stage, KLU and bypass; with the falling ramp, the
+  StrongARMs' stronger tail and latch, and signoff/thresholds_hot.toml), with one other run at a time on
+  the machine for its first 16 minutes; its figures equal, row by row, those of the run of commit 838d8af, which took
+  97.7 minutes and 504.9 CPU-minutes (user 502.4, system 2.5) with the box's whole-IP
+  leg and up to three other runs sharing the machine.
 
-  | Bench | A | B | C | D | Planned additions (estimate) | E |
-  |---|---|---|---|---|---|---|
-  | regulate (7 runs) | 70.3 | 92.2 | 97.3 | 76.6 | | 145.0 |
-  | model: transistor run, characterisation, thresholds (3) | 54.9 | 88.0 | 61.2 | 55.0 | | 70.3 |
-  | startup (3) | 62.1 | 72.5 | 76.1 | 60.3 | | 121.4 |
-  | loadstep (3) | 25.0 | 49.2 | 47.6 | 40.5 | | 75.7 |
-  | thresholds (90) | 38.3 | 44.2 | 44.4 | 44.1 | | 80.9 |
-  | pump_phase (3) | 28.7 | 42.7 | 35.1 | 28.0 | | 34.5 |
-  | pump_release (3) | 27.3 | 14.7 | 11.5 | 9.3 | | 10.2 |
-  | top_sensing (3) | | 11.0 | 7.4 | 8.7 | | 9.1 |
-  | faults | 40.3 | 8.6 | 5.4 | 7.2 | | 8.0 |
-  | segment-charge bench, 30 mismatch samples a corner (90) | | | | | 30 to 60, at 20 to 40 s a run as thresholds | 29.3 |
-  | three drawn sensing blocks, a row each | | | | | 35 to 65: their extraction in the whole-IP decks (10 to 20 % of about 250), and each row's block bench | 0.1 for their own rows; their extraction is in the whole-IP rows above |
-  | all | about 350 | 423.1 | 385.9 | 329.7 | about 430 to 460 | 584.4 |
-  | `.ci/run`, CPU (user and system) | not measured | 394.7 | 375.6 | 319.3 | | 456.9 |
-  | `.ci/run`, wall | about 61 min | 60.3 min | 54.9 min | 47.1 min | | 83.5 min |
+  | Bench | A | B | C | D | Planned additions (estimate) | E | F |
+  |---|---|---|---|---|---|---|---|
+  | regulate (7 runs) | 70.3 | 92.2 | 97.3 | 76.6 | | 145.0 | 59.9 |
+  | model: transistor run, characterisation, thresholds (3) | 54.9 | 88.0 | 61.2 | 55.0 | | 70.3 | 65.6 |
+  | startup (3) | 62.1 | 72.5 | 76.1 | 60.3 | | 121.4 | 52.5 |
+  | loadstep (3) | 25.0 | 49.2 | 47.6 | 40.5 | | 75.7 | 35.0 |
+  | thresholds (90) | 38.3 | 44.2 | 44.4 | 44.1 | | 80.9 | 77.8 |
+  | pump_phase (3) | 28.7 | 42.7 | 35.1 | 28.0 | | 34.5 | 37.8 |
+  | pump_release (3) | 27.3 | 14.7 | 11.5 | 9.3 | | 10.2 | 12.5 |
+  | top_sensing (3) | | 11.0 | 7.4 | 8.7 | | 9.1 | 6.8 |
+  | faults | 40.3 | 8.6 | 5.4 | 7.2 | | 8.0 | 6.5 |
+  | segment-charge bench, 30 mismatch samples a corner (90) | | | | | 30 to 60, at 20 to 40 s a run as thresholds | 29.3 | 35.6 |
+  | three drawn sensing blocks, a row each | | | | | 35 to 65: their extraction in the whole-IP decks (10 to 20 % of about 250), and each row's block bench | 0.1 for their own rows; their extraction is in the whole-IP rows above | 21.3 for their own configurations, nearly all pump_core's core_phase |
+  | thresholds_hot.toml (60) | | | | | | | 49.4 |
+  | all | about 350 | 423.1 | 385.9 | 329.7 | about 430 to 460 | 584.4 | 460.7, with thresholds_hot.toml and the blocks' own configurations |
+  | `.ci/run`, CPU (user and system) | not measured | 394.7 | 375.6 | 319.3 | | 456.9 | 434.9 |
+  | `.ci/run`, wall | about 61 min | 60.3 min | 54.9 min | 47.1 min | | 83.5 min | 66.2 min |
 
   The whole-IP runs alone (regulate, the model's transistor run, startup, loadstep,
   top_sensing and its fault) took about 290 CPU-minutes in run B and 270 in run C, more
@@ -892,8 +899,8 @@ room; the generator's own li and metal1 stripes are not checked.
   commit before it (c6d7d2f) had taken 6,945 s there. In a fresh clone here the same
   commit's thresholds runs took 151 s each (80 runs, 201.5 CPU-minutes of analysis,
   eight runs at a time), against run E's 80.9 CPU-minutes for all 90, and
-  thresholds_hot.toml adds 60 such runs. Cause: a growth of about 250 CPU-minutes
-  against a CI that already ran within 5 % of its limit. Fix: the levers below, each
+  thresholds_hot.toml adds 60 such runs. Cause: a growth of about 300 CPU-minutes of
+  analysis against a CI that already ran within 4 % of its limit. Fix: the levers below, each
   weighed as the table above; the thresholds bench keeps reltol 1e-4, and its rows and
   samples stand.
 
@@ -903,8 +910,8 @@ room; the generator's own li and metal1 stripes are not checked.
   | thresholds: the same with chgtol 1e-13 | 53 to 66 s a run | trips up to 100 mV off (six samples) | no |
   | thresholds: clkgen strobes two periods, then a copy of its last stage with the timing it read (section "Thresholds on a falling rail", circuit notes) | 35.2 to 8.7 s over the first 1.5 us with an ideal strobe; whole run about 65 s alone against about 145 s for the former deck two at a time | without mismatch within 0.001 mV (tt, 85 C, 1.62 V); sample 1 there: two of six trips by one strobe at most | yes |
   | thresholds: bypass, with KLU | 65 to 58 s (sample 1, alone) | none on sample 1 | yes |
-  | whole-IP decks: KLU | 233 to 165 s (regulate at tt, 100 uA, first 0.6 us, two runs side by side; the factor time 60 to 17 s) | CIFIGS | yes |
-  | whole-IP decks: bypass, with KLU | 150 to 99 s (the same) | the same run | yes |
+  | whole-IP decks: KLU | 233 to 165 s (regulate at tt, 100 uA, first 0.6 us, two runs side by side; the factor time 60 to 17 s) | with bypass (next row), whole run of regulate at tt, 10 uA against the deck without both: lowest rail -0.17 mV, highest -0.03 mV, ripple +0.17 mV, supply current -0.06 uA, least enable lead +0.03 ns, stray_flips 0 in both; at ff with passives high, 10 uA (box), flop changes away from CK2 with both, with KLU alone and without either (README section 4) | yes |
+  | whole-IP decks: bypass, with KLU | 150 to 99 s (the same) | the row above | yes |
 
 ## divider and strongarm
 
@@ -993,8 +1000,9 @@ whole-IP configuration simulates their extractions. Figures of the first full
   L 1), the stacks W 1 (was 0.5) and the cross-coupled pairs W 1.5, L 0.25 (was W 1,
   L 0.5). With ideal sources the band is 0.14 mV at the input at tt and ss, 85 C, 1.62 V.
   Without mismatch every trip, rising and falling, lies within -2.6 to +0.6 mV at tt,
-  ss_cold, ff_hot and both hot, low-supply corners, and within -1.6 to +0.6 mV at the
-  box's five crossings (`BOX_BENCHES="thresholds sa_decision" bash box/run.sh`). The
+  ss_cold, ff_hot and both hot, low-supply corners, and within -1.8 to +0.2 mV at the
+  box's five crossings (`BOX_BENCHES="thresholds sa_decision" bash box/run.sh` on commit
+  9420739). The
   comparator draws 7.1 uA at tt against 6.3 uA before (sa_decision), and decides in
   2.34 ns at ss_cold against 3.89 ns.
 - **Tried and not kept.** A stronger tail alone on the former drawing narrowed the band
