@@ -57,7 +57,7 @@ XS4  CKS  CKSI VDD 0 strobe_stage
 CWS  CKS  0    25f
 
 * clkgen's XS4, in a subcircuit without parameters: a top-level instance of one
-* with parameters left every sample without mismatch
+* with parameters left a mismatch sample with nominal trips
 .subckt strobe_stage Y A VDD VSS
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78

@@ -649,9 +649,9 @@ direction (gap_min_mv), so that each row judges both trips. It also prints the s
 timing it read (r_td, r_pw, r_fall, r_rise after a CLK rise; f_... after a fall).
 
 The copy of XS4 sits in a subcircuit of the deck without parameters: a top-level
-instance of clkgen_inv with its size parameters left every mismatch sample with the
-nominal devices (three comparators tripping within 0.001 mV of one another; design
-notes, "Thresholds on a falling rail"). It comes after the comparators in the deck, so that
+instance of clkgen_inv with its size parameters left a mismatch sample with its three
+comparators tripping within 0.002 mV of one another (design notes, "Thresholds on a
+falling rail"). It comes after the comparators in the deck, so that
 each sample's draws for the divider and the comparators are those of the earlier form.
 
 Numerics: reltol 1e-4, a largest step of 1 ns, KLU and bypass. Near its trip the
