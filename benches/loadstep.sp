@@ -5,6 +5,7 @@ loadstep: 10 to 100 uA and back (10 ns edges) under a 100 mV 1 MHz square on VDD
 .include $ROOT/ip/codalift.spice
 .include $ROOT/benches/common/whole_ip.inc
 .include $ROOT/benches/common/trace.inc
+.include $ROOT/benches/common/numerics.inc
 
 * --- Supply -------------------------------------------------------------------
 * keeps the square inside 1.62..1.98 V
@@ -20,12 +21,6 @@ Iload 0    IREF PWL(0 10u 2u 10u 2.01u 100u 3.5u 100u 3.51u 10u)
 
 .ic v(RAIL)=2.8
 .save v(RAIL) v(VDD) i(Vdd)
-* The charge tolerance sits below the charge of every inner node of the
-* seg_ctrl flops, which carry their extracted junctions and wiring; at the
-* default, or with the kit's bare cell netlists, the flops flipped away from
-* their clock edges (design notes, "CI time"). KLU and bypass (a device left
-* unevaluated while its voltages hold) save time alone (same section).
-.options method=trap chgtol=1e-16 klu bypass=1
 .tran 5n 5u
 
 * --- Rail from 1.5 to 5 us ----------------------------------------------------

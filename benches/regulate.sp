@@ -5,6 +5,7 @@ regulate: the whole IP from a warm state, settled rail at {iload}
 .include $ROOT/ip/codalift.spice
 .include $ROOT/benches/common/whole_ip.inc
 .include $ROOT/benches/common/trace.inc
+.include $ROOT/benches/common/numerics.inc
 
 * --- Supply and load ----------------------------------------------------------
 * warm-up start at 1.30 V: every latch starts defined
@@ -19,12 +20,6 @@ Bseg SEGS  0 V = (v(xdut.EN1) + v(xdut.EN2) + v(xdut.EN3) + v(xdut.EN4)) / v(VDD
 
 .ic v(RAIL)=2.8
 .save v(RAIL) v(VDD) i(Vdd) i(Vsink) v(PIN) v(PLOAD) v(SEGS)
-* The charge tolerance sits below the charge of every inner node of the
-* seg_ctrl flops, which carry their extracted junctions and wiring; at the
-* default, or with the kit's bare cell netlists, the flops flipped away from
-* their clock edges (design notes, "CI time"). KLU and bypass (a device left
-* unevaluated while its voltages hold) save time alone (same section).
-.options method=trap chgtol=1e-16 klu bypass=1
 .tran 5n 3.5u
 
 * --- Window 1.5..3.5 us -------------------------------------------------------

@@ -5,6 +5,7 @@ startup: VDD from 0 to {vdd} in 10 us at 100 uA; time to the rail inside 2.65..2
 .include $ROOT/ip/codalift.spice
 .include $ROOT/benches/common/whole_ip.inc
 .include $ROOT/benches/common/trace.inc
+.include $ROOT/benches/common/numerics.inc
 
 * --- Supply and load ----------------------------------------------------------
 * VDD passes 1.62 V at t162
@@ -19,12 +20,6 @@ Iload 0    IREF 100u
 Bout OUTB 0 V = (v(RAIL) < 2.65 || v(RAIL) > 2.95) ? 1 : 0
 
 .save v(RAIL) v(VDD) v(OUTB) v(xdut.WARM) v(xdut.HOLD)
-* The charge tolerance sits below the charge of every inner node of the
-* seg_ctrl flops, which carry their extracted junctions and wiring; at the
-* default, or with the kit's bare cell netlists, the flops flipped away from
-* their clock edges (design notes, "CI time"). KLU and bypass (a device left
-* unevaluated while its voltages hold) save time alone (same section).
-.options method=trap chgtol=1e-16 klu bypass=1
 .tran 5n {tstop}
 
 * --- Settling time ------------------------------------------------------------

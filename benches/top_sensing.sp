@@ -4,6 +4,7 @@ top_sensing: the whole IP with the rail held at 2.775, 2.825 and 2.875 V; compar
 * ==============================================================================
 .include $ROOT/ip/codalift.spice
 .include $ROOT/benches/common/trace.inc
+.include $ROOT/benches/common/numerics.inc
 
 * --- Supply, clock and reference ----------------------------------------------
 * warm-up start at 1.30 V: every latch starts defined
@@ -27,12 +28,6 @@ Crail RAIL  0    200p
 Xdut VDD 0 CLK VREF RAIL codalift
 
 .save v(RAIL) v(xdut.C275) v(xdut.C280) v(xdut.C285)
-* The charge tolerance sits below the charge of every inner node of the
-* seg_ctrl flops, which carry their extracted junctions and wiring; at the
-* default, or with the kit's bare cell netlists, the flops flipped away from
-* their clock edges (design notes, "CI time"). KLU and bypass (a device left
-* unevaluated while its voltages hold) save time alone (same section).
-.options method=trap chgtol=1e-16 klu bypass=1
 .tran 5n 1000n
 
 * --- Decisions at the end of each level ---------------------------------------

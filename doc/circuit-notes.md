@@ -458,8 +458,8 @@ VDD starts at 1.30 V (warm-up holds, seg_ctrl reset: a defined start), ramps to 
 chosen so the square stays inside 1.62..1.98 V: vlo = min(max({vdd} - 0.05, 1.62), 1.88).
 The load steps up at 2 us and down at 3.5 us; the rail is judged from 1.5 to 5 us.
 
-Numerics, as in every whole-IP deck: the trapezoidal rule with a charge tolerance of
-1e-16 C, where no seg_ctrl flop changes state away from a CK2 edge (at the default
+Numerics, as in every whole-IP deck (benches/common/numerics.inc): the trapezoidal rule
+with a charge tolerance of 1e-16 C, where no seg_ctrl flop changes state away from a CK2 edge (at the default
 tolerances they did, with gear and the trapezoidal rule alike; design notes, "CI time"),
 the KLU solver, and bypass, which leaves a device unevaluated while its voltages hold
 within the tolerances (together 233 to 99 s for the first 0.6 us of regulate at tt,
